@@ -1,0 +1,44 @@
+KIT ?= ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+KIT_DIR := $(PDK_ROOT)/$(KIT)
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all check check-kit test signoff tables iip3-sweep clean
+
+all: check-kit seq
+
+# KIT CHECK
+# every build target depends on this, so a wrong or missing kit stops the build before any tool runs
+check-kit:
+	@if [ "$(KIT)" != "ihp-sg13g2" ]; then \
+	  echo "error: kit '$(KIT)' is not supported; Scila is built on ihp-sg13g2" >&2; exit 1; fi
+	@if [ ! -d "$(KIT_DIR)/libs.tech/ngspice/models" ] || [ ! -d "$(KIT_DIR)/libs.ref/sg13g2_stdcell" ]; then \
+	  echo "error: kit ihp-sg13g2 not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; fi
+
+include $(wildcard mk/*.mk)
+
+# TESTS AND SIGN-OFF
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff
+
+# BENCHES AT TT
+tables: all
+	@for bench in ac noise sparam iip3 supply startup top; do \
+	  signoff sim signoff/scila.toml $$bench --corner tt | grep -v '^row \|^Not a sign-off' ; \
+	done
+
+# RECORDS OUTSIDE CI
+iip3-sweep: all
+	$(PYTHON) benches/iip3_sweep.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,245 @@
+"""IIP3 bench: weighting from an ac run, five-step trim on the weighted net gm3, two-tone transients."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.common import MeasureError, read_columns  # noqa: E402
+from measure.gm3 import gm3_from_file  # noqa: E402
+from measure.iip3 import iip3_from_wave  # noqa: E402
+
+TRIM_VDD = 1.2  # fuses are written at nominal supply and room temperature
+TRIM_TEMP = 27
+MID_CODE = 16
+OFFSET_STEP = 5e-3  # D, small beside MA's thermal voltage and M1's overdrive
+F1, F2 = 5.45e9, 5.55e9
+TONE_DBM = -30.0
+TONE_EMF = 2 * (8 * 50 * 10 ** (TONE_DBM / 10) * 1e-3) ** 0.5 / 2  # peak EMF for -30 dBm available
+SETTLE, WINDOW = 3e-9, 20e-9
+MAX_STEP = 1e-12
+TIMEOUT = 900
+
+PROBE_DEVICE = "n.xdut.xstage.xcore.xma.nsg13_lv_nmos"
+CASCODE_CURRENT = " + ".join(f"@n.xdut.xstage.xcore.xm2{half}.nsg13_lv_nmos[ids]" for half in "ab")
+
+CIRCUIT = """
+* PORT, FIXTURE AND DUT
+vtone1 src1 0 dc 0 {tone1}
+vtone2 src src1 dc 0 {tone2}
+rsource src port 50
+xfixture port rf_in vdd vss port_fixture
+xdut rf_in rf_out bias_en t0 t1 t2 t3 t4 vdd vss scila_lna
+rload rf_out vss 200
+cload rf_out vss 150f
+
+* SUPPLY AND CONTROLS
+vsupply vdd 0 dc {vdd}
+vground vss 0 dc 0
+ven bias_en 0 dc {vdd}
+{bits}
+
+* TRIM FORCING, OPEN UNTIL THE SEARCH CLOSES IT
+{forcing}
+"""
+
+FORCING = """
+vforce_vb fvb 0 dc 0
+vforce_g fg 0 dc 0
+vforce_va fva 0 dc 0
+vforce_ga fga 0 dc 0
+rforce_vb fvb xdut.vb 1e15
+rforce_g fg xdut.xstage.g 1e15
+rforce_va fva xdut.xstage.va 1e15
+rforce_ga fga xdut.xstage.ga 1e15
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def header(vdd=None, temp=None):
+    """The corner's header, with supply and temperature replaced where given."""
+    text = Path(env("SIGNOFF_HEADER")).read_text()
+    if vdd is not None:
+        text, count = re.subn(r"^\.param vdd=\S+", f".param vdd={vdd}", text, flags=re.M)
+        if count != 1:
+            raise BenchError("header has no single '.param vdd=' line")
+    if temp is not None:
+        text, count = re.subn(r"^\.temp \S+", f".temp {temp}", text, flags=re.M)
+        if count != 1:
+            raise BenchError("header has no single '.temp' line")
+    return text
+
+
+def bit_sources(code):
+    return "\n".join(f"vbit{bit} t{bit} 0 dc {{vdd * {code >> bit & 1}}}" for bit in range(5))
+
+
+def deck(title, code, control, tones=False, vdd=None, temp=None):
+    tone1 = f"sin(0 {TONE_EMF:.6g} {F1:g})" if tones else ""
+    tone2 = f"sin(0 {TONE_EMF:.6g} {F2:g})" if tones else ""
+    circuit = CIRCUIT.format(tone1=tone1, tone2=tone2, vdd="{vdd}", bits=bit_sources(code), forcing=FORCING)
+    return "\n".join([
+        f"* {title}",
+        header(vdd, temp),
+        f".include {env('SIGNOFF_NETLIST')}",
+        ".include benches/port_fixture.spice",
+        ".include cells/lna_stage.spice",
+        ".include cells/scila_lna.spice",
+        ".option method=gear reltol=1e-4",
+        circuit,
+        ".control",
+        "set num_threads=1",
+        "set noaskquit",
+        control,
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run(name, text, log):
+    folder = Path(env("SIGNOFF_DIR"))
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    output = result.stdout + result.stderr
+    log.write(f"\n==== {name}\n{output}")
+    if result.returncode != 0 or re.search(r"^(Error|.*fatal error|.*Timestep too small)", output, re.M | re.I):
+        raise BenchError(f"ngspice failed in {name} (see {folder / 'run.log'})")
+    return output
+
+
+def printed(output, name):
+    match = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M)
+    if not match:
+        raise BenchError(f"ngspice printed no '{name}'")
+    return float(match[-1])
+
+
+def probe_threshold():
+    return f"print @{PROBE_DEVICE}[delvto]"
+
+
+def weighting(code, log):
+    """k = |v(ga) - v(s)| / |v(g) - v(s)| at 5.5 GHz, at the trim condition."""
+    control = "\n".join([
+        "alter vtone1 ac = 1",
+        "ac lin 1 5.5e9 5.5e9",
+        "let k = mag(v(xdut.xstage.ga) - v(xdut.s)) / mag(v(xdut.xstage.g) - v(xdut.s))",
+        "print k",
+    ])
+    output = run("weighting", deck("weighting ac", code, control, vdd=TRIM_VDD, temp=TRIM_TEMP), log)
+    return printed(output, "k")
+
+
+def sweep_control(name, k, main_only=False):
+    """Operating point, then the forcing closed and five offsets about it; writes NAME.txt."""
+    ga_step = 0 if main_only else k
+    lines = [
+        probe_threshold(),
+        "op",
+        "let vb0 = v(xdut.vb)",
+        "let va0 = v(xdut.xstage.va)",
+        f"let ga0 = {'0' if main_only else 'va0'}",
+        "alter rforce_vb resistance = 1e-3",
+        "alter rforce_g resistance = 1e-3",
+        "alter rforce_va resistance = 1e-3",
+        "alter rforce_ga resistance = 1e-3",
+        "alter vforce_vb dc = vb0",
+        "alter vforce_va dc = va0",
+        f"echo > {name}.txt",
+    ]
+    for step in (-2, -1, 0, 1, 2):
+        offset = step * OFFSET_STEP
+        lines += [
+            f"let vg = vb0 + {offset}",
+            f"let vga = ga0 + {ga_step * offset}",
+            "alter vforce_g dc = vg",
+            "alter vforce_ga dc = vga",
+            "op",
+            f"let ix = {CASCODE_CURRENT}",
+            f"echo {offset} $&ix >> {name}.txt",
+        ]
+    return "\n".join(lines)
+
+
+def net_gm3(code, k, log, main_only=False, vdd=TRIM_VDD, temp=TRIM_TEMP):
+    name = f"gm3_main" if main_only else f"gm3_code{code}"
+    output = run(name, deck(f"weighted gm3 at code {code}", code, sweep_control(name, k, main_only), vdd=vdd, temp=temp), log)
+    try:
+        return gm3_from_file(Path(env("SIGNOFF_DIR")) / f"{name}.txt"), output
+    except MeasureError as error:
+        raise BenchError(str(error))
+
+
+def search(k, log):
+    """Five-step successive approximation: a bit stays while the weighted net gm3 is still negative."""
+    code = 0
+    for bit in range(4, -1, -1):
+        trial = code | 1 << bit
+        gm3, _ = net_gm3(trial, k, log)
+        keep = gm3 < 0
+        log.write(f"\ntrim: code {trial:2d} weighted net gm3 {gm3:+.4e} A/V^3, bit {bit} {'kept' if keep else 'cleared'}\n")
+        if keep:
+            code = trial
+    return code
+
+
+def two_tone(code, log):
+    name = f"tones_code{code}"
+    wave = f"{name}.txt"
+    stop = SETTLE + WINDOW
+    control = "\n".join([
+        probe_threshold(),
+        "save v(rf_out)",
+        f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
+        f"wrdata {wave} v(rf_out)",
+    ])
+    run(name, deck(f"two tones at code {code}", code, control, tones=True), log)
+    try:
+        data = read_columns(Path(env("SIGNOFF_DIR")) / wave, 2)
+        result = iip3_from_wave(data[:, 0], data[:, 1], F1, F2, TONE_DBM, SETTLE, stop)
+    except MeasureError as error:
+        raise BenchError(str(error))
+    (Path(env("SIGNOFF_DIR")) / wave).unlink()
+    log.write(f"\ntones at code {code}: {result}\n")
+    return result["iip3_dbm"]
+
+
+def main():
+    folder = Path(env("SIGNOFF_DIR"))
+    with open(folder / "iip3.log", "w") as log:
+        try:
+            k = weighting(MID_CODE, log)
+            code = search(k, log)
+            main_gm3, _ = net_gm3(MID_CODE, k, log, main_only=True, vdd=None, temp=None)
+            trimmed = two_tone(code, log)
+            middle = trimmed if code == MID_CODE else two_tone(MID_CODE, log)
+        except (BenchError, subprocess.TimeoutExpired) as error:
+            print(f"iip3: {error}", file=sys.stderr)
+            return 1
+    threshold = re.findall(r"^@\S+\[delvto\]\s*=\s*(\S+)", (folder / "iip3.log").read_text(), re.M)
+    print(f"# MA delvto in every run: {' '.join(sorted(set(threshold)))} (one value: trim and tones share the mismatch)")
+    print(f"k = {k:.4f}")
+    print(f"code = {code}")
+    print(f"m1_gm3 = {main_gm3:.5e}")
+    print(f"iip3_dbm = {trimmed:.3f}")
+    print(f"iip3_mid_dbm = {middle:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

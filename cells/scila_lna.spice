@@ -1,0 +1,19 @@
+* Scila analog top: stage, bias, buffer, inductors and decoupling
+.subckt scila_lna rf_in rf_out bias_en t0 t1 t2 t3 t4 vdd vss
+
+* OFF-CORE INDUCTORS
+XLG rf_in gin inductor_q10 l=2.1n
+XLS s vss inductor_q10 l=0.7n
+XLD vdd d inductor_q10 l=1.2n
+
+XSTAGE gin d s vb idac t0 t1 t2 t3 t4 vdd vss lna_stage
+XBIAS bias_en vb ibuf idac vdd vss bias_cgm
+XBUF d rf_out ibuf vdd vss sf_buffer
+
+* SUPPLY DECOUPLING
+XCD0 vdd vss cap_cmim w=40u l=40u
+XCD1 vdd vss cap_cmim w=40u l=40u
+XCD2 vdd vss cap_cmim w=40u l=40u
+XCD3 vdd vss cap_cmim w=40u l=40u
+
+.ends scila_lna
