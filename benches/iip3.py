@@ -29,8 +29,8 @@ CIRCUIT = """
 * PORT, FIXTURE AND DUT
 vtone1 src1 0 dc 0 {tone1}
 vtone2 src src1 dc 0 {tone2}
-rsource src port 50
-xfixture port rf_in vdd vss port_fixture
+rsource src rf_in 50
+xfixture rf_in vdd vss port_fixture
 xdut rf_in rf_out bias_en t0 t1 t2 t3 t4 vdd vss scila_lna
 rload rf_out vss 200
 cload rf_out vss 150f
@@ -86,7 +86,7 @@ def bit_sources(code):
     return "\n".join(f"vbit{bit} t{bit} 0 dc {{vdd * {code >> bit & 1}}}" for bit in range(5))
 
 
-def deck(title, code, control, tones=False, vdd=None, temp=None):
+def deck(title, code, control, tones=False, vdd=None, temp=None, precise=False):
     tone1 = f"sin(0 {TONE_EMF:.6g} {F1:g})" if tones else ""
     tone2 = f"sin(0 {TONE_EMF:.6g} {F2:g})" if tones else ""
     circuit = CIRCUIT.format(tone1=tone1, tone2=tone2, vdd="{vdd}", bits=bit_sources(code), forcing=FORCING)
@@ -97,7 +97,8 @@ def deck(title, code, control, tones=False, vdd=None, temp=None):
         ".include benches/port_fixture.spice",
         ".include cells/lna_stage.spice",
         ".include cells/scila_lna.spice",
-        ".option method=gear reltol=1e-4",
+        # finite differences need the operating point far below their third-order term
+        ".option reltol=1e-9 abstol=1e-15 vntol=1e-12" if precise else ".option method=gear reltol=1e-4",
         circuit,
         ".control",
         "set num_threads=1",
@@ -118,7 +119,7 @@ def run(name, text, log):
     output = result.stdout + result.stderr
     log.write(f"\n==== {name}\n{output}")
     if result.returncode != 0 or re.search(r"^(Error|.*fatal error|.*Timestep too small)", output, re.M | re.I):
-        raise BenchError(f"ngspice failed in {name} (see {folder / 'run.log'})")
+        raise BenchError(f"ngspice failed in {name} (see {folder / 'iip3.log'})")
     return output
 
 
@@ -153,34 +154,41 @@ def sweep_control(name, k, main_only=False):
         "op",
         "let vb0 = v(xdut.vb)",
         "let va0 = v(xdut.xstage.va)",
-        f"let ga0 = {'0' if main_only else 'va0'}",
+        "set vb0 = $&vb0",
+        "set va0 = $&va0",
+        f"set ga0 = {'0' if main_only else '$&va0'}",
         "alter rforce_vb resistance = 1e-3",
         "alter rforce_g resistance = 1e-3",
         "alter rforce_va resistance = 1e-3",
         "alter rforce_ga resistance = 1e-3",
-        "alter vforce_vb dc = vb0",
-        "alter vforce_va dc = va0",
-        f"echo > {name}.txt",
+        "alter vforce_vb dc = $vb0",
+        "alter vforce_va dc = $va0",
     ]
     for step in (-2, -1, 0, 1, 2):
         offset = step * OFFSET_STEP
         lines += [
-            f"let vg = vb0 + {offset}",
-            f"let vga = ga0 + {ga_step * offset}",
+            f"let vg = $vb0 + {offset}",
+            f"let vga = $ga0 + {ga_step * offset}",
             "alter vforce_g dc = vg",
             "alter vforce_ga dc = vga",
             "op",
             f"let ix = {CASCODE_CURRENT}",
-            f"echo {offset} $&ix >> {name}.txt",
+            f"print ix",
         ]
     return "\n".join(lines)
 
 
 def net_gm3(code, k, log, main_only=False, vdd=TRIM_VDD, temp=TRIM_TEMP):
     name = f"gm3_main" if main_only else f"gm3_code{code}"
-    output = run(name, deck(f"weighted gm3 at code {code}", code, sweep_control(name, k, main_only), vdd=vdd, temp=temp), log)
+    text = deck(f"weighted gm3 at code {code}", code, sweep_control(name, k, main_only), vdd=vdd, temp=temp, precise=True)
+    output = run(name, text, log)
+    currents = re.findall(r"^ix\s*=\s*(\S+)", output, re.M)
+    if len(currents) != 5:
+        raise BenchError(f"{name}: {len(currents)} currents printed, five expected")
+    sweep = Path(env("SIGNOFF_DIR")) / f"{name}.txt"
+    sweep.write_text("".join(f"{step * OFFSET_STEP:.6g} {current}\n" for step, current in zip((-2, -1, 0, 1, 2), currents)))
     try:
-        return gm3_from_file(Path(env("SIGNOFF_DIR")) / f"{name}.txt"), output
+        return gm3_from_file(sweep), output
     except MeasureError as error:
         raise BenchError(str(error))
 
@@ -231,8 +239,11 @@ def main():
         except (BenchError, subprocess.TimeoutExpired) as error:
             print(f"iip3: {error}", file=sys.stderr)
             return 1
-    threshold = re.findall(r"^@\S+\[delvto\]\s*=\s*(\S+)", (folder / "iip3.log").read_text(), re.M)
-    print(f"# MA delvto in every run: {' '.join(sorted(set(threshold)))} (one value: trim and tones share the mismatch)")
+    thresholds = set(re.findall(r"^@\S+\[delvto\]\s*=\s*(\S+)", (folder / "iip3.log").read_text(), re.M))
+    if len(thresholds) != 1:
+        print(f"iip3: MA's threshold offset differs between runs ({', '.join(sorted(thresholds))}), so the trim and the tones saw different mismatch", file=sys.stderr)
+        return 1
+    print(f"# MA threshold offset {thresholds.pop()} V in the weighting, trim, gm3 and two-tone runs alike")
     print(f"k = {k:.4f}")
     print(f"code = {code}")
     print(f"m1_gm3 = {main_gm3:.5e}")

@@ -1,0 +1,41 @@
+* Scila whole circuit: supply ramp with en low, wake-up by the sequencer, gated small tone
+.include benches/port_fixture.spice
+.include benches/seq_cosim.spice
+.include cells/lna_stage.spice
+.include cells/scila_lna.spice
+.option method=gear reltol=1e-4
+
+* SUPPLY RAMP, EN LOW UNTIL 1 US
+vsupply vdd 0 pwl(0 0 0.5u {vdd})
+vground vss 0 dc 0
+ven en_drive 0 pwl(0 0 1u 0 1.0002u {vdd})
+ren en_drive en 1k
+vclk clk_drive 0 pulse(0 {vdd} 10n 0.5n 0.5n 24.5n 50n)
+rclk clk_drive clk 100
+
+* FUSES AT CODE 16
+rfuse0 fuse0 vss 10k
+rfuse1 fuse1 vss 10k
+rfuse2 fuse2 vss 10k
+rfuse3 fuse3 vss 10k
+rfuse4 fuse4 vdd 10k
+
+* SMALL TONE, ON 40 NS BEFORE EACH READING AT 1 US AND 3 US AFTER EN
+vgate gate 0 pwl(0 0 1.96u 0 1.961u 1 2.02u 1 2.021u 0 3.96u 0 3.961u 1 4.02u 1 4.021u 0)
+btone tone 0 v = 2m * v(gate) * sin(2 * 3.14159265358979 * 5.5e9 * time)
+rsource tone rf_in 50
+xfixture rf_in vdd vss port_fixture
+
+* DUT, SEQUENCER AND MIXER LOAD
+xdut rf_in rf_out bias_en t0 t1 t2 t3 t4 vdd vss scila_lna
+xseq clk en fuse0 fuse1 fuse2 fuse3 fuse4 bias_en t0 t1 t2 t3 t4 ready vdd vss wake_seq_cosim
+rload rf_out vss 200
+cload rf_out vss 150f
+
+.control
+set num_threads=1
+save v(rf_in) v(rf_out) v(ready) v(vdd) @n.xdut.xstage.xcore.xma.nsg13_lv_nmos[ids]
+tran 10p 4.02u 0 50p
+wrdata top.txt v(rf_in) v(rf_out) v(ready) v(vdd) @n.xdut.xstage.xcore.xma.nsg13_lv_nmos[ids]
+.endc
+.end

@@ -1,0 +1,53 @@
+// Wake-up sequencer for the Scila LNA.
+`timescale 1ns / 1ps
+
+module wake_seq (
+    input  logic       clk,
+    input  logic       en,       // active low clear, asynchronous to clk
+    input  logic [4:0] fuse,
+    output logic       bias_en,
+    output logic [4:0] trim,
+    output logic       ready
+);
+
+  localparam int SETTLE_CLOCKS = 16;
+
+  logic       en_meta;
+  logic       en_sync;
+  logic       gated_clk;
+  logic [4:0] count;
+
+  // ENABLE SYNCHRONISER
+  always_ff @(posedge clk or negedge en)
+    if (!en) begin
+      en_meta <= 1'b0;
+      en_sync <= 1'b0;
+    end else begin
+      en_meta <= 1'b1;
+      en_sync <= en_meta;
+    end
+
+  // CLOCK GATE
+  // Only the synchroniser sees clk while en is low, to keep the powered-down current to leakage.
+  sg13g2_lgcp_1 clock_gate (
+      .GCLK(gated_clk),
+      .CLK (clk),
+      .GATE(en_sync)
+  );
+
+  // BIAS, SETTLE COUNT AND TRIM
+  always_ff @(posedge gated_clk or negedge en)
+    if (!en) begin
+      bias_en <= 1'b0;
+      count   <= '0;
+      trim    <= '0;
+      ready   <= 1'b0;
+    end else if (!bias_en) begin
+      bias_en <= 1'b1;
+    end else if (!ready) begin
+      count <= count + 1'b1;
+      trim  <= fuse;
+      if (count == SETTLE_CLOCKS - 1) ready <= 1'b1;
+    end
+
+endmodule
