@@ -1,13 +1,57 @@
-* Scila ac bench: gain and S11 at 5.5 GHz, codes 0 and 31
+* Scila ac bench: gain and S11 at 5.5 GHz, worse of codes 0 and 31
 .include $ROOT/cells/lna_stage.spice
+.include $ROOT/cells/scila_lna.spice
 .include $ROOT/benches/port_fixture.spice
+.csparam vddv={vdd}
+
+* SUPPLY AND CONTROLS
 vsup vdd 0 {vdd}
-XS in d s vb idac 0 0 0 0 0 vdd 0 lna_stage
-XL d vdd inductor_q10 l=1n
-XF in vdd 0 port_fixture
+ven bias_en 0 {vdd}
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+
+* PORT
+* The source is 2 V into 50 ohm, so v(port) - 1 is S11.
+vs src 0 dc 0 ac 2
+rs src port 50
+xfix port vdd 0 port_fixture
+xdut port out bias_en t0 t1 t2 t3 t4 vdd 0 scila_lna
+
+* MIXER LOAD
+rload out 0 200
+cload out 0 150f
+
 .control
 set num_threads=1
-op
-echo probe = 1
+
+* CODE 0
+ac lin 1 5.5e9 5.5e9
+let gain_low = db(v(out)/v(port))
+let s11_low = db(v(port) - 1)
+
+* CODE 31
+alter vt0 dc = vddv
+alter vt1 dc = vddv
+alter vt2 dc = vddv
+alter vt3 dc = vddv
+alter vt4 dc = vddv
+ac lin 1 5.5e9 5.5e9
+let gain_high = db(v(out)/v(port))
+let s11_high = db(v(port) - 1)
+
+echo "# code 0: gain $&ac1.gain_low dB, s11 $&ac1.s11_low dB"
+echo "# code 31: gain $&gain_high dB, s11 $&s11_high dB"
+let gain_db = ac1.gain_low
+if gain_high < ac1.gain_low
+  let gain_db = gain_high
+end
+let s11_db = ac1.s11_low
+if s11_high > ac1.s11_low
+  let s11_db = s11_high
+end
+print gain_db s11_db
 .endc
 .end

@@ -21,10 +21,10 @@ CMIX out 0 150f
 set num_threads=1
 option method=gear
 
-ac lin 1 5.5g 5.5g
+ac lin 3 5.4g 5.6g
 let gain = vdb(out) - vdb(d)
-print gain[0]
-echo buffer_gain_db = $&gain[0]
+let buffer_gain_db = gain[1]
+print buffer_gain_db
 
 tran 2p 23n 0 2p
 wrdata buffer_out.txt v(out)

@@ -98,7 +98,7 @@ def deck(title, code, control, tones=False, vdd=None, temp=None, precise=False):
         ".include cells/lna_stage.spice",
         ".include cells/scila_lna.spice",
         # finite differences need the operating point far below their third-order term
-        ".option reltol=1e-9 abstol=1e-15 vntol=1e-12" if precise else ".option method=gear reltol=1e-4",
+        ".option reltol=1e-7 abstol=1e-14 vntol=1e-10" if precise else ".option method=gear reltol=1e-4",
         circuit,
         ".control",
         "set num_threads=1",
@@ -154,6 +154,7 @@ def sweep_control(name, k, main_only=False):
         "op",
         "let vb0 = v(xdut.vb)",
         "let va0 = v(xdut.xstage.va)",
+        "print vb0 va0 @n.xdut.xstage.xcore.xma.nsg13_lv_nmos[ids]",
         "set vb0 = $&vb0",
         "set va0 = $&va0",
         f"set ga0 = {'0' if main_only else '$&va0'}",

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import iip3  # noqa: E402
 
 RUN = ROOT / "build/signoff/scila.sim.iip3/spec/iip3/tt"
+SPICE_INIT = ROOT / "build/signoff/scila.sim.iip3/spice"
 SWEEP = ROOT / "build/iip3_sweep"
 RESULT = ROOT / "doc/results/iip3_sweep.md"
 COMMAND = ["signoff", "sim", "signoff/scila.toml", "iip3", "--corner", "tt", "--samples", "0"]
@@ -20,7 +21,7 @@ COMMAND = ["signoff", "sim", "signoff/scila.toml", "iip3", "--corner", "tt", "--
 def one_code(code):
     folder = SWEEP / f"code{code}"
     folder.mkdir(parents=True, exist_ok=True)
-    os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(RUN / "header.spice"), SIGNOFF_NETLIST=str(RUN / "cells.spice"))
+    os.environ.update(SPICE_USERINIT_DIR=str(SPICE_INIT), SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(RUN / "header.spice"), SIGNOFF_NETLIST=str(RUN / "cells.spice"))
     with open(folder / "iip3.log", "w") as log:
         return code, iip3.two_tone(code, log)
 

@@ -1,11 +1,10 @@
 Scila bias start-up: supply ramp with en high, and en after power-down, against a forced start
 
-.include ../cells/lna_stage.spice
+.include cells/lna_stage.spice
 
-.param vdd=1.2
 
 * BIAS WITH ITS LOADS
-* The buffer's reference diode stands in for sf_buffer until that cell is in place.
+* scila_lna's blocks, opened up for current meters in the main, buffer and DAC feeds
 .subckt rig enable supply vss
 vmain supply feed 0
 XLG in port inductor_q10 l=2.1n
@@ -16,7 +15,9 @@ XSTAGE in d s vb dacstage t0 t1 t2 t3 t4 supply vss lna_stage
 vdac dacstage idac 0
 XBIAS en vb ibuf idac supply vss bias_cgm
 vbuf ibuf ibufload 0
-XMF ibufload ibufload vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XBUF d out ibufload supply vss sf_buffer
+RMIX out vss 200
+CMIX out vss 150f
 XCD0 supply vss cap_cmim w=40u l=40u
 XCD1 supply vss cap_cmim w=40u l=40u
 XCD2 supply vss cap_cmim w=40u l=40u

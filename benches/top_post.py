@@ -6,12 +6,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.common import MeasureError, read_columns  # noqa: E402
-from measure.wake import first_rise, tone_gain_db, value_at  # noqa: E402
+from measure.wake import first_rise, tone_gain_db, value_at, window_mean  # noqa: E402
 
 EN_TIME = 1e-6  # en rises at 1 us in benches/top.sp
 TONE = 5.5e9
 WINDOW = 20e-9  # 110 periods, closing at each reading
 EARLY, FINAL = 1e-6, 3e-6  # readings after en
+SETTLED = 2.9e-6  # after en, before the second tone window opens
 FUSE_CODE = 16
 BASE_UNITS = 2  # DAC units always on, so one trim step is I_MA / (code + 2)
 
@@ -29,8 +30,8 @@ def main():
         for name, reading in (("early", EARLY), ("final", FINAL)):
             stop = EN_TIME + reading
             gains[name] = tone_gain_db(time, port, out, TONE, stop - WINDOW, stop)
-        ma_ready = abs(value_at(time, ma, ready_at))
-        ma_final = abs(value_at(time, ma, EN_TIME + FINAL))
+        ma_ready = abs(window_mean(time, ma, ready_at - WINDOW, ready_at))
+        ma_final = abs(window_mean(time, ma, EN_TIME + SETTLED - WINDOW, EN_TIME + SETTLED))
         if not ma_final > 0:
             raise MeasureError("MA carries no current at the final reading")
     except MeasureError as error:

@@ -2,22 +2,24 @@
 .subckt lna_core d g s ga vcas_a vcas_b vb va idac t0 t1 t2 t3 t4 vdd vss
 
 * MAIN DEVICE, TWO HALVES
-* 2 um fingers; 40 um in all runs about 95 uA/um at 3.8 mA, twice the gm3 zero-crossing density
-XM1A x g s vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.8p as=4.4p pd=3.8u ps=8.4u
-XM1B x g s vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.8p as=4.4p pd=3.8u ps=8.4u
+* 20 um in all runs near 190 uA/um at 3.8 mA, four times the gm3 zero-crossing density,
+* which also keeps M1's own gm3 small enough for MA to cancel in weak inversion
+XM1A x g s vss sg13_lv_nmos w=10u l=0.13u ng=8 ad=1.9p as=2.28p pd=13u ps=16.1u
+XM1B x g s vss sg13_lv_nmos w=10u l=0.13u ng=8 ad=1.9p as=2.28p pd=13u ps=16.1u
 
 * CASCODE, TWO HALVES
-XM2A d vcas_a x vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.8p as=4.4p pd=3.8u ps=8.4u
-XM2B d vcas_b x vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.8p as=4.4p pd=3.8u ps=8.4u
+* 120 um lifts x to about 0.47 V, so M1 keeps its drain clear of triode under the swing at x
+XM2A d vcas_a x vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=12p as=12p pd=76u ps=76u
+XM2B d vcas_b x vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=12p as=12p pd=76u ps=76u
 
 * AUXILIARY DEVICE AND ITS REPLICA
-* MA = 8 x MR, same 2.5 um fingers; 10 to 130 uA keeps MA below 3.5 uA/um, in weak inversion
-XMA x ga s vss sg13_lv_nmos w=40u l=0.13u ng=16 ad=7.6p as=8.1p pd=6.1u ps=11.9u
-XMR va va vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=0.76u ps=6.4u
+* MA = 1.88 x MR, 2 um fingers; 2 to 31 uA keeps MA below 0.5 uA/um, so its gm3 still rises with code
+XMA x ga s vss sg13_lv_nmos w=64u l=0.13u ng=32 ad=12.2p as=12.8p pd=76.2u ps=80.8u
+XMR va va vss vss sg13_lv_nmos w=34u l=0.13u ng=17 ad=6.76p as=6.76p pd=42.8u ps=42.8u
 
 * MAIN BIAS REPLICA
-* one 2 um finger against M1's twenty: M1 carries 20 x I(vb)
-XMB vb vb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* MB sits at its own Vgs and M1 near 0.4 V, so MB is cut to 0.86 um to keep M1 at 20 x I(vb) at tt
+XMB vb vb vss vss sg13_lv_nmos w=0.86u l=0.13u ng=1 ad=0.292p as=0.292p pd=2.4u ps=2.4u
 
 * TRIM DAC
 * 0.5 uA units mirrored from the reference diode at idac (four units, 2 uA sunk by bias_cgm)

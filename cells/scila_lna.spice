@@ -2,8 +2,9 @@
 .subckt scila_lna rf_in rf_out bias_en t0 t1 t2 t3 t4 vdd vss
 
 * OFF-CORE INDUCTORS
-XLG rf_in gin inductor_q10 l=2.1n
-XLS s vss inductor_q10 l=0.7n
+* The loop capacitance is near 180 fF, so Lg is still large and its loss leads the noise figure.
+XLG rf_in gin inductor_q10 l=5.3n
+XLS s vss inductor_q10 l=0.42n
 XLD vdd d inductor_q10 l=1.2n
 
 XSTAGE gin d s vb idac t0 t1 t2 t3 t4 vdd vss lna_stage

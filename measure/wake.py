@@ -32,3 +32,12 @@ def value_at(time, value, when):
     if not time[0] <= when <= time[-1]:
         raise MeasureError(f"{when:g} s is outside the wave")
     return float(np.interp(when, time, value))
+
+
+def window_mean(time, value, start, stop, samples=4096):
+    """Mean of value over [start, stop], which removes a tone of whole periods in the window."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the wave")
+    grid = start + (stop - start) * np.arange(samples) / samples
+    return float(np.mean(np.interp(grid, time, value)))

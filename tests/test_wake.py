@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError
-from measure.wake import first_rise, tone_gain_db, value_at
+from measure.wake import first_rise, tone_gain_db, value_at, window_mean
 
 FREQ = 5.5e9
 
@@ -49,3 +49,15 @@ def test_rise_after_a_time():
 def test_value_outside_wave_fails():
     with pytest.raises(MeasureError):
         value_at([0, 1], [0, 1], 2)
+
+
+def test_window_mean_removes_whole_periods_of_a_tone():
+    time, source, _ = waves(1.0)
+    assert window_mean(time, 2.0 + source, 5e-9, 25e-9) == pytest.approx(2.0, abs=1e-6)
+    assert window_mean(time, 2.0 * (time > 15e-9), 5e-9, 25e-9) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_window_mean_outside_wave_fails():
+    time, source, _ = waves(1.0)
+    with pytest.raises(MeasureError):
+        window_mean(time, source, 20e-9, 40e-9)

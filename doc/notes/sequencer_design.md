@@ -1,0 +1,69 @@
+# wake_seq design notes
+
+## Logic
+
+wake_seq wakes the macro from en and holds the trim code.
+en is an active-low asynchronous clear of every register, and it is released into the clk domain through a two-stage synchroniser.
+The kit's integrated clock gate sg13g2_lgcp_1, enabled by the synchronised en, clocks every register after the synchroniser.
+While en is low only the synchroniser and the clock gate's input see clk.
+
+| register | width | cleared to | function |
+|---|---|---|---|
+| en_meta, en_sync | 1 + 1 | 0 | synchroniser on clk |
+| bias_en | 1 | 0 | set on the first gated clock |
+| count | 5 | 0 | settle count of 16 gated clocks after bias_en |
+| trim | 5 | 0 | loads fuse[4:0] on every clock of the count, then holds |
+| ready | 1 | 0 | set at the end of the count |
+
+| port | direction | description |
+|---|---|---|
+| clk | in | 20 MHz, may run while en is low |
+| en | in | enable, active-low clear, asynchronous to clk |
+| fuse[4:0] | in | trim code, static while enabled |
+| bias_en | out | enables bias_cgm |
+| trim[4:0] | out | DAC code to lna_core |
+| ready | out | gain and trim settled |
+
+After en rises, bias_en rises on the third rising clk edge and ready on the nineteenth, which is 0.91 us after en at 20 MHz.
+The trim register follows fuse from the fourth edge to the nineteenth.
+
+## Build
+
+`make seq` builds into build/seq from the RTL and the kit:
+
+- Yosys (read_slang) maps wake_seq onto the typical Liberty of sg13g2_stdcell, with sg13g2_lgcp_1 kept as instantiated, and constants on tie cells;
+- rtl/cells_spice.py writes the subcircuit wake_seq_cells (ports clk, en, fuse0 to fuse4, bias_en, trim0 to trim4, ready, vdd, vss) from the Yosys netlist, in the pin order of the kit's cell SPICE;
+- Icarus compiles the RTL with the kit's own model of sg13g2_lgcp_1 into wake_seq.vvp for d_cosim.
+
+The netlist includes nothing. The deck includes the kit's cell SPICE, or signoff supplies it.
+The mapped design holds 35 cells, 14 of them sg13g2_dfrbpq_1.
+
+## Co-simulation
+
+The subcircuit wake_seq_cosim holds the RTL in d_cosim (Icarus) behind one input vector (clk, en, fuse4 to fuse0) and one output vector (bias_en, trim4 to trim0, ready).
+Bridges and the RTL each have explicit delays (10 ps in, 10 ps through, 50 ps edges out), and sg13g2_buf_1 cells drive the analog pins.
+The .model line names the module as $ROOT/build/seq/wake_seq.vvp, and signoff links that file into each run folder.
+
+## Checks
+
+- Icarus, RTL with every register unknown and en low: every output is 0 before the first clock, bias_en rises on edge 3 and ready on edge 19 after en, trim equals fuse, later fuse changes are ignored, and en low clears everything.
+- Yosys synthesis passes `check -assert`.
+- A cosim deck at tt (clk and en through 50 ohm with 1 ns edges, fuse code 10110): bias_en rises 2.5 clocks and ready 18.5 clocks after en crosses mid-supply, and t4 to t0 read 10110.
+
+## Problems met
+
+- Icarus stops on the kit's whole Verilog library ("ifnone with an edge-sensitive path is not supported").
+  The build cuts the module sg13g2_lgcp_1 and its latch primitive out of the kit's files into build/seq instead.
+- In the first cosim run, bias_en rose one clock and ready 8.5 clocks after en, because the adc_bridge's unknown state between in_low and in_high reached Icarus as an extra clock edge.
+  Both thresholds now sit at vdd/2, and the count runs at the clock rate.
+
+## Supply current
+
+The supply bench runs scila_lna with the synthesised sequencer as kit standard-cell transistors.
+en is held low for 0.7 us with clk running at 20 MHz, then the sequencer wakes the macro.
+The powered-down current is the average over ten clock periods from 0.2 us, and the enabled current the average over five periods from 1.9 us, after ready.
+The sequencer is fed from a source of its own at the same level, so its share is printed as ipd_logic_ua.
+At ff and 85 C the sequencer draws more than its 1.5 uA share of the powered-down budget, and the macro as a whole stays under the 5 uA row.
+
+The first runs at -40 C stopped with "timestep too small" on the clk net a few clock edges after en rose.
+A 100 fF pin and wire estimate on clk fixed it.
