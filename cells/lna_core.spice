@@ -8,7 +8,7 @@ XM1A x g s vss sg13_lv_nmos w=10u l=0.13u ng=8 ad=1.9p as=2.28p pd=13u ps=16.1u
 XM1B x g s vss sg13_lv_nmos w=10u l=0.13u ng=8 ad=1.9p as=2.28p pd=13u ps=16.1u
 
 * CASCODE, TWO HALVES
-* 120 um lifts x to about 0.47 V, so M1 keeps its drain clear of triode under the swing at x
+* 120 um lifts x to about 0.5 V, so M1 keeps its drain clear of triode under the swing at x
 XM2A d vcas_a x vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=12p as=12p pd=76u ps=76u
 XM2B d vcas_b x vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=12p as=12p pd=76u ps=76u
 

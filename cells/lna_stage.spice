@@ -8,18 +8,18 @@ XCORE d g s ga vcas vcas vb va idac t0 t1 t2 t3 t4 vdd vss lna_core
 XCB in g cap_cmim w=36.5u l=36.5u
 * 20 kohm keeps Rg's noise current below M1's own at the gate
 XRG vb g vss rhigh w=0.5u l=7.3u
-* about 70 fF lowers the input Q, so M1's vgs and MA's gate swing fall by about 2 dB
+* about 65 fF lowers the input Q, so M1's vgs and MA's gate swing fall by about 2 dB
 XCEX g s cap_cmim w=6.5u l=6.5u
 
 * AUXILIARY GATE COUPLING
 * about 490 fF, four times MA's gate capacitance, for k near 0.86
 XCC g ga cap_cmim w=18u l=18u
-* 100 kohm with Cc gives 50 ns, settled long before ready
-XRA va ga vss rhigh w=0.5u l=36.6u
+* 20 kohm: g's rise kicks ga up through Cc, and Ra must drain that within a few tens of ns
+XRA va ga vss rhigh w=0.5u l=7.3u
 
 * TANK
 XCT d vdd cap_cmim w=20u l=20u
-* about 520 ohm across Ld wins back the gain given up at the input
+* about 500 ohm across Ld wins back the gain given up at the input
 XRT d vdd vss rppd w=2u l=3u
 
 * CASCODE BYPASS

@@ -2,7 +2,7 @@
 .subckt scila_lna rf_in rf_out bias_en t0 t1 t2 t3 t4 vdd vss
 
 * OFF-CORE INDUCTORS
-* The loop capacitance is near 180 fF, so Lg is still large and its loss leads the noise figure.
+* The loop capacitance is near 165 fF, so Lg is still large and its loss leads the noise figure.
 XLG rf_in gin inductor_q10 l=5.3n
 XLS s vss inductor_q10 l=0.42n
 XLD vdd d inductor_q10 l=1.2n

@@ -50,3 +50,7 @@ The weighted gm3 rises with code at every step at all three corners. At tt it ru
 - **M1 carried 16 x I(vb), not 20 x.** MB is diode-connected near 0.9 V while M1's drain sits near 0.4 V, and the short-channel output conductance made up the difference. MB was narrowed to 0.86 um, which gives 3.7 mA with bias_cgm at tt (ac bench at tt, 27 C).
 - **No null with a 48 um MA.** At up to 0.6 uA/um MA was past its gm3 peak, so the weighted gm3 flattened near -0.09 A/V^3 and never crossed zero against a 28 um M1 (DC sweep at tt). A wider MA in weak inversion (160 um) cancelled, but its gate capacitance of about 200 fF pushed Zin to 80 + j73 ohm. M1 was narrowed to 20 um, which halves its gm3 magnitude, and MA became 64 um.
 - **A large Cex cost gain and noise.** In tuning runs with a 28 um M1, a 48 um MA and a stand-in follower, each matched to 50 ohm, a Cex of 150 fF gave 16.7 dB from the port to d and a noise figure of 4.3 dB, against 20.2 dB and 3.4 dB with 55 fF, because the real part then needs a larger Ls. The small loop trades that for Lg's loss.
+
+## Second pass on linearity
+
+The IIP3 at the trimmed code was -7.37 dBm at tt and 27 C and -9.02 dBm at -40 C, flat within 0.1 dB over the codes. The cause was M1 sitting at the edge of triode under the swing at x, together with the gate swing of a Q near 2 input loop, not MA's higher-order terms. The cascode was widened to 120 um, Cex raised to about 65 fF, Lg and Ls moved to 5.3 and 0.42 nH, and the tank resistor raised to about 500 ohm. The IIP3 is now -5.78 dBm at tt and 27 C and -7.54 dBm at -40 C (`signoff sim signoff/scila.toml iip3 --corner tt --samples 0`), at the same gain. The attempts and the probe results are in the note on RF stage linearity.

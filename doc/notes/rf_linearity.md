@@ -1,6 +1,6 @@
 # RF stage linearity
 
-The stage now has a 120 um cascode, a 70 fF Cex and a 520 ohm tank resistor, with Lg at 5.3 nH and Ls at 0.42 nH. M1 and MA are unchanged from the first cut. The loop capacitance is near 180 fF, which lowers the input Q, so M1's vgs falls from 42 to 33 mV per tone and MA's gate swing from 36 to 28 mV at tt and 27 C. The tank resistor wins back the gain lost at the input. The wider cascode lifts x from 0.43 to about 0.47 V and takes the swing at x from 23 to 18 mV per tone.
+The stage now has a 120 um cascode, a 65 fF Cex and a 500 ohm tank resistor, with Lg at 5.3 nH and Ls at 0.42 nH. M1 and MA are unchanged from the first cut. The loop capacitance is near 165 fF, which lowers the input Q, so M1's vgs falls from 42 to 33 mV per tone and MA's gate swing from 36 to 28 mV at tt and 27 C. The tank resistor wins back the gain lost at the input. The wider cascode lifts x from 0.43 to 0.51 V and takes the swing at x from 23 to 18 mV per tone.
 
 | element | first cut | now | reason |
 |---|---|---|---|
@@ -29,11 +29,11 @@ All two-tone figures below are at tt and 27 C with -30 dBm tones. "At d" is refe
 |---|---|---|---|---|---|
 | 0 | none | 13.8 | -4.05 (code 0, -40 dBm tones) / -4.35 (code 17) / -4.69 (code 31, -40 dBm tones) | -7.37 | first cut |
 | 1 | M1 2 x 20 um, MB 1.72 um, rematched | 15.6 | -4.25 / -4.19 / -4.21 | -8.33 | M1's DC gm3 doubled to -0.18 A/V^3, the trim ran to code 31, rejected |
-| 2 | as 1, with M2 2 x 45 um | 16.0 | IM3 at d 2.6 dB below attempt 1 | not run | the trim null still out of range, rejected |
-| 3 | M2 2 x 30 um only | 14.1 | -3.7 (code 16) | -7.05 | kept as a part of attempt 4 |
-| 4 | M2 2 x 30 um, Cex 6.5 um, Rt 2 x 3 um, rematched | 13.8 | -1.19 / -1.02 / -1.21 | -5.75 | in the tree |
+| 2 | as 1, with M2 2 x 90 um | 16.0 | IM3 at d 2.6 dB below attempt 1 | not run | the trim null still out of range, rejected |
+| 3 | M2 2 x 60 um only | 14.1 | -3.7 (code 16) | -7.05 | kept as a part of attempt 4 |
+| 4 | M2 2 x 60 um, Cex 6.5 um, Rt 2 x 3 um, Lg 5.3 nH, Ls 0.42 nH | 13.8 | -1.19 / -1.02 / -1.21 | -5.75 | in the tree |
 
-Attempt 4 gains 3.3 dB at d and 1.6 dB at rf_out at the same gain. The IIP3 is still flat with code within 0.2 dB, so the trim does not yet matter. Its best code is near 16 and the bench trims to code 9 at tt. The buffer now sets the overall figure. It is about -8.6 dBm port-referred against -1.0 dBm for the front end.
+Attempt 4 gains 3.3 dB at d and 1.6 dB at rf_out at the same gain. The IIP3 is still flat with code within 0.2 dB, so the trim does not yet matter. Its best code is near 16 and the bench trims to code 9 at tt. The buffer now sets the overall figure. Adding the intercepts as powers, it is about -4.0 dBm port-referred against -1.0 dBm for the front end.
 
 ## Results
 
@@ -44,13 +44,15 @@ The cells in the tree were run with `signoff sim signoff/scila.toml BENCH --corn
 | tt, 27 C | 13.76 | -32.7 | 3.74 | 94.9 | -5.78 (9) | -5.74 |
 | tt, -40 C | 13.17 | -33.9 | 3.25 | 105 | -7.54 (9) | -7.54 |
 | tt, 85 C | 13.32 | -27.3 | 4.40 | 94.8 | -4.50 (9) | -4.44 |
-| ss, -40 C | | | | | -7.26 (6) | -7.13 |
-| ss, 85 C | | | | | -3.59 (6) | -3.13 |
-| ff, -40 C | | | | | | |
-| ff, 85 C | | | | | | |
+| ss, -40 C | 10.01 | -22.7 | 4.21 | 144 | -7.26 (6) | -7.13 |
+| ss, 85 C | 9.76 | -23.9 | 5.51 | 138 | -3.59 (6) | -3.13 |
+| ff, -40 C | 15.00 | -23.4 | 2.82 | 81.8 | -7.01 (10) | -7.05 |
+| ff, 85 C | 15.04 | -19.9 | 3.98 | 73.3 | -4.29 (10) | -4.33 |
+
+Every IIP3 row now holds, with -7.54 dBm at tt and -40 C the worst. The trimmed codes (9 at tt, 6 at ss, 10 at ff) lie inside 4 to 27. The gain row still fails at ss, and by 0.6 to 0.7 dB more than in the first cut, because the higher tank resistance makes the cap_cmim detuning at ss cost more (the gain at d peaks near 5.14 GHz there). The noise row still fails at ss and 85 C (5.51 dB).
 
 ## Open items
 
-- The trim stays flat because M1's RF IM3 is set by the swing at x, not by its DC gm3. A null that the DC search can find needs M1 clear of triode at the swing, so the RF and DC nulls meet. A taller supply for the cascode gates, or a cascode with a lower threshold, would do that without widening M1.
+- The trim stays flat because M1's RF IM3 is set by the swing at x, not by its DC gm3. A null that the DC search can find needs M1 clear of triode at the swing, so the RF and DC nulls meet. A wider M1 at lower density with a stronger MA (a narrower MR) is the next step to try.
 - A wider M1 (attempt 1) lowers vgs at the same gain but doubles its DC gm3, which MA cannot null with the present MR ratio.
-- The buffer's share, about -8.6 dBm port-referred, now limits the macro.
+- The buffer's share, about -4.0 dBm port-referred, now limits the macro.

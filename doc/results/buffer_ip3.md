@@ -9,6 +9,6 @@ The port-referred figure assumes 18.5 dB of voltage gain from the 50 ohm port to
 
 | corner | vdd (V) | temp (C) | gain d to load (dB) | tone at d (dBm, 50 ohm) | IIP3 at d (dBm) | IIP3 at the port (dBm) |
 |---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | -4.74 | -11.56 | 14.04 | -4.46 |
-| ss | 1.08 | -40 | -4.83 | -11.57 | 11.86 | -6.64 |
-| ff | 1.32 | 85 | -4.80 | -11.55 | 14.77 | -3.73 |
+| tt | 1.2 | 27 | -4.38 | -11.57 | 15.82 | -2.68 |
+| ss | 1.08 | -40 | -4.44 | -11.58 | 13.51 | -4.99 |
+| ff | 1.32 | 85 | -4.41 | -11.56 | 16.47 | -2.03 |
