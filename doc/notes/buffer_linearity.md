@@ -41,15 +41,18 @@ Both budget figures are still missed:
 - the gain misses -3 dB by 1.4 dB;
 - the IIP3 misses the 0 dBm share by 2.7 dB at tt and by 5.0 dB at ss and -40 C.
 
-The supply bench (`signoff sim signoff/scila.toml supply --corner tt --at temp=27,85`) gives the figures of the table below, which also carry the core as it stands in the tree.
+The supply bench gives the figures below (`signoff sim signoff/scila.toml supply --corner tt --at temp=27,85`, and `--corner ff --at temp=85` for the powered-down row). They carry the core as it stands in the tree, so the rows before and after differ by more than the buffer.
 
 | condition | idd (mA) | ipd (uA) |
 |---|---|---|
-| tt, 27 C, before | 6.16 | 1.04 |
-| tt, 85 C, before | 7.55 | 1.41 |
-| tt, 27 C | SUPPLY_TT27_IDD | SUPPLY_TT27_IPD |
-| tt, 85 C | SUPPLY_TT85_IDD | SUPPLY_TT85_IPD |
-| ff, 85 C | | SUPPLY_FF85_IPD |
+| tt, 27 C, first-pass buffer | 6.16 | 1.04 |
+| tt, 85 C, first-pass buffer | 7.55 | 1.41 |
+| tt, 27 C | 6.89 | 1.05 |
+| tt, 85 C | 8.57 | 1.54 |
+| ff, 1.32 V, 85 C | 11.47 | 3.82 |
+
+The buffer adds about 0.7 mA at 27 C and 1.0 mA at 85 C, because the reference rises with temperature. This leaves 0.43 mA below 9 mA at 85 C.
+At ff, 1.32 V and 85 C the powered-down current is 3.82 uA, of which 1.34 uA is analog. That is above the 1.0 uA analog share, though within the 5 uA row. The wider sink leaks more while its gate is held at vss, so part of the excess is the buffer's.
 
 ## Attempts
 
