@@ -12,9 +12,13 @@ vground vss 0 dc 0
 
 * CLOCK AND ENABLE
 * en stays low for the first 0.7 us, then the sequencer wakes the macro
+* The clock arrives through a kit buffer on its own supply, as from the MCU's clock tree.
+* With a source and resistor alone the step control stalled on clk at -40 C.
 vclk clk_drive 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
-rclk clk_drive clk 100
-* pin and wire estimate; without it the step control stalled on clk at -40 C
+vclock_supply clock_vdd 0 dc {vdd}
+rclk clk_drive clk_source 100
+xclock clk clk_source clock_vdd vss sg13g2_buf_2
+* pin and wire estimate
 cclk clk vss 100f
 ven en_drive 0 pwl(0 0 0.7u 0 0.7002u {vdd})
 ren en_drive en 1k

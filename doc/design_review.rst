@@ -75,13 +75,13 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 13
      - The trim found at each corner's own supply is never tested at another supply, so drain-induced threshold shift in MA after fusing goes unseen.
      - high
-     - The code is found at 1.2 V and 27 C at every process corner and sample, then held while IIP3 is measured at the corner's own supply and temperature.
+     - The code is found at 1.2 V and 27 C at every process corner and sample, then held while IIP3 is measured at the corner's own supply and temperature. In this netlist the search at 27 C gave the same code at 1.2 V as at the corner's supply (code 9 at ff and 1.32 V, code 5 at ss and 1.08 V), so the predicted three-code shift did not appear.
      - ``iip3`` bench, rows iip3 and iip3_mismatch
    * - 14
      - ready can rise while MA's gate is still settling through Ra and Cc, and the gain row hides it.
      - medium
-     - The top bench compares MA's current when ready rises with its final value, in trim steps.
-     - project row ma_settle (``top`` bench)
+     - The case held: with Ra at 100 kohm, MA was 3.2 trim steps high when ready rose at ss and -40 C, while the gain was within 0.02 dB. Ra is now 20 kohm, and the top bench compares MA's current when ready rises with its final value, in trim steps.
+     - project row ma_settle (``top`` bench), 0.14 steps at ss and -40 C
    * - 15
      - A model whose a3 holds only the cancelled input device reports IIP3 about 10 dB too good.
      - medium

@@ -37,7 +37,7 @@ Attempt 4 gains 3.3 dB at d and 1.6 dB at rf_out at the same gain. The IIP3 is s
 
 ## Results
 
-The cells in the tree were run with `signoff sim signoff/scila.toml BENCH --corner C`, with `--at temp=27` for tt at 27 C and `--samples 0` for iip3. Gain and S11 are the worse of codes 0 and 31.
+The cells were run with `signoff sim signoff/scila.toml BENCH --corner C`, with `--at temp=27` for tt at 27 C and `--samples 0` for iip3. Gain and S11 are the worse of codes 0 and 31. These runs came before the buffer's second pass and the change of Ra to 20 kohm, so the IIP3 figures here are lower than the current ones in the README.
 
 | corner, temperature | gain_db | s11_db | nf_db | k_min | iip3_dbm (code) | iip3_mid_dbm |
 |---|---|---|---|---|---|---|

@@ -67,3 +67,5 @@ At ff and 85 C the sequencer draws more than its 1.5 uA share of the powered-dow
 
 The first runs at -40 C stopped with "timestep too small" on the clk net a few clock edges after en rose.
 A 100 fF pin and wire estimate on clk fixed it.
+
+The 100 fF estimate was not enough: in a whole sign-off run the supply bench at tt and -40 C stopped again with "timestep too small" on clk, at a falling clock edge 1.34 us into the run (`signoff run signoff/scila.toml`). Slower edges (2 ns) and `maxord=2` stalled at the same node. The clock now reaches the sequencer through a kit buffer (sg13g2_buf_2) on a supply of its own, as it would from the MCU's clock tree, and that run completes (ipd_ua 0.86, idd_ma 4.90 at tt and -40 C, a plain ngspice run of the same deck).
