@@ -23,9 +23,10 @@ XPV nc np vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7
 XNV nc nc vss vss sg13_lv_nmos w=1u l=5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * OUTPUT MIRRORS
-* 19 fingers give 190 uA into vb, 10 give 100 uA into ibuf
+* 19 fingers give 190 uA into vb, 12 give 120 uA into ibuf
+* The buffer takes 12 fingers, not 10, because its current sets the IIP3 at ss and -40 C.
 XPB vb np vdd vdd sg13_lv_pmos w=152u l=1u ng=19 ad=27.2p as=27.2p pd=22.8u ps=22.8u
-XPF ibuf np vdd vdd sg13_lv_pmos w=80u l=1u ng=10 ad=13.6p as=16.3p pd=3.4u ps=36.1u
+XPF ibuf np vdd vdd sg13_lv_pmos w=96u l=1u ng=12 ad=16.3p as=19p pd=4.08u ps=36.8u
 * five diode fingers in series sink 1/20 of the branch, 2 uA
 XND0 idac nb sd1 vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XND1 sd1 nb sd2 vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -18,7 +18,8 @@ XCC g ga cap_cmim w=18u l=18u
 XRA va ga vss rhigh w=0.5u l=7.3u
 
 * TANK
-XCT d vdd cap_cmim w=20u l=20u
+* Centred near 5.6 GHz at tt, so the wcs capacitors at ss pull the peak towards 5.5 GHz, not below it
+XCT d vdd cap_cmim w=18.5u l=18.5u
 * about 500 ohm across Ld wins back the gain given up at the input
 XRT d vdd vss rppd w=2u l=3u
 

@@ -3,7 +3,8 @@
 
 * OFF-CORE INDUCTORS
 * The loop capacitance is near 165 fF, so Lg is still large and its loss leads the noise figure.
-XLG rf_in gin inductor_q10 l=5.3n
+* 5.0 nH puts the input resonance a little above 5.5 GHz at tt for the same reason as the tank.
+XLG rf_in gin inductor_q10 l=5n
 XLS s vss inductor_q10 l=0.42n
 XLD vdd d inductor_q10 l=1.2n
 

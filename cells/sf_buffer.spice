@@ -13,7 +13,7 @@ XRSF in g vss rppd w=2u l=0.8u
 XMF s g vdd vss sg13_lv_nmos w=48u l=0.13u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u
 
 * CURRENT SINK
-* 1:28 mirror of the 100 uA reference, 2.6 mA at tt
+* 1:28 mirror of the 120 uA reference, about 3.1 mA at tt
 * 84 um trades drain capacitance on s (tt) against the saturation margin at ss and -40 C
 XMS s ib vss vss sg13_lv_nmos w=84u l=0.5u ng=42 ad=15.96p as=16.56p pd=99.96u ps=104.6u
 XMD ib ib vss vss sg13_lv_nmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u

@@ -28,3 +28,8 @@ With en low, XD1 and XD6 pull np and idac to vdd, and XD2 to XD5 pull nb, the ca
 
 ## Settling
 At ss and -40 C the reference's outputs are within 1% of their final values 150 ns after en. M1's current lags behind vb through Rg and the gate capacitance (a time constant near 110 ns at ss and -40 C). It is still 2.7% short 0.6 us after en.
+
+## Open
+The startup deck holds the ramp, the enable step and the forced run in one circuit, and its first operating point converges only through ngspice's transient fallback (dynamic gmin, true gmin and source stepping all fail; run log of `signoff run signoff/scila.toml`, startup at tt and -40 C). The forced run's state then comes from that fallback with the nodesets as starting values, not from a plain operating point. Its currents agree with the other two cases within 3%, but the forced run should move to a deck of its own whose operating point converges directly.
+
+The ibuf column above is for the first cut's ten fingers. XPF now has twelve, so ibuf is about 120 uA at tt and 27 C and the other ibuf figures scale by 1.2 (doc/notes/rf_slow_corner.md).
