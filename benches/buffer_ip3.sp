@@ -6,7 +6,7 @@ sf_buffer two-tone IIP3 into the mixer load
 .param f1=5.45g f2=5.55g
 
 VDD vdd 0 {vdd}
-IREF vdd ib 100u
+IREF vdd ib 120u
 VT1 t1 vdd dc 0 ac 1 sin(0 {tone} {f1} 0 0 90)
 VT2 t2 t1 dc 0 sin(0 {tone} {f2} 0 0 90)
 RSRC t2 d 50

@@ -18,32 +18,32 @@ Scila is a 5.5 GHz low-noise amplifier hard macro for the 5 GHz ISM receiver of 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet, so nothing is extracted, and the model is not built). All come from one `signoff run signoff/scila.toml` on the committed netlist, which ended SIGNOFF OPEN, except the supply current at 27 C, which is from `signoff sim signoff/scila.toml supply --corner tt`. Corners are tt (1.2 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), each at -40 and 85 C, plus tt at 27 C where a row asks for it.
+Every figure below is from the schematic (no layout is drawn yet, so nothing is extracted, and the model is not built). All come from one `signoff run signoff/scila.toml` on the committed netlist, which ended SIGNOFF OPEN once signoff/pending held its misses. Corners are tt (1.2 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), each at -40 and 85 C, plus tt at 27 C where a row asks for it.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| gain, port to mixer load | >= 12 dB | 13.41 dB (-40 C), 13.54 dB (85 C) | 10.16 dB | ss, 85 C | missed |
-| NF | <= 4.5 dB | 3.71 dB (27 C) | 5.43 dB | ss, 85 C | missed |
-| IIP3 at the trimmed code | >= -8 dBm | -4.37 dBm at code 9 (27 C) | -6.25 dBm | ss, -40 C | met |
-| IIP3 at mid-code (printed) | | -4.36 dBm (27 C) | | | |
-| IIP3 under mismatch, 8 samples | >= -8 dBm | | -4.54 dBm | tt, sample 4 | met |
-| S11 | <= -8 dB | -33.5 dB (-40 C), -26.8 dB (85 C) | -19.5 dB | ff, 85 C | met |
-| stability factor K, 0.1 to 20 GHz | > 1 | 90 (85 C) | 71 | ff, 85 C | met |
-| gain 1 us after en, distance from final | <= 1 dB | 0.0000 dB (27 C) | 0.0042 dB | ss, -40 C | met |
-| supply current, enabled | <= 10 mA at tt | 4.90, 6.89, 8.57 mA (-40, 27, 85 C) | 8.57 mA | tt, 85 C | met |
+| gain, port to mixer load | >= 12 dB | 14.55 dB (-40 C), 14.36 dB (85 C) | 12.52 dB | ss, 85 C | met |
+| NF | <= 4.5 dB | 3.67 dB (27 C) | 5.03 dB | ss, 85 C | missed |
+| IIP3 at the trimmed code | >= -8 dBm | -4.58 dBm at code 9 (27 C) | -7.18 dBm | ss, -40 C | met |
+| IIP3 at mid-code (printed) | | -4.55 dBm (27 C) | | | |
+| IIP3 under mismatch, 8 samples | >= -8 dBm | | -4.67 dBm | tt, sample 2 | met |
+| S11 | <= -8 dB | -18.7 dB (-40 C), -15.9 dB (85 C) | -12.7 dB | ff, 85 C | met |
+| stability factor K, 0.1 to 20 GHz | > 1 | 82 (85 C) | 64 | ff, 85 C | met |
+| gain 1 us after en, distance from final | <= 1 dB | 0.0001 dB (-40 C) | 0.0045 dB | ss, -40 C | met |
+| supply current, enabled | <= 10 mA at tt | 5.26, 7.40, 9.21 mA (-40, 27, 85 C) | 9.21 mA | tt, 85 C | met |
 | supply current, powered down | <= 5 uA at ff, 85 C | 0.92 uA (27 C) | 2.93 uA | ff, 85 C | met |
-| start-up current ratio | 0.9 to 1.1 | 0.996 (-40 C) | 0.974 | ss, -40 C | met |
-| whole circuit gain after ready, tt | >= 12 dB | 13.57 dB (27 C) | | | met |
-| whole circuit gain after ready | >= 12 dB | 13.04 dB (-40 C) | 9.66 dB | ss, 85 C | missed |
-| MA current at ready, distance from final (own row) | <= 1 trim step | 0.002 steps | 0.14 steps | ss, -40 C | met |
+| start-up current ratio | 0.9 to 1.1 | 0.996 (-40 C) | 0.973 | ss, -40 C | met |
+| whole circuit gain after ready, tt | >= 12 dB | 14.97 dB (27 C) | | | met |
+| whole circuit gain after ready | >= 12 dB | 14.51 dB (-40 C) | 12.29 dB | ss, 85 C | met |
+| MA current at ready, distance from final (own row) | <= 1 trim step | 0.009 steps (-40 C) | 0.14 steps | ss, -40 C | met |
 | model gain against the core | <= 0.5 dB | | | | not built |
 | logic bench, reset test, flow slack and routing | | | | | not built |
-| IIP3, stretch | >= -3 dBm at tt | -4.37 dBm | | | missed (gates nothing) |
-| NF, stretch | <= 3.5 dB at tt | 3.71 dB | | | missed (gates nothing) |
+| IIP3, stretch | >= -3 dBm at tt | -4.58 dBm | | | missed (gates nothing) |
+| NF, stretch | <= 3.5 dB at tt | 3.67 dB | | | missed (gates nothing) |
 
-Every miss and every part not built stands in signoff/pending with its reason. The gain misses at ss come from the bias (M1 carries about half its tt current at ss and -40 C), the tank detuning with the wcs capacitors, and the buffer's -4.4 dB. The enabled current is 11.5 mA at ff and 85 C, which no row bounds.
+Every miss and every part not built stands in signoff/pending with its reason. The NF miss at ss and 85 C comes from Lg's loss and the buffer, and the noise rises with temperature at every corner. The tank and the input are tuned a little above 5.5 GHz at tt, so that the wcs capacitors at ss land near 5.4 GHz (doc/notes/rf_slow_corner.md). The enabled current is 12.3 mA at ff and 85 C, which no row bounds.
 
-The gm3 cancellation does not yet set the IIP3. `make iip3-sweep` (doc/results/iip3_sweep.md) shows the two-tone IIP3 at tt and 27 C within 0.3 dB over all 32 codes, so the trimmed code (9) and the best (17) differ by 8 LSB but only 0.01 dB. The front end's distortion comes mostly from the swing at M1's drain, which the DC search does not see (doc/notes/rf_linearity.md), and the buffer's share is near -2.7 dBm at the port (doc/results/buffer_ip3.md).
+The gm3 cancellation does not yet set the IIP3. `make iip3-sweep` (doc/results/iip3_sweep.md) shows the two-tone IIP3 at tt and 27 C within 0.3 dB over all 32 codes, so the trimmed code (9) and the best (15) differ by 6 LSB but only 0.02 dB. The front end's distortion comes mostly from the swing at M1's drain, which the DC search does not see (doc/notes/rf_linearity.md), and the buffer's share sets most of the rest (doc/results/buffer_ip3.md).
 
 ## Using it
 
@@ -76,7 +76,7 @@ ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, Yosys with
 
 ## Run time
 
-The whole `signoff run signoff/scila.toml` took 8.0 minutes of wall time and 48 CPU-minutes on 8 cores (`time signoff run signoff/scila.toml`). The CPU time of one run of each bench was measured at tt with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt` (`--samples 0` for iip3), divided by the runs it made.
+The whole `signoff run signoff/scila.toml` took 7.3 minutes of wall time and 44 CPU-minutes on 8 cores (`time signoff run signoff/scila.toml`). The CPU time of one run of each bench was measured at tt with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt` (`--samples 0` for iip3), divided by the runs it made, on the netlist just before the last retune of the tank and the buffer reference.
 
 | bench | CPU per run | runs in a whole sign-off | plan |
 |---|---|---|---|
