@@ -2,20 +2,23 @@ Scila supply current, enabled and powered down with the clock running
 .include cells/lna_stage.spice
 .include cells/scila_lna.spice
 .include $ROOT/build/seq/wake_seq_cells.spice
-.option method=gear
+* trtol=1 keeps the step control off a stall at clock edges at ss and -40 C
+.option method=gear trtol=1
 
 * SUPPLY
 * The sequencer has a source of its own at the same level, to show its share of the current.
-vsupply vdd 0 dc {vdd}
-vlogic vdd_logic 0 dc {vdd}
+* Every supply ramps up in 50 ns with en low, as the datasheet asks, because the operating
+* point of the whole circuit at full supply failed to converge at ss and -40 C.
+vsupply vdd 0 pwl(0 0 50n {vdd})
+vlogic vdd_logic 0 pwl(0 0 50n {vdd})
 vground vss 0 dc 0
 
 * CLOCK AND ENABLE
 * en stays low for the first 0.7 us, then the sequencer wakes the macro
 * The clock arrives through a kit buffer on its own supply, as from the MCU's clock tree.
 * With a source and resistor alone the step control stalled on clk at -40 C.
-vclk clk_drive 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
-vclock_supply clock_vdd 0 dc {vdd}
+vclk clk_drive 0 pulse(0 {vdd} 110n 1n 1n 24n 50n)
+vclock_supply clock_vdd 0 pwl(0 0 50n {vdd})
 rclk clk_drive clk_source 100
 xclock clk clk_source clock_vdd vss sg13g2_buf_2
 * pin and wire estimate
@@ -25,7 +28,7 @@ ren en_drive en 1k
 
 * FUSES AT CODE 16
 * fed from their own source, so that vsupply carries only the macro's current
-vfuse fuse_high 0 dc {vdd}
+vfuse fuse_high 0 pwl(0 0 50n {vdd})
 rfuse0 fuse0 vss 10k
 rfuse1 fuse1 vss 10k
 rfuse2 fuse2 vss 10k

@@ -18,7 +18,7 @@ Scila is a 5.5 GHz low-noise amplifier hard macro for the 5 GHz ISM receiver of 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet, so nothing is extracted, and the model is not built). All come from one `signoff run signoff/scila.toml` on the committed netlist, which ended SIGNOFF OPEN once signoff/pending held its misses. Corners are tt (1.2 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), each at -40 and 85 C, plus tt at 27 C where a row asks for it.
+Every figure below is from the schematic (no layout is drawn yet, so nothing is extracted, and the model is not built). All come from one `signoff run signoff/scila.toml` on the committed netlist, which ended SIGNOFF OPEN once signoff/pending held its misses. The supply rows were run again after the supply bench began to ramp its supplies (`signoff sim signoff/scila.toml supply --corner tt`, and `--corner ff --at temp=85`), and their figures are from those runs. Corners are tt (1.2 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), each at -40 and 85 C, plus tt at 27 C where a row asks for it.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Every figure below is from the schematic (no layout is drawn yet, so nothing is 
 | stability factor K, 0.1 to 20 GHz | > 1 | 82 (85 C) | 64 | ff, 85 C | met |
 | gain 1 us after en, distance from final | <= 1 dB | 0.0001 dB (-40 C) | 0.0045 dB | ss, -40 C | met |
 | supply current, enabled | <= 10 mA at tt | 5.26, 7.40, 9.21 mA (-40, 27, 85 C) | 9.21 mA | tt, 85 C | met |
-| supply current, powered down | <= 5 uA at ff, 85 C | 0.92 uA (27 C) | 2.93 uA | ff, 85 C | met |
+| supply current, powered down | <= 5 uA at ff, 85 C | 1.11 uA (27 C) | 3.18 uA | ff, 85 C | met |
 | start-up current ratio | 0.9 to 1.1 | 0.996 (-40 C) | 0.973 | ss, -40 C | met |
 | whole circuit gain after ready, tt | >= 12 dB | 14.97 dB (27 C) | | | met |
 | whole circuit gain after ready | >= 12 dB | 14.51 dB (-40 C) | 12.29 dB | ss, 85 C | met |

@@ -69,3 +69,5 @@ The first runs at -40 C stopped with "timestep too small" on the clk net a few c
 A 100 fF pin and wire estimate on clk fixed it.
 
 The 100 fF estimate was not enough: in a whole sign-off run the supply bench at tt and -40 C stopped again with "timestep too small" on clk, at a falling clock edge 1.34 us into the run (`signoff run signoff/scila.toml`). Slower edges (2 ns) and `maxord=2` stalled at the same node. The clock now reaches the sequencer through a kit buffer (sg13g2_buf_2) on a supply of its own, as it would from the MCU's clock tree, and that run completes (ipd_ua 0.86, idd_ma 4.90 at tt and -40 C, a plain ngspice run of the same deck).
+
+At ss and -40 C, a corner that no supply row asks for, the supply bench still stopped: the operating point of the whole circuit at full supply did not converge (gmin and source stepping and the transient fallback all failed), and once that was passed by ramping the supplies, the step control stalled at a clock edge 1.31 us into the run (`signoff sim signoff/scila.toml supply --corner ss`). Every supply now ramps up in 50 ns with en low, as the datasheet asks, the clock starts at 110 ns, and the deck sets `trtol=1`, a tighter truncation-error control than the default of 7. The run at ss and -40 C then completes (ipd_ua 0.91, idd_ma 3.85). A looser `reltol=1e-3` also completed, but was not taken.
