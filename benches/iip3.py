@@ -146,8 +146,8 @@ def weighting(code, log):
     return printed(output, "k")
 
 
-def sweep_control(name, k, main_only=False):
-    """Operating point, then the forcing closed and five offsets about it; writes NAME.txt."""
+def sweep_control(k, main_only=False):
+    """Operating point, then the forcing closed and five offsets about it."""
     ga_step = 0 if main_only else k
     lines = [
         probe_threshold(),
@@ -174,14 +174,14 @@ def sweep_control(name, k, main_only=False):
             "alter vforce_ga dc = vga",
             "op",
             f"let ix = {CASCODE_CURRENT}",
-            f"print ix",
+            "print ix",
         ]
     return "\n".join(lines)
 
 
 def net_gm3(code, k, log, main_only=False, vdd=TRIM_VDD, temp=TRIM_TEMP):
-    name = f"gm3_main" if main_only else f"gm3_code{code}"
-    text = deck(f"weighted gm3 at code {code}", code, sweep_control(name, k, main_only), vdd=vdd, temp=temp, precise=True)
+    name = "gm3_main" if main_only else f"gm3_code{code}"
+    text = deck(f"weighted gm3 at code {code}", code, sweep_control(k, main_only), vdd=vdd, temp=temp, precise=True)
     output = run(name, text, log)
     currents = re.findall(r"^ix\s*=\s*(\S+)", output, re.M)
     if len(currents) != 5:
@@ -189,7 +189,7 @@ def net_gm3(code, k, log, main_only=False, vdd=TRIM_VDD, temp=TRIM_TEMP):
     sweep = Path(env("SIGNOFF_DIR")) / f"{name}.txt"
     sweep.write_text("".join(f"{step * OFFSET_STEP:.6g} {current}\n" for step, current in zip((-2, -1, 0, 1, 2), currents)))
     try:
-        return gm3_from_file(sweep), output
+        return gm3_from_file(sweep)
     except MeasureError as error:
         raise BenchError(str(error))
 
@@ -199,7 +199,7 @@ def search(k, log):
     code = 0
     for bit in range(4, -1, -1):
         trial = code | 1 << bit
-        gm3, _ = net_gm3(trial, k, log)
+        gm3 = net_gm3(trial, k, log)
         keep = gm3 < 0
         log.write(f"\ntrim: code {trial:2d} weighted net gm3 {gm3:+.4e} A/V^3, bit {bit} {'kept' if keep else 'cleared'}\n")
         if keep:
@@ -234,7 +234,7 @@ def main():
         try:
             k = weighting(MID_CODE, log)
             code = search(k, log)
-            main_gm3, _ = net_gm3(MID_CODE, k, log, main_only=True, vdd=None, temp=None)
+            main_gm3 = net_gm3(MID_CODE, k, log, main_only=True, vdd=None, temp=None)
             trimmed = two_tone(code, log)
             middle = trimmed if code == MID_CODE else two_tone(MID_CODE, log)
         except (BenchError, subprocess.TimeoutExpired) as error:
