@@ -1,4 +1,8 @@
 * Scila ac bench: gain and S11 at 5.5 GHz, worse of codes 0 and 31
+* The leaves that a configuration may not list, replaced where it does
+.include $ROOT/cells/bias_cgm.spice
+.include $ROOT/cells/sf_buffer.spice
+.include $ROOT/cells/inductor_q10.spice
 .include $ROOT/cells/lna_stage.spice
 .include $ROOT/cells/scila_lna.spice
 .include $ROOT/benches/port_fixture.spice

@@ -1,5 +1,5 @@
 * LNA core: main and cascode devices, gm3 auxiliary, replicas, trim DAC
-.subckt lna_core d g s ga vcas_a vcas_b vb va idac t0 t1 t2 t3 t4 vdd vss
+.subckt lna_core d g s sa ga vcas_a vcas_b vb va idac t0 t1 t2 t3 t4 vdd vss
 
 * MAIN DEVICE, TWO HALVES
 * 20 um in all runs near 190 uA/um at 3.8 mA, four times the gm3 zero-crossing density,
@@ -14,7 +14,7 @@ XM2B d vcas_b x vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=12p as=12p pd=76u ps=76u
 
 * AUXILIARY DEVICE AND ITS REPLICA
 * MA = 1.88 x MR, 2 um fingers; 2 to 31 uA keeps MA below 0.5 uA/um, so its gm3 still rises with code
-XMA x ga s vss sg13_lv_nmos w=64u l=0.13u ng=32 ad=12.2p as=12.8p pd=76.2u ps=80.8u
+XMA x ga sa vss sg13_lv_nmos w=64u l=0.13u ng=32 ad=12.2p as=12.8p pd=76.2u ps=80.8u
 XMR va va vss vss sg13_lv_nmos w=34u l=0.13u ng=17 ad=6.76p as=6.76p pd=42.8u ps=42.8u
 
 * MAIN BIAS REPLICA

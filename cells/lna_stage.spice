@@ -1,7 +1,7 @@
 * LNA stage: core with coupling, bias feeds, tank capacitor and cascode bypass
 .subckt lna_stage in d s vb idac t0 t1 t2 t3 t4 vdd vss
 
-XCORE d g s ga vcas vcas vb va idac t0 t1 t2 t3 t4 vdd vss lna_core
+XCORE d g s s ga vcas vcas vb va idac t0 t1 t2 t3 t4 vdd vss lna_core
 
 * INPUT COUPLING AND GATE BIAS
 * 2 pF is part of the series resonance with Lg, 14 ohm at 5.5 GHz
