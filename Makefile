@@ -4,7 +4,7 @@ KIT_DIR := $(PDK_ROOT)/$(KIT)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check check-kit test signoff tables iip3-sweep clean
+.PHONY: all check check-kit test signoff tables iip3-sweep crossings clean
 
 all: check-kit seq
 
@@ -39,6 +39,9 @@ tables: all
 # RECORDS OUTSIDE CI
 iip3-sweep: all
 	$(PYTHON) benches/iip3_sweep.py
+
+crossings: all
+	$(PYTHON) crossings/run.py
 
 clean:
 	rm -rf build
