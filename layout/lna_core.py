@@ -1,0 +1,529 @@
+import math
+import os
+
+import klayout.db as db
+
+# DEVICE SIZES
+# model, W (um), L (um) and fingers of each instance in cells/lna_core.spice, with M1 and M2 per half
+SIZES = {
+    "M1": ("nmos", 10.0, 0.13, 8),
+    "M2": ("nmos", 60.0, 0.13, 30),
+    "MA": ("nmos", 64.0, 0.13, 32),
+    "MR": ("nmos", 34.0, 0.13, 17),
+    "MB": ("nmos", 0.86, 0.13, 1),
+    "unit": ("pmos", 1.0, 2.0, 1),  # XPR, XPZ and XPU
+    "XIN": ("nmos", 0.5, 0.13, 1),
+    "XIP": ("pmos", 1.0, 0.13, 1),
+    "XNP": ("nmos", 0.5, 0.13, 1),
+    "XPP": ("pmos", 1.0, 0.13, 1),
+    "XPH": ("pmos", 1.0, 0.13, 1),
+}
+
+# DAC unit counts: reference diode, base current, then bits 0 to 4
+REFERENCE_UNITS = 4
+BASE_UNITS = 2
+BIT_UNITS = [1, 2, 4, 8, 16]
+
+# LAYERS
+# GDS numbers from the kit's layer map (sg13g2.map for metals and vias, sg13g2.lyp for the rest)
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0),
+}
+TEXT_DATATYPE = 25
+
+# GEOMETRY RULES USED BY THE DRAWING (um)
+GRID = 0.005
+CUT = 0.19  # Via1 to Via3 size
+VIA_PAD = 0.29  # metal square around a single cut, 0.05 on every side
+VIA_PITCH = 0.48  # cut pitch inside arrays (V1.b1, 0.29 space)
+CONT = 0.16
+TRACK = 0.29  # Metal2 track width, kept under the 0.39 um wide-metal threshold
+TRACK_PITCH = 0.5
+VERTICAL_PITCH = 0.6
+STRIP_OFFSET = 0.15  # first source/drain strip centre from the PCell origin
+FINGER_EXTRA = 0.38  # strip pitch minus gate length in the kit's MOS PCells
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("lna_core")
+layer_index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+text_index = {name: layout.layer(LAYERS[name][0], TEXT_DATATYPE) for name in ("Metal1", "Metal2", "Metal3")}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    top.shapes(layer_index[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+
+def label(layer, text, x, y):
+    top.shapes(text_index[layer]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+
+
+def via(level, x, y):
+    """One cut from Metal{level} to Metal{level+1}, with square pads on both."""
+    rect(f"Via{level}", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    for metal in METALS[level - 1:level + 1]:
+        rect(metal, x - VIA_PAD / 2, y - VIA_PAD / 2, x + VIA_PAD / 2, y + VIA_PAD / 2)
+
+
+def via_array(level, x1, y1, x2, y2):
+    """Fills a box that both metals already cover with cuts, 0.06 um inside its edges."""
+    columns = max(1, int((x2 - x1 - 0.12 - CUT) / VIA_PITCH) + 1)
+    rows = max(1, int((y2 - y1 - 0.12 - CUT) / VIA_PITCH) + 1)
+    x0 = (x1 + x2) / 2 - (columns - 1) * VIA_PITCH / 2
+    y0 = (y1 + y2) / 2 - (rows - 1) * VIA_PITCH / 2
+    for i in range(columns):
+        for j in range(rows):
+            x, y = x0 + i * VIA_PITCH, y0 + j * VIA_PITCH
+            rect(f"Via{level}", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+
+
+def bus(x1, y1, x2, y2, metals=("Metal1", "Metal2", "Metal3")):
+    for metal in metals:
+        rect(metal, x1, y1, x2, y2)
+    for lower, upper in zip(metals, metals[1:]):
+        via_array(METALS.index(lower) + 1, x1, y1, x2, y2)
+
+
+# DEVICES
+pcell_cache = {}
+
+
+class Device:
+    """A kit MOS PCell placed at (x, y), with the centres of its source/drain strips and its gate fingers."""
+
+    def __init__(self, model, width, length, fingers, x, y):
+        x, y = snap(x), snap(y)
+        key = (model, width, length, fingers)
+        if key not in pcell_cache:
+            parameters = {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}
+            cell = layout.create_cell(model, "SG13_dev", parameters)
+            if cell is None:
+                raise RuntimeError(f"the kit's PCell library SG13_dev has no {model}; is KLAYOUT_PATH set?")
+            pcell_cache[key] = cell
+        cell = pcell_cache[key]
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        pitch = length + FINGER_EXTRA
+        self.x, self.y = x, y
+        self.finger_width = width / fingers
+        self.top = y + self.finger_width
+        self.strips = [x + STRIP_OFFSET + k * pitch for k in range(fingers + 1)]
+        self.gates = [(x + STRIP_OFFSET + 0.19 + k * pitch, x + STRIP_OFFSET + 0.19 + k * pitch + length) for k in range(fingers)]
+        self.right = x + fingers * pitch + 0.3
+        strip_metal = db.Region(cell.begin_shapes_rec(layer_index["Metal1"])).merged()
+        found = sorted(round(polygon.bbox().center().x * layout.dbu + x, 3) for polygon in strip_metal.each())
+        expected = [round(centre, 3) for centre in self.strips]
+        if found != expected:
+            raise RuntimeError(f"{model} PCell strips at {found}, not at {expected}; the kit's PCell changed")
+
+
+def strip_extension(x, y1, y2, width=0.26):
+    rect("Metal1", x - width / 2, y1, x + width / 2, y2)
+
+
+def gate_bar_below(devices, contact_strips, bus_from, bus_to):
+    """Joins every finger below the active area with a poly bar and takes it to a Metal2 gate bus.
+
+    Contacts sit under the strips that run upwards, so the strips that run down pass between them.
+    """
+    y0 = devices[0].y
+    left = devices[0].gates[0][0]
+    right = devices[-1].gates[-1][1]
+    rect("GatPoly", left, y0 - 0.50, right, y0 - 0.15)
+    for x in contact_strips:
+        rect("Cont", x - CONT / 2, y0 - 0.43, x + CONT / 2, y0 - 0.27)
+        via(1, x, y0 - 0.35)
+        rect("Metal1", x - VIA_PAD / 2, y0 - 0.545, x + VIA_PAD / 2, y0 - 0.2)  # 0.1 um2, over M1.d
+    rect("Metal2", bus_from, y0 - 0.495, bus_to, y0 - 0.205)
+
+
+def even(items):
+    return items[0::2]
+
+
+def odd(items):
+    return items[1::2]
+
+
+# RF BLOCK
+# Rows from the bottom: s and sa buses, M1 with MA and MR, the x bus, M2A and M2B, the d bus.
+# The lower strips of each device run down to the bus below it, the upper strips up to the bus above.
+def rf_block(x0, y0):
+    _, m1_width, m1_length, m1_fingers = SIZES["M1"]
+    _, m2_width, m2_length, m2_fingers = SIZES["M2"]
+    _, ma_width, ma_length, ma_fingers = SIZES["MA"]
+    _, mr_width, mr_length, mr_fingers = SIZES["MR"]
+    if m1_fingers % 2 or m2_fingers % 2 or ma_fingers % 4:
+        raise RuntimeError("the RF rows need an even finger count for each M1 and M2 half and for each MA half")
+
+    bus_height = 1.5
+    row_b = y0 + bus_height + 1.2
+
+    # M1 halves as A B B A, each piece sharing its outer source strips with the next
+    pieces = 4 if m1_fingers % 4 == 0 else 2
+    piece_fingers = 2 * m1_fingers // pieces
+    piece_width = m1_width * piece_fingers / m1_fingers
+    m1_pitch = m1_length + FINGER_EXTRA
+    m1 = [Device("nmos", piece_width, m1_length, piece_fingers, x0 + i * piece_fingers * m1_pitch, row_b) for i in range(pieces)]
+    m1_strips = m1[0].strips[:-1] + [strip for piece in m1[1:] for strip in piece.strips[:-1]] + m1[-1].strips[-1:]
+
+    # MA halves around MR, a common centroid in one row
+    ma_left = Device("nmos", ma_width / 2, ma_length, ma_fingers // 2, m1[-1].right + 1.6, row_b)
+    mr = Device("nmos", mr_width, mr_length, mr_fingers, ma_left.right + 0.6, row_b)
+    ma_right = Device("nmos", ma_width / 2, ma_length, ma_fingers // 2, mr.right + 0.6, row_b)
+    rf_right = ma_right.right + 0.4
+
+    row_b_top = max(m1[0].top, ma_left.top, mr.top)
+    x_bus = row_b_top + 1.1
+    row_a = x_bus + bus_height + 1.2
+
+    # M2 halves share one x strip in the middle
+    m2_pitch = m2_length + FINGER_EXTRA
+    m2_span = 2 * m2_fingers * m2_pitch + 0.3
+    m2_x = (x0 + rf_right) / 2 - m2_span / 2
+    m2a = Device("nmos", m2_width, m2_length, m2_fingers, m2_x, row_a)
+    m2b = Device("nmos", m2_width, m2_length, m2_fingers, m2_x + m2_fingers * m2_pitch, row_a)
+    d_bus = m2a.top + 1.1
+
+    # SOURCE BUSES
+    bus(x0 - 1.0, y0, m1[-1].right + 0.2, y0 + bus_height)
+    bus(ma_left.x - 0.2, y0 + bus_height - 0.6, rf_right, y0 + bus_height, metals=("Metal1",))  # MA's 31 uA at most
+    for x in even(m1_strips):
+        strip_extension(x, y0 + bus_height - 0.1, row_b + 0.1)
+    for device in (ma_left, ma_right):
+        for x in even(device.strips):
+            strip_extension(x, y0 + bus_height - 0.1, row_b + 0.1)
+    label("Metal2", "s", x0 - 0.5, y0 + bus_height / 2)
+    label("Metal1", "sa", rf_right - 0.5, y0 + bus_height - 0.3)
+
+    # GATES OF THE LOWER ROW
+    # every other contact, mirrored about the shared source, keeps the pads beside s few
+    upper = odd(m1_strips)
+    m1_contacts = upper[:len(upper) // 2][::2] + upper[len(upper) // 2:][::-1][::2][::-1]
+    gate_bar_below(m1, m1_contacts, x0 - 1.0, m1_contacts[-1] + 0.2)
+    label("Metal2", "g", x0 - 0.8, row_b - 0.35)
+    # MA's gate is fed through Cc and Ra, so every other contact is enough and halves the pads beside sa
+    gate_bar_below([ma_left], odd(ma_left.strips)[::2], odd(ma_left.strips)[0] - 0.2, odd(ma_left.strips)[-1] + 0.2)
+    gate_bar_below([ma_right], odd(ma_right.strips)[1::2], odd(ma_right.strips)[1] - 0.2, odd(ma_right.strips)[-1] + 0.2)
+    bridge_y = row_b - 0.35
+    via(2, odd(ma_left.strips)[-1], bridge_y)
+    via(2, odd(ma_right.strips)[1], bridge_y)
+    rect("Metal3", odd(ma_left.strips)[-1], bridge_y - 0.1, odd(ma_right.strips)[1], bridge_y + 0.1)
+    label("Metal2", "ga", odd(ma_right.strips)[-1], row_b - 0.35)
+
+    # MR WIRED IN METAL2 OVER ITS ACTIVE AREA
+    # MR has no strip running off its area, so the x bus and the MA buses pass it freely.
+    vss_line = row_b + 0.25 * mr.finger_width
+    va_line = row_b + 0.75 * mr.finger_width
+    for x in even(mr.strips):
+        via(1, x, vss_line)
+    for x in odd(mr.strips):
+        via(1, x, va_line)
+    rect("GatPoly", mr.gates[0][0], mr.top + 0.15, mr.gates[-1][1], mr.top + 0.55)
+    for x in mr.strips[1:-1]:
+        rect("Cont", x - CONT / 2, mr.top + 0.32, x + CONT / 2, mr.top + 0.48)
+        via(1, x, mr.top + 0.40)
+        rect("Metal1", x - VIA_PAD / 2, mr.top + 0.255, x + VIA_PAD / 2, mr.top + 0.60)
+    rect("Metal2", mr.strips[0] - 0.2, mr.top + 0.21, mr.right + 0.445, mr.top + 0.59)
+    rect("Metal2", mr.right + 0.155, va_line - TRACK / 2, mr.right + 0.445, mr.top + 0.59)
+    rect("Metal2", mr.strips[0] - 0.2, va_line - TRACK / 2, rf_right + 0.6, va_line + TRACK / 2)
+    rect("Metal2", mr.strips[0] - 0.2, vss_line - TRACK / 2, rf_right + 0.6, vss_line + TRACK / 2)
+
+    # X BUS
+    x_left = min(m1[0].x, m2a.x) - 0.2
+    bus(x_left, x_bus, rf_right, x_bus + bus_height)
+    for x in odd(m1_strips):
+        strip_extension(x, m1[0].top - 0.1, x_bus + 0.1)
+    for device in (ma_left, ma_right):
+        for x in odd(device.strips):
+            strip_extension(x, device.top - 0.1, x_bus + 0.1)
+    m2_strips = m2a.strips + m2b.strips[1:]
+    for x in even(m2_strips):
+        strip_extension(x, x_bus + bus_height - 0.1, row_a + 0.1)
+
+    # CASCODE GATES
+    gate_bar_below([m2a], odd(m2a.strips), x0 - 1.0, odd(m2a.strips)[-1] + 0.2)
+    gate_bar_below([m2b], odd(m2b.strips), odd(m2b.strips)[0] - 0.2, rf_right)
+    label("Metal2", "vcas_a", x0 - 0.8, row_a - 0.35)
+    label("Metal2", "vcas_b", rf_right - 0.3, row_a - 0.35)
+
+    # D BUS
+    bus(m2a.x - 0.2, d_bus, m2b.right + 0.2, d_bus + bus_height)
+    for x in odd(m2_strips):
+        strip_extension(x, m2a.top - 0.1, d_bus + 0.1)
+    label("Metal2", "d", (m2a.x + m2b.right) / 2, d_bus + bus_height / 2)
+
+    return {"right": rf_right, "top": d_bus + bus_height, "va_line": va_line, "vss_line": vss_line,
+            "line_end": rf_right + 0.6}
+
+
+# SMALL-DEVICE ROWS
+# Every device in a row has its gate contact above its active area and its strips running down.
+# Gate stubs go up to Metal2 tracks above the row, strip stubs down to tracks below it.
+# Metal3 verticals join one net's tracks across rows.
+class Row:
+    def __init__(self, items):
+        self.items = items  # (name, size key, x, left net, gate net, right net)
+        self.taps = []  # (net, x): a tap column's Metal1 that a bottom track of that net must reach
+
+    def terminals(self):
+        found = {"top": {}, "bottom": {}}
+        for name, key, x, left, gate, right in self.items:
+            model, width, length, fingers = SIZES[key]
+            pitch = length + FINGER_EXTRA
+            found["bottom"].setdefault(left, []).append(x + STRIP_OFFSET)
+            found["bottom"].setdefault(right, []).append(x + STRIP_OFFSET + pitch)
+            found["top"].setdefault(gate, []).append(x + STRIP_OFFSET + 0.19 + length / 2)
+        for net, x in self.taps:
+            found["bottom"].setdefault(net, []).append(x)
+        return found
+
+    def plan(self, verticals):
+        """Assigns each net's segment on each side to a track, first fit from the left."""
+        self.tracks = {}
+        self.counts = {}
+        for side, nets in self.terminals().items():
+            segments = []
+            for net, xs in nets.items():
+                reach = list(xs) + ([verticals[net]] if net in verticals else [])
+                segments.append((min(reach) - 0.3, max(reach) + 0.3, net))
+            ends = []
+            for start, end, net in sorted(segments):
+                for index, last in enumerate(ends):
+                    if start > last + TRACK_PITCH - TRACK:
+                        ends[index] = end
+                        break
+                else:
+                    index = len(ends)
+                    ends.append(end)
+                self.tracks[(side, net)] = (index, start, end)
+            self.counts[side] = len(ends)
+        self.height_below = 0.55 + self.counts["bottom"] * TRACK_PITCH
+        self.device_height = max(SIZES[item[1]][1] / SIZES[item[1]][3] for item in self.items)
+        self.height_above = 0.9 + self.counts["top"] * TRACK_PITCH
+
+    def track_y(self, side, net):
+        index = self.tracks[(side, net)][0]
+        if side == "bottom":
+            return self.y - 0.55 - index * TRACK_PITCH - TRACK / 2
+        return self.y + self.device_height + 0.9 + index * TRACK_PITCH + TRACK / 2
+
+    def draw(self, y, verticals, vertical_ends):
+        self.y = y
+        for (side, net), (index, start, end) in self.tracks.items():
+            track = self.track_y(side, net)
+            rect("Metal2", start, track - TRACK / 2, end, track + TRACK / 2)
+            if net in verticals:
+                via(2, verticals[net], track)
+                low, high = vertical_ends.get(net, (track, track))
+                vertical_ends[net] = (min(low, track), max(high, track))
+        for name, key, x, left, gate, right in self.items:
+            model, width, length, fingers = SIZES[key]
+            device = Device(model, width, length, fingers, x, y)
+            for strip, net in zip(device.strips, (left, right)):
+                track = self.track_y("bottom", net)
+                rect("Metal1", strip - VIA_PAD / 2, track, strip + VIA_PAD / 2, y + 0.1)
+                via(1, strip, track)
+            centre = (device.gates[0][0] + device.gates[0][1]) / 2
+            track = self.track_y("top", gate)
+            rect("GatPoly", centre - 0.15, device.top + 0.1, centre + 0.15, device.top + 0.5)
+            rect("Cont", centre - CONT / 2, device.top + 0.27, centre + CONT / 2, device.top + 0.43)
+            rect("Metal1", centre - 0.13, device.top + 0.22, centre + 0.13, track)
+            via(1, centre, track)
+        for net, x in self.taps:
+            via(1, x, self.track_y("bottom", net))
+
+
+def tap(kind, x1, y1, x2, y2):
+    """A substrate tie (ptap) or an N-well tie (ntap) as one box, contacts along its middle, Metal1 over all."""
+    rect("Activ", x1, y1, x2, y2)
+    rect("Metal1", x1, y1, x2, y2)
+    if kind == "ptap":
+        rect("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    horizontal = x2 - x1 > y2 - y1
+    length = (x2 - x1) if horizontal else (y2 - y1)
+    count = int((length - 0.3) / 0.36) + 1
+    for i in range(count):
+        along = (length - (count - 1) * 0.36) / 2 + i * 0.36
+        cx, cy = (x1 + along, (y1 + y2) / 2) if horizontal else ((x1 + x2) / 2, y1 + along)
+        rect("Cont", cx - CONT / 2, cy - CONT / 2, cx + CONT / 2, cy + CONT / 2)
+
+
+def tap_ring(x1, y1, x2, y2, width=0.6):
+    """A ptap ring whose inner edge is the box given."""
+    tap("ptap", x1 - width, y1 - width, x2 + width, y1)
+    tap("ptap", x1 - width, y2, x2 + width, y2 + width)
+    tap("ptap", x1 - width, y1, x1, y2)
+    tap("ptap", x2, y1, x2 + width, y2)
+
+
+# DAC ARRAY PLACEMENT
+# The active units fill a 4 x 10 grid in point-symmetric pairs, smaller groups nearer the centre.
+# A ring of dummies surrounds it.
+def dac_assignment(rows=4, columns=10):
+    units = [(f"unitgate{bit}", count) for bit, count in enumerate(BIT_UNITS)]
+    units = sorted(units + [("base", BASE_UNITS), ("ref", REFERENCE_UNITS)], key=lambda unit: unit[1])
+    if rows * columns < sum(count + count % 2 for _, count in units):
+        raise RuntimeError("the DAC grid is too small for its units")
+    slots = [(r, c) for r in range(rows) for c in range(columns)]
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    pairs = []
+    for r, c in slots:
+        mirror = (rows - 1 - r, columns - 1 - c)
+        if (r, c) < mirror:
+            pairs.append(((r, c), mirror))
+    pairs.sort(key=lambda pair: (math.hypot((pair[0][0] - centre[0]) * 2.0, pair[0][1] - centre[1]), pair[0]))
+    grid = {}
+    queue = list(pairs)
+    for net, count in units:
+        while count >= 2:
+            first, second = queue.pop(0)
+            grid[first] = grid[second] = net
+            count -= 2
+        if count:
+            first, second = queue.pop(0)
+            grid[first], grid[second] = net, "dummy"
+    for first, second in queue:
+        grid[first] = grid[second] = "dummy"
+    return grid
+
+
+UNIT_NETS = {  # left strip, gate, right strip
+    "ref": ("vdd", "idac", "idac"),
+    "base": ("vdd", "idac", "va"),
+    "unitgate0": ("vdd", "unitgate0", "va"),
+    "unitgate1": ("vdd", "unitgate1", "va"),
+    "unitgate2": ("vdd", "unitgate2", "va"),
+    "unitgate3": ("vdd", "unitgate3", "va"),
+    "unitgate4": ("vdd", "unitgate4", "va"),
+    "dummy": ("vdd", "vdd", "vdd"),
+}
+
+
+def dac_block(x0, y0):
+    spine = ["va", "vdd", "idac", "unitgate0", "unitgate1", "unitgate2", "unitgate3", "unitgate4"]
+    verticals = {net: x0 + 0.3 + i * VERTICAL_PITCH for i, net in enumerate(spine)}
+    left = x0 + len(spine) * VERTICAL_PITCH + 1.4
+
+    # BIT SWITCHES AND INVERTERS
+    slice_pitch = 6.0
+    nmos_items, pmos_items = [], []
+    for bit in range(5):
+        x = left + bit * slice_pitch
+        t, tb, ug = f"t{bit}", f"t{bit}b", f"unitgate{bit}"
+        nmos_items += [(f"XIN_{bit}", "XIN", x, "vss", t, tb), (f"XNP_{bit}", "XNP", x + 1.6, ug, t, "idac")]
+        pmos_items += [(f"XIP_{bit}", "XIP", x, "vdd", t, tb), (f"XPH_{bit}", "XPH", x + 1.6, ug, t, "vdd"),
+                       (f"XPP_{bit}", "XPP", x + 3.2, ug, tb, "idac")]
+        verticals[t] = x + 4.6
+        verticals[tb] = x + 5.2
+    mb_x = left + 5 * slice_pitch
+    nmos_items.append(("MB", "MB", mb_x, "vss", "vb", "vb"))
+    verticals["vb"] = mb_x + 1.6
+    nmos_row = Row(nmos_items)
+    nmos_row.taps.append(("vss", x0 - 1.5))  # a tie column at the block's left edge
+    pmos_row = Row(pmos_items)
+
+    # UNIT ARRAY
+    unit_pitch = 3.4
+    middle_gap = 1.6  # room for a third N-well tie, so every unit lies within 20 um of one (LU.a)
+    unit_x = [left + c * unit_pitch + (middle_gap if c >= 6 else 0.0) for c in range(12)]
+    grid = dac_assignment()
+    array_rows = []
+    for r in range(6):
+        items = []
+        for c in range(12):
+            inner = (r - 1, c - 1)
+            group = grid.get(inner, "dummy") if 1 <= r <= 4 and 1 <= c <= 10 else "dummy"
+            left_net, gate, right_net = UNIT_NETS[group]
+            items.append((f"unit_{r}_{c}", "unit", unit_x[c], left_net, gate, right_net))
+        array_rows.append(Row(items))
+    ntap_left = left - 0.9
+    unit_activ = SIZES["unit"][2] + FINGER_EXTRA + 0.3
+    ntap_middle = (unit_x[5] + unit_activ + unit_x[6]) / 2
+    ntap_right = unit_x[11] + unit_pitch
+    for row in [pmos_row] + array_rows:
+        row.taps += [("vdd", ntap_left), ("vdd", ntap_right)]
+    for row in array_rows:
+        row.taps.append(("vdd", ntap_middle))
+
+    # STACK
+    rows = [nmos_row, pmos_row] + array_rows
+    y = y0
+    vertical_ends = {}
+    for row in rows:
+        row.plan(verticals)
+    for row in rows:
+        y += row.height_below
+        row.draw(y, verticals, vertical_ends)
+        y += row.device_height + row.height_above + 0.4
+    top_y = y
+
+    # VERTICALS
+    for net, x in verticals.items():
+        low, high = vertical_ends[net]
+        rect("Metal3", x - TRACK / 2, low - VIA_PAD / 2, x + TRACK / 2, high + VIA_PAD / 2)
+    for net in ["va", "vdd", "idac", "vb", "t0", "t1", "t2", "t3", "t4"]:
+        low, high = vertical_ends[net]
+        label("Metal3", net, verticals[net], (low + high) / 2)
+
+    # WELL AND ITS TIES
+    well_bottom = pmos_row.y - pmos_row.height_below - 0.3
+    well_top = array_rows[-1].y + array_rows[-1].device_height + 0.8
+    rect("NWell", ntap_left - 0.9, well_bottom, ntap_right + 0.9, well_top)
+    for x in (ntap_left, ntap_right):
+        tap("ntap", x - 0.3, well_bottom + 0.4, x + 0.3, well_top - 0.4)
+    tap("ntap", ntap_middle - 0.3, array_rows[0].y - array_rows[0].height_below, ntap_middle + 0.3, well_top - 0.4)
+
+    right = ntap_right + 0.9
+    return {"verticals": verticals, "vertical_ends": vertical_ends, "top": top_y, "right": right,
+            "nmos_row": nmos_row}
+
+
+# FLOORPLAN
+# The RF rows sit at the bottom, a substrate tie strip above them, and the DAC with its switches above that.
+rf = rf_block(0.0, 0.0)
+strip_y = rf["top"] + 1.2
+dac = dac_block(0.0, strip_y + 2.0)
+ring_x1, ring_y1 = -2.5, -3.5
+ring_x2, ring_y2 = max(dac["right"], rf["right"] + 2.5) + 1.5, dac["top"] + 1.0
+
+# SUBSTRATE TIES
+tap_ring(ring_x1, ring_y1, ring_x2, ring_y2)
+tap("ptap", ring_x1, strip_y, ring_x2, strip_y + 0.6)
+column_x = rf["right"] + 2.0
+tap("ptap", column_x - 0.3, ring_y1, column_x + 0.3, strip_y)
+rect("Metal2", rf["line_end"] - 0.3, rf["vss_line"] - TRACK / 2, column_x + VIA_PAD / 2, rf["vss_line"] + TRACK / 2)
+via(1, column_x, rf["vss_line"])
+nmos_row = dac["nmos_row"]
+tap("ptap", -1.8, strip_y + 0.6, -1.2, nmos_row.y + 0.5)
+label("Metal1", "vss", ring_x1 - 0.3, ring_y1 - 0.3)
+
+# va FROM MR UP TO THE DAC SPINE
+# Metal4 crosses the spine, which is all Metal3.
+va_x = dac["verticals"]["va"]
+riser_x = rf["line_end"] - 0.15
+route_y = strip_y + 0.3
+via(2, riser_x, rf["va_line"])
+via(3, riser_x, rf["va_line"])
+rect("Metal3", riser_x - VIA_PAD / 2, rf["va_line"] - 0.3, riser_x + VIA_PAD / 2, rf["va_line"] + 0.3)  # M3.d area
+rect("Metal4", riser_x - TRACK / 2, rf["va_line"] - TRACK / 2, riser_x + TRACK / 2, route_y + TRACK / 2)
+rect("Metal4", va_x - TRACK / 2, route_y - TRACK / 2, riser_x + TRACK / 2, route_y + TRACK / 2)
+via(3, va_x, route_y)
+low, high = dac["vertical_ends"]["va"]
+rect("Metal3", va_x - TRACK / 2, route_y - VIA_PAD / 2, va_x + TRACK / 2, high + VIA_PAD / 2)
+
+output = globals().get("output", "build/layout/lna_core.gds")
+os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+layout.write(output)
+print(f"wrote {output}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
