@@ -23,16 +23,32 @@ XPV nc np vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7
 XNV nc nc vss vss sg13_lv_nmos w=1u l=5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * OUTPUT MIRRORS
-* 19 fingers give 190 uA into vb, 12 give 120 uA into ibuf
-* The buffer takes 12 fingers, not 10, because its current sets the IIP3 at ss and -40 C.
+* 19 fingers give 190 uA into vb
+* The buffer takes five fingers (50 uA) of the constant-gm current, and 76 uA from the
+* threshold reference below, so its current varies less over temperature.
 XPB vb np vdd vdd sg13_lv_pmos w=152u l=1u ng=19 ad=27.2p as=27.2p pd=22.8u ps=22.8u
-XPF ibuf np vdd vdd sg13_lv_pmos w=96u l=1u ng=12 ad=16.3p as=19p pd=4.08u ps=36.8u
+XPF ibuf np vdd vdd sg13_lv_pmos w=40u l=1u ng=5 ad=8.8p as=8.8p pd=50.2u ps=50.2u
 * five diode fingers in series sink 1/20 of the branch, 2 uA
 XND0 idac nb sd1 vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XND1 sd1 nb sd2 vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XND2 sd2 nb sd3 vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XND3 sd3 nb sd4 vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XND4 sd4 nb vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* THRESHOLD REFERENCE FOR THE BUFFER
+* The current in XVR is the gate voltage of XV1 at 2.8 uA over rppd, 16 uA at tt. It falls with
+* temperature and rises at ss, where the constant-gm current does the opposite.
+* XV0's constant-gm current pulls vy up from the zero-current state, so the loop needs no start-up of its own.
+XV0 vy np vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XV1 vy vx vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XV3 pg vy vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XVD pg pg vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XV2 vx pg vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XVR vx vss vss rppd w=0.5u l=34u
+* about 0.5 pF sets the dominant pole of the three-stage loop on vy
+XVC vy vss cap_cmim w=18u l=18u
+* ten units of XVD's current into ibuf
+XV4 ibuf pg vdd vdd sg13_lv_pmos w=80u l=1u ng=10 ad=15.2p as=17.6p pd=83.8u ps=100.4u
 
 * START-UP
 * XS1 pulls the PMOS gates low while nb is low, and XS2 turns it off once the diode conducts
@@ -49,5 +65,7 @@ XD3 nc enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 XD4 vb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XD5 ibuf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XD6 idac en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XD7 pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XD8 vy enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 .ends bias_cgm

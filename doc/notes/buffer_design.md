@@ -55,6 +55,6 @@ A wider sink buys headroom only at the cost of output capacitance, which the run
 - The buffer gets 2.0 mA. A larger share, or a buffer whose device current does not follow the load current, is the way to reach the 0 dBm share.
 - The input of the bench is 50 ohm on vdd, not the tank, so the figures leave out the interaction of the input capacitance with the tank.
 
-## Second pass
+## Later passes
 
-The sizes in the table above are those of the first cut. The follower, the sink and the mirror ratio have since changed for linearity (sf_buffer linearity, Current design), and the figures of the Results section are superseded there.
+The sizes in the table above are those of the first cut. The sink, the gate resistor and the reference have since changed for linearity and noise, and a 2 pF bypass sits on ib (sf_buffer linearity, Current design). The figures of the Results section are superseded there. The reference now comes from bias_cgm's threshold reference as well as its constant-gm mirror, and the two-tone record runs on bias_cgm at five corners instead of a fixed reference.

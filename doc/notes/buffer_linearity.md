@@ -1,92 +1,101 @@
 # sf_buffer linearity
 
-The follower itself is not what limits the buffer's intercept. The current sink is.
-With an ideal 2.9 mA sink in place of the mirror, the first-pass follower reaches +19.5 dBm at d (+1.0 dBm at the port) and -3.6 dB of gain at tt, and +20.0 dBm at ss, 1.08 V and -40 C.
-The real sink takes this down in two ways:
-
-- The drain junction on s is a nonlinear capacitance. An ideal sink with an unbiased 80 um NMOS hung on s loses about 2 dB of intercept at tt and at ss.
-- Near saturation the sink's output current bends with vds. This costs about 2 dB at tt and more than 6 dB at ss and -40 C, where s sits at 0.28 V against a saturation voltage of 0.24 V and swings by about 0.1 V.
-
-The sink's linear output conductance does no harm. A 1.25 kohm resistor across an ideal sink leaves the intercept at +20 dBm.
-Every change below therefore trades the sink's drain capacitance against its saturation margin, or buys margin on s.
+The follower itself is not what limits the buffer's intercept. The current sink is, and at ss it is the sink's headroom.
+With an ideal 3.2 mA sink in place of the mirror, the bench of `make buffer-ip3` gives +19.6 to +20.8 dBm at d at all five of its corners, with a gain from d to the load of -3.1 to -3.5 dB.
+The follower's source s sits at vdd less the follower's gate-source voltage, 0.30 V at ss and -40 C and 0.32 V at ss and 85 C (forced operating point of the startup bench).
+A sink of L = 0.5 um goes into triode there. At ss and 85 C with 3.1 mA its saturation voltage was 0.36 V against 0.32 V on s, and the intercept at d was 13.7 dBm.
 
 ## Current design
 
 | device | size | reason |
 |---|---|---|
-| XMF | 48 um, 4 fingers of 12 um, L = 0.13 um | input capacitance at d near 40 fF, lower threshold of wide fingers for headroom |
-| XMS | 84 um, 42 fingers, L = 0.5 um | 2.6 mA at tt, drain capacitance against saturation margin |
-| XMD | 3 um, L = 0.5 um | 1:28 mirror of the 100 uA from bias_cgm |
-| XRSF, XCO | unchanged | |
+| XRSF | rppd, 4 um by 0.5 um, 50 ohm | damps the follower's negative input resistance; more costs NF |
+| XMF | 48 um, 4 fingers of 12 um, L = 0.13 um | input capacitance at d near 39 fF, unchanged |
+| XMS | 56 um, 28 fingers, L = 0.18 um | stays out of triode at ss with less drain capacitance than a long sink |
+| XMD | 2 um, L = 0.18 um | 1:28 mirror of ibuf |
+| XCB | cap_cmim, 36.5 um square, 2 pF | holds the sink's gate at 5.5 GHz |
+| XCO | cap_cmim, 36.5 um square, 2 pF | unchanged |
 
-The follower's source is on the inner diffusions (the device is written with s as its drain terminal), so the output carries the smaller junction.
-Every MOS now has the junction areas and perimeters that the kit computes for its finger count, perimeters on the gate side included.
+The reference ibuf now comes from five constant-gm fingers and a threshold reference in bias_cgm (constant-gm bias reference, Threshold reference for the buffer). It is 111 to 155 uA over the five corners of the bench, against 67 to 203 uA from the constant-gm mirror alone, so the sink carries 2.6 to 3.3 mA at ss and tt and 3.6 mA at tt and 85 C.
 
-The bias_cgm reference stays at 100 uA, so only the mirror ratio inside sf_buffer changed.
+Three choices came out of the runs below.
+- The sink's current has an optimum at ss. With the sink held, the intercept at ss and -40 C peaks near 2.2 to 2.8 mA and falls by 1 dB at 3.3 mA, because more current pulls s down. The reference mix puts ss near that optimum and gives tt and the hot corners more.
+- A bypass on ib raised the gain by 0.4 to 0.55 dB on the committed sizes (5 pF), and 2 pF does as well with the new sink. Without it the swing on s reaches the sink's gate through its gate-drain capacitance, and the sink loads s like a resistor.
+- XRSF was 2 um by 0.8 um, 138 ohm in the kit model at tt (its comment said 100 ohm). At 50 ohm the NF at ss and 85 C falls by 0.36 dB and the intercept rises by 0.2 dB. The input conductance of the buffer alone then reaches -0.26 mS between 1 and 40 GHz (ac run of the buffer bench), small beside the 4 mS or so of Rt and Ld's loss at d. K of the macro is 54 or more, against 64 before at ff and 85 C.
 
 ## Results
 
-From `make buffer-ip3`, with the port-referred figure taken over the 18.5 dB port-to-d budget:
+From `make buffer-ip3` (sf_buffer two-tone IIP3), with the port-referred figure taken over the 18.5 dB port-to-d budget:
 
-| corner | gain d to load (dB) | IIP3 at d (dBm) | IIP3 at the port (dBm) | first pass at the port (dBm) |
+| corner | gain d to load (dB) | IIP3 at d (dBm) | IIP3 at the port (dBm) | committed design on its real reference, port (dBm) |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | -4.38 | 15.82 | -2.68 | -4.46 |
-| ss, 1.08 V, -40 C | -4.44 | 13.51 | -4.99 | -6.64 |
-| ff, 1.32 V, 85 C | -4.41 | 16.47 | -2.03 | -3.73 |
+| tt, 1.2 V, 27 C | -3.88 | 17.66 | -0.84 | -1.81 |
+| ss, 1.08 V, -40 C | -3.98 | 14.36 | -4.14 | -6.35 |
+| ss, 1.08 V, 85 C | -4.41 | 14.72 | -3.78 | -4.82 |
+| ff, 1.32 V, -40 C | -3.61 | 19.16 | 0.66 | -1.54 |
+| ff, 1.32 V, 85 C | -3.82 | 19.38 | 0.88 | -0.99 |
 
-The input capacitance at d rises from 38.4 fF to 40.1 fF at tt (from the bench's ac run, current through the 50 ohm source over the voltage at d). The tank must take this 1.7 fF.
+The last column is the committed sf_buffer and bias_cgm in the same bench. Its gain was -4.02 to -5.06 dB.
+The same deck at tt gives -1.03 dBm at -40 C and -0.85 dBm at 85 C at the port, with the buffer drawing 3.05 and 3.56 mA and bias_cgm 0.34 and 0.51 mA.
 
-Both budget figures are still missed:
+The +18.5 dBm at d that the 0 dBm share needs is met at ff only. It is missed by 0.8 dB at tt and by 4.1 and 3.8 dB at ss.
+The gain from d to the load holds -4.2 dB or better at every corner but ss and 85 C, where it is -4.41 dB (-5.06 dB before).
 
-- the gain misses -3 dB by 1.4 dB;
-- the IIP3 misses the 0 dBm share by 2.7 dB at tt and by 5.0 dB at ss and -40 C.
-
-The supply bench gives the figures below (`signoff sim signoff/scila.toml supply --corner tt --at temp=27,85`, and `--corner ff --at temp=85` for the powered-down row). They carry the core as it stands in the tree, so the rows before and after differ by more than the buffer.
+The supply bench on the whole macro (`signoff sim signoff/scila.toml supply -j 2 --corner tt --at temp=-40,27,85`, and `--corner ff --at temp=85`) gives the figures below, with the front end as it stood in the tree.
 
 | condition | idd (mA) | ipd (uA) |
 |---|---|---|
-| tt, 27 C, first-pass buffer | 6.16 | 1.04 |
-| tt, 85 C, first-pass buffer | 7.55 | 1.41 |
-| tt, 27 C | 6.89 | 1.05 |
-| tt, 85 C | 8.57 | 1.54 |
-| ff, 1.32 V, 85 C | 11.47 | 3.82 |
+| tt, -40 C | 6.15 | 1.02 |
+| tt, 27 C | 7.53 | 1.10 |
+| tt, 85 C | 8.61 | 1.40 |
+| ff, 1.32 V, 85 C | 11.16 | 2.49 |
 
-The buffer adds about 0.7 mA at 27 C and 1.0 mA at 85 C, because the reference rises with temperature. This leaves 0.43 mA below 9 mA at 85 C.
-At ff, 1.32 V and 85 C the powered-down current is 3.82 uA, of which 1.34 uA is analog. That is above the 1.0 uA analog share, though within the 5 uA row. The wider sink leaks more while its gate is held at vss, so part of the excess is the buffer's.
+The buffer and bias_cgm together draw 4.07 mA at tt and 85 C in the buffer bench, against about 4.7 mA before. They draw 0.9 mA more at tt and -40 C, where the supply row has margin.
+
+In the whole macro (`signoff sim signoff/scila.toml ac noise sparam -j 2 --corner tt,ss,ff`, against the same front end with the committed buffer and bias):
+
+| row | committed | now | where |
+|---|---|---|---|
+| gain (dB) | 12.52 | 13.60 | ss, 85 C |
+| gain (dB) | 13.30 | 14.40 | ss, -40 C |
+| NF (dB) | 5.03 | 4.69 | ss, 85 C |
+| NF (dB) | 4.38 | 4.09 | tt, 85 C |
+| NF at tt, 27 C (dB) | 3.67 | 3.38 | stretch row |
+| K, least | 64 | 54 | ff, 85 C |
 
 ## Attempts
 
-Each attempt was written into the cell and measured with `make buffer-ip3`. Gain is from d to the load, IIP3 is port-referred.
+Each attempt was written into the cells and measured with the bench of `make buffer-ip3` and the noise bench at ss and 85 C (`signoff sim signoff/scila.toml noise --corner ss --at temp=85`). IIP3 is port-referred, in dBm.
 
-| attempt | change | tt gain (dB) | tt IIP3 (dBm) | ss IIP3 (dBm) | ff IIP3 (dBm) |
-|---|---|---|---|---|---|
-| first pass | 1:20 mirror, 40 um sink, 24 follower fingers | -4.74 | -4.46 | -6.64 | -3.73 |
-| 1 | 1:29 mirror (2.9 mA nominal), 80 um sink, kit junction areas | -4.55 | -2.70 | -7.09 | -1.68 |
-| 2 | as 1, follower in four 12 um fingers, s on the inner diffusions | -4.32 | -2.38 | -5.35 | -1.71 |
-| 3 | 1:28 mirror, 84 um sink, 3 um diode | -4.38 | -2.68 | -4.99 | -2.03 |
+| attempt | change | tt IIP3 | ss -40 C IIP3 | ss 85 C IIP3 | tt gain (dB) | NF ss 85 C (dB) |
+|---|---|---|---|---|---|---|
+| committed | 1:28 mirror of 12 constant-gm fingers, 84 um sink at L = 0.5 um | -1.81 | -6.35 | -4.82 | -4.17 | 5.03 |
+| 1 | 2 constant-gm fingers and 12 threshold units, 40 um sink at L = 0.13 um, 2 pF on ib | -1.35 | -4.63 | -3.70 | -3.90 | 5.07 |
+| 2 | 5 fingers and 10 units, 56 um sink at L = 0.18 um | -1.09 | -4.36 | -3.97 | -3.85 | 5.05 |
+| 3 | as 2, XRSF 50 ohm | -0.84 | -4.14 | -3.78 | -3.88 | 4.69 |
 
-Attempt 3 is kept. It gives up 0.3 dB at tt against attempt 2 for 0.4 dB at ss and -40 C, the worst corner, and saves about 0.1 mA at 85 C, where the supply margin is small.
-In attempt 1 the extra current pulled s down by about 35 mV, so the ss corner got worse even as tt gained 1.8 dB.
+Attempt 3 is kept. Attempt 1 drew 2.6 mA at ss and 85 C against 3.1 mA before, and its NF there was 0.04 dB worse than the committed design's.
 
-## Sizing runs
+## Runs that steered the design
 
-These were tt and ss runs of the buffer alone in the bench of `make buffer-ip3`, with the junction estimate of the first pass. They steered the attempts.
+These ran in the bench of `make buffer-ip3` with a fixed 115 uA reference in place of bias_cgm, unless stated otherwise.
 
-- Current alone, with sizes held, buys about 1 dB at 2.9 mA. Near 3.6 mA the sink leaves saturation at tt and the intercept falls back.
-- The sink length sweep (0.13 to 0.8 um, 20 to 160 um wide, 2 mA) peaks at L = 0.5 um and 40 um at tt. Short sinks lose gain to their output conductance, which at L = 0.13 um is nonlinear, and wide ones lose intercept to drain capacitance. At ss a wider sink helps, which is why the kept sink is wider than the tt optimum.
-- The follower's finger width moves its threshold. At the same 48 um, going from 24 to 4 fingers raises s by about 40 mV and the ss intercept by about 1.7 dB, and adds 1.8 fF at d. Two fingers of 24 um raise s further but add 4.7 fF.
-- A wider follower (60 um) adds 0.2 to 0.3 dB of gain and 20 to 25 mV on s, but 7 fF at d. A longer follower (0.18 to 0.25 um) adds 0.5 to 0.8 dB of intercept, but 10 to 23 fF at d.
-- A 2.5 pF or larger coupling capacitor adds 0.1 to 0.3 dB of gain and costs 0.2 to 0.4 dB of intercept. A 1.6 pF one does the reverse. The 2 pF is kept.
-- A 70 ohm gate resistor changes the intercept by less than 0.1 dB and brings the input conductance to zero, so the 100 ohm stays.
+- With the committed sizes on the real reference, a sink whose source sits 0.3 V below vss (a test source, not a circuit) gives 18.5 dBm at d at tt and 18.6 dBm at ss and 85 C. Headroom on s is what the ss corners lack.
+- L = 0.5 um sinks of 84 to 168 um gave 12.4 to 13.9 dBm at ss. At L = 0.13 um, 40 um gave 13.7 and 14.7 dBm at ss and -40 and 85 C, 80 um and wider lost gain and the tt intercept.
+- A 150 ohm resistor as the sink (on the real reference) costs 1 dB of gain or more, and a 300 ohm one beside an ideal 1.6 mA sink costs about 1 dB against an ideal 3.2 mA sink.
+- A 96 um follower gains 1.3 to 1.7 dB at ss but adds 26 fF at d.
+- The follower's body on its source raised the gain by 0.7 dB and lowered the intercept by up to 0.9 dB. The kit does have an isolbox device (diodes.lib) and its LVS deck extracts one, but with a 16 by 8 um isolbox on s the intercept fell by a further 0.9 to 2.2 dB, from the well junction on s. The body stays on vss.
+- A flipped voltage follower with an ideal 3 mA source gave 4 to 10 dBm at d with peaking in its gain.
+- A 50 ohm drain resistor on the follower, fed to the sink's gate through 200 fF, raised the gain by 0.9 dB and lowered the intercept by up to 1.7 dB (100 ohm: by 4 to 8 dB).
+- A resistor from vdd as the buffer reference (on bias_cgm's switch) falls to 0.64 to 0.69 of its tt value at ss.
 
 ## Limits of this bench
 
 - The 50 ohm source at d is not the tank. The tank's higher impedance makes the follower's nonlinear input current count for more, so the figures at d are optimistic.
-- The model carries no gate resistance for the 12 um fingers, which are contacted at both ends. A rough estimate for silicided poly gives some 15 ohm for the whole device, small beside XRSF.
-- cap_cmim has no bottom-plate capacitance in the kit model, so a larger coupling capacitor would look better here than in silicon.
+- The model carries no gate resistance for the 12 um fingers, which are contacted at both ends. A rough estimate for silicided poly gives some 15 ohm for the whole device.
+- cap_cmim has no bottom-plate capacitance in the kit model, so XCB and XCO look better here than in silicon.
 
 ## Open points
 
-- A sink that stays linear over the output swing at ss and -40 C is what remains. The runs above show that neither its size nor its length gets there, because the margin on s (vdd less the follower's vgs) is too small at 1.08 V.
-- With its body on its source the follower gains 0.7 dB (first pass). The kit offers no isolated p-well on our device list, so this stays out.
-- By a hand estimate the -3 dB gain needs about 35 mS in the follower against the 150 fF load, which is beyond 48 um at this current.
+- The 0 dBm share needs a sink that stays linear with about 0.3 V on s at 1.08 V. Neither a MOS sink's size nor its length gets there, and neither does the reference current.
+- The input capacitance at d is 38.7 to 39.2 fF, against 39.5 to 41.0 fF before, so the tank sees about 1 fF less.
