@@ -46,7 +46,10 @@ XVD pg pg vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.
 XV2 vx pg vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 XVR vx vss vss rppd w=0.5u l=34u
 * about 0.5 pF sets the dominant pole of the three-stage loop on vy
-XVC vy vss cap_cmim w=18u l=18u
+* About 16 kohm in series puts a zero near 20 MHz, ahead of the poles at vx and pg. The
+* margin was near 20 degrees with the capacitor alone, and a larger one slowed ibuf at start-up.
+XVZ vy vz vss rppd w=0.5u l=30u
+XVC vz vss cap_cmim w=18u l=18u
 * ten units of XVD's current into ibuf
 XV4 ibuf pg vdd vdd sg13_lv_pmos w=80u l=1u ng=10 ad=15.2p as=17.6p pd=83.8u ps=100.4u
 
