@@ -19,7 +19,7 @@ The constant-gm current rises by a third from 27 to 85 C and falls to 0.55 of it
 
 - XV1 carries 2.8 uA at tt from XV0, a quarter of a constant-gm finger, so its gate vx sits near a threshold (0.23 to 0.33 V over the corners).
 - XVR (rppd, 68 squares) turns vx into 16 uA at tt, which XV2 supplies.
-- The loop XV1, XV3, XVD, XV2 is three stages with negative feedback. XVC (about 0.5 pF) on vy sets its dominant pole. After an en step ibuf overshoots by 12% at ss and -40 C and by 20% at tt and 85 C, and it is within 1% of its final value 0.3 us after en (the startup bench's en-step case, run by hand with more measures).
+- The loop XV1, XV3, XVD, XV2 is three stages with negative feedback. XVC (about 0.5 pF) on vy sets its dominant pole, and XVZ (about 16 kohm of rppd in series with it) adds a zero near 20 MHz ahead of the poles at vx and pg. With XVC alone the phase margin was 19 to 30 degrees. With XVZ it is 62 to 73 degrees over the corners (bias loop stability, from `signoff sim signoff/scila.toml bias_loop --corner tt,ss,ff`). The en-step overshoot of ibuf was measured only before XVZ was added (12% at ss and -40 C, 20% at tt and 85 C) and has not been measured again. The startup bench's ratios stayed within 0.974 to 1.000 after the change.
 - XV0's current pulls vy up from the zero-current state, so the loop starts whenever the beta multiplier runs and needs no start-up of its own. The startup bench reads ibuf as one of its three feeds.
 - With en low, XD7 holds pg at vdd and XD8 holds vy at vss.
 
