@@ -1,4 +1,6 @@
-"""IIP3 bench: weighting from an ac run, five-step trim on the weighted net gm3, two-tone transients."""
+"""IIP3 bench: weights from an ac run, five-step trim on the weighted net gm3, two-tone transients."""
+import cmath
+import math
 import os
 import re
 import subprocess
@@ -15,6 +17,7 @@ TRIM_VDD = 1.2  # fuses are written at nominal supply and room temperature
 TRIM_TEMP = 27
 MID_CODE = 16
 OFFSET_STEP = 5e-3  # D, small beside MA's thermal voltage and M1's overdrive
+STEPS = (-2, -1, 0, 1, 2)
 F1, F2 = 5.45e9, 5.55e9
 TONE_DBM = -30.0
 TONE_EMF = (8 * 50 * 10 ** (TONE_DBM / 10) * 1e-3) ** 0.5  # peak EMF for -30 dBm available into 50 ohm
@@ -22,8 +25,19 @@ SETTLE, WINDOW = 3e-9, 20e-9
 MAX_STEP = 1e-12
 TIMEOUT = 900
 
+# The 5.5 GHz null lies where MA's weighted DC gm3 is about twice M1's, because M1's IM3 at RF exceeds
+# what its DC gm3 predicts and the buffer's input adds IM3 at d. The search compares with this fixed offset.
+TRIM_OFFSET = 0.10  # A/V^3
+
 PROBE_DEVICE = "n.xdut.xstage.xcore.xma.nsg13_lv_nmos"
-CASCODE_CURRENT = " + ".join(f"@n.xdut.xstage.xcore.xm2{half}.nsg13_lv_nmos[ids]" for half in "ab")
+MAIN_CURRENT = " + ".join(f"@n.xdut.xstage.xcore.xm1{half}.nsg13_lv_nmos[ids]" for half in "ab")
+AUXILIARY_CURRENT = f"@{PROBE_DEVICE}[ids]"
+
+# DEVICE NODES
+# MA's source is on vss inside lna_stage, so its own return carries none of the IM3 that it removes
+MAIN_NODES = ("xdut.xstage.xcore.x", "xdut.xstage.g", "xdut.s")
+AUXILIARY_NODES = ("xdut.d", "xdut.xstage.ga", "vss")
+OUTPUT_NODE = "xdut.d"
 
 CIRCUIT = """
 * PORT, FIXTURE AND DUT
@@ -54,6 +68,8 @@ rforce_vb fvb xdut.vb 1e15
 rforce_g fg xdut.xstage.g 1e15
 rforce_va fva xdut.xstage.va 1e15
 rforce_ga fga xdut.xstage.ga 1e15
+iinject_main {main_drain} {main_source} dc 0 ac 0
+iinject_auxiliary {auxiliary_drain} {auxiliary_source} dc 0 ac 0
 """
 
 
@@ -89,7 +105,9 @@ def bit_sources(code):
 def deck(title, code, control, tones=False, vdd=None, temp=None, precise=False):
     tone1 = f"sin(0 {TONE_EMF:.6g} {F1:g})" if tones else ""
     tone2 = f"sin(0 {TONE_EMF:.6g} {F2:g})" if tones else ""
-    circuit = CIRCUIT.format(tone1=tone1, tone2=tone2, vdd="{vdd}", bits=bit_sources(code), forcing=FORCING)
+    forcing = FORCING.format(main_drain=MAIN_NODES[0], main_source=MAIN_NODES[2],
+                             auxiliary_drain=AUXILIARY_NODES[0], auxiliary_source=AUXILIARY_NODES[2])
+    circuit = CIRCUIT.format(tone1=tone1, tone2=tone2, vdd="{vdd}", bits=bit_sources(code), forcing=forcing)
     return "\n".join([
         f"* {title}",
         header(vdd, temp),
@@ -134,27 +152,53 @@ def probe_threshold():
     return f"print @{PROBE_DEVICE}[delvto]"
 
 
+def voltage(node):
+    return "0" if node == "vss" else f"v({node})"
+
+
 def weighting(code, log):
-    """k = |v(ga) - v(s)| / |v(g) - v(s)| at 5.5 GHz, at the trim condition."""
+    """Each device's IM3 weight: its drive cubed, with its phase, times the transfer of its own drain current to d."""
+    main_drive = f"{voltage(MAIN_NODES[1])} - {voltage(MAIN_NODES[2])}"
+    auxiliary_drive = f"{voltage(AUXILIARY_NODES[1])} - {voltage(AUXILIARY_NODES[2])}"
     control = "\n".join([
         "alter vtone1 ac = 1",
         "ac lin 1 5.5e9 5.5e9",
-        "let k = mag(v(xdut.xstage.ga) - v(xdut.s)) / mag(v(xdut.xstage.g) - v(xdut.s))",
-        "print k",
+        f"let main_drive = {main_drive}",
+        f"let auxiliary_drive = {auxiliary_drive}",
+        "alter vtone1 ac = 0",
+        "alter iinject_main ac = 1",
+        "ac lin 1 5.5e9 5.5e9",
+        f"let main_transfer = {voltage(OUTPUT_NODE)}",
+        "alter iinject_main ac = 0",
+        "alter iinject_auxiliary ac = 1",
+        "ac lin 1 5.5e9 5.5e9",
+        f"let auxiliary_transfer = {voltage(OUTPUT_NODE)}",
+        "print real(ac1.main_drive) imag(ac1.main_drive) real(ac1.auxiliary_drive) imag(ac1.auxiliary_drive)",
+        "print real(ac2.main_transfer) imag(ac2.main_transfer) real(auxiliary_transfer) imag(auxiliary_transfer)",
     ])
     output = run("weighting", deck("weighting ac", code, control, vdd=TRIM_VDD, temp=TRIM_TEMP), log)
-    return printed(output, "k")
+
+    def phasor(name):
+        return complex(printed(output, f"real({name})"), printed(output, f"imag({name})"))
+
+    weights = []
+    for drive, transfer in (("ac1.main_drive", "ac2.main_transfer"), ("ac1.auxiliary_drive", "auxiliary_transfer")):
+        value = phasor(drive)
+        weights.append(abs(value) ** 3 * cmath.exp(1j * cmath.phase(value)) * phasor(transfer))
+    if not abs(weights[0]) > 0:
+        raise BenchError("the main device has no weight at 5.5 GHz")
+    ratio = weights[1] / weights[0]
+    return abs(ratio), math.degrees(cmath.phase(ratio))
 
 
-def sweep_control(k, main_only=False):
-    """Operating point, then the forcing closed and five offsets about it."""
-    ga_step = 0 if main_only else k
+def sweep_control(main_only=False):
+    """Operating point, then the forcing closed: g moved with ga held, then ga moved with g held."""
     lines = [
         probe_threshold(),
         "op",
         "let vb0 = v(xdut.vb)",
         "let va0 = v(xdut.xstage.va)",
-        "print vb0 va0 @n.xdut.xstage.xcore.xma.nsg13_lv_nmos[ids]",
+        f"print vb0 va0 {AUXILIARY_CURRENT}",
         "set vb0 = $&vb0",
         "set va0 = $&va0",
         f"set ga0 = {'0' if main_only else '$&va0'}",
@@ -164,79 +208,99 @@ def sweep_control(k, main_only=False):
         "alter rforce_ga resistance = 1e-3",
         "alter vforce_vb dc = $vb0",
         "alter vforce_va dc = $va0",
+        "alter vforce_ga dc = $ga0",
     ]
-    for step in (-2, -1, 0, 1, 2):
-        offset = step * OFFSET_STEP
+    for step in STEPS:
         lines += [
-            f"let vg = $vb0 + {offset}",
-            f"let vga = $ga0 + {ga_step * offset}",
+            f"let vg = $vb0 + {step * OFFSET_STEP}",
             "alter vforce_g dc = vg",
-            "alter vforce_ga dc = vga",
             "op",
-            f"let ix = {CASCODE_CURRENT}",
-            "print ix",
+            f"let main = {MAIN_CURRENT}",
+            "print main",
         ]
+    if not main_only:
+        lines.append("alter vforce_g dc = $vb0")
+        for step in STEPS:
+            lines += [
+                f"let vga = $ga0 + {step * OFFSET_STEP}",
+                "alter vforce_ga dc = vga",
+                "op",
+                f"let auxiliary = {AUXILIARY_CURRENT}",
+                "print auxiliary",
+            ]
     return "\n".join(lines)
 
 
-def net_gm3(code, k, log, main_only=False, vdd=TRIM_VDD, temp=TRIM_TEMP):
-    name = "gm3_main" if main_only else f"gm3_code{code}"
-    text = deck(f"weighted gm3 at code {code}", code, sweep_control(k, main_only), vdd=vdd, temp=temp, precise=True)
-    output = run(name, text, log)
-    currents = re.findall(r"^ix\s*=\s*(\S+)", output, re.M)
-    if len(currents) != 5:
-        raise BenchError(f"{name}: {len(currents)} currents printed, five expected")
+def gm3_of(name, currents):
+    if len(currents) != len(STEPS):
+        raise BenchError(f"{name}: {len(currents)} currents printed, {len(STEPS)} expected")
     sweep = Path(env("SIGNOFF_DIR")) / f"{name}.txt"
-    sweep.write_text("".join(f"{step * OFFSET_STEP:.6g} {current}\n" for step, current in zip((-2, -1, 0, 1, 2), currents)))
+    sweep.write_text("".join(f"{step * OFFSET_STEP:.6g} {current}\n" for step, current in zip(STEPS, currents)))
     try:
         return gm3_from_file(sweep)
     except MeasureError as error:
         raise BenchError(str(error))
 
 
-def search(k, log):
-    """Five-step successive approximation: a bit stays while the weighted net gm3 is still negative."""
+def device_gm3(code, log, main_only=False, vdd=TRIM_VDD, temp=TRIM_TEMP):
+    """DC gm3 of M1 and, unless main_only, of MA at this code."""
+    name = "gm3_main" if main_only else f"gm3_code{code}"
+    text = deck(f"device gm3 at code {code}", code, sweep_control(main_only), vdd=vdd, temp=temp, precise=True)
+    output = run(name, text, log)
+    main = gm3_of(f"{name}_main", re.findall(r"^main\s*=\s*(\S+)", output, re.M))
+    if main_only:
+        return main, None
+    return main, gm3_of(f"{name}_auxiliary", re.findall(r"^auxiliary\s*=\s*(\S+)", output, re.M))
+
+
+def search(weight, phase, log):
+    """Five-step successive approximation: a bit stays while the weighted net gm3 is still below the offset."""
+    projection = weight * math.cos(math.radians(phase))
     code = 0
     for bit in range(4, -1, -1):
         trial = code | 1 << bit
-        gm3 = net_gm3(trial, k, log)
-        keep = gm3 < 0
-        log.write(f"\ntrim: code {trial:2d} weighted net gm3 {gm3:+.4e} A/V^3, bit {bit} {'kept' if keep else 'cleared'}\n")
+        main, auxiliary = device_gm3(trial, log)
+        net = main + projection * auxiliary
+        keep = net < TRIM_OFFSET
+        log.write(f"\ntrim: code {trial:2d} gm3 M1 {main:+.4e} MA {auxiliary:+.4e} weighted net {net:+.4e} A/V^3, "
+                  f"bit {bit} {'kept' if keep else 'cleared'}\n")
         if keep:
             code = trial
     return code
 
 
 def two_tone(code, log):
+    """IIP3 at rf_out and referred from d, in one transient."""
     name = f"tones_code{code}"
     wave = f"{name}.txt"
     stop = SETTLE + WINDOW
     control = "\n".join([
         probe_threshold(),
-        "save v(rf_out)",
+        f"save v(rf_out) v({OUTPUT_NODE})",
         f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
-        f"wrdata {wave} v(rf_out)",
+        f"wrdata {wave} v(rf_out) v({OUTPUT_NODE})",
     ])
     run(name, deck(f"two tones at code {code}", code, control, tones=True), log)
     try:
-        data = read_columns(Path(env("SIGNOFF_DIR")) / wave, 2)
-        result = iip3_from_wave(data[:, 0], data[:, 1], F1, F2, TONE_DBM, SETTLE, stop)
+        data = read_columns(Path(env("SIGNOFF_DIR")) / wave, 4)
+        output = iip3_from_wave(data[:, 0], data[:, 1], F1, F2, TONE_DBM, SETTLE, stop)
+        front = iip3_from_wave(data[:, 2], data[:, 3], F1, F2, TONE_DBM, SETTLE, stop)
     except MeasureError as error:
         raise BenchError(str(error))
     (Path(env("SIGNOFF_DIR")) / wave).unlink()
-    log.write(f"\ntones at code {code}: {result}\n")
-    return result["iip3_dbm"]
+    log.write(f"\ntones at code {code}: rf_out {output}\nd {front}\n")
+    return output["iip3_dbm"], front["iip3_dbm"]
 
 
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     with open(folder / "iip3.log", "w") as log:
         try:
-            k = weighting(MID_CODE, log)
-            code = search(k, log)
-            main_gm3 = net_gm3(MID_CODE, k, log, main_only=True, vdd=None, temp=None)
-            trimmed = two_tone(code, log)
-            middle = trimmed if code == MID_CODE else two_tone(MID_CODE, log)
+            weight, phase = weighting(MID_CODE, log)
+            code = search(weight, phase, log)
+            main_gm3, _ = device_gm3(MID_CODE, log, main_only=True, vdd=None, temp=None)
+            trimmed, trimmed_front = two_tone(code, log)
+            middle = trimmed if code == MID_CODE else two_tone(MID_CODE, log)[0]
         except (BenchError, subprocess.TimeoutExpired) as error:
             print(f"iip3: {error}", file=sys.stderr)
             return 1
@@ -245,11 +309,13 @@ def main():
         print(f"iip3: MA's threshold offset differs between runs ({', '.join(sorted(thresholds))}), so the trim and the tones saw different mismatch", file=sys.stderr)
         return 1
     print(f"# MA threshold offset {thresholds.pop()} V in the weighting, trim, gm3 and two-tone runs alike")
-    print(f"k = {k:.4f}")
+    print(f"weight = {weight:.4f}")
+    print(f"phase_deg = {phase:.2f}")
     print(f"code = {code}")
     print(f"m1_gm3 = {main_gm3:.5e}")
     print(f"iip3_dbm = {trimmed:.3f}")
     print(f"iip3_mid_dbm = {middle:.3f}")
+    print(f"iip3_d_dbm = {trimmed_front:.3f}")
     return 0
 
 

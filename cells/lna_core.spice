@@ -13,9 +13,12 @@ XM2A d vcas_a x vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=12p as=12p pd=76u ps=76u
 XM2B d vcas_b x vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=12p as=12p pd=76u ps=76u
 
 * AUXILIARY DEVICE AND ITS REPLICA
-* MA = 1.88 x MR, 2 um fingers; 2 to 31 uA keeps MA below 0.5 uA/um, so its gm3 still rises with code
-XMA x ga sa vss sg13_lv_nmos w=64u l=0.13u ng=32 ad=12.2p as=12.8p pd=76.2u ps=80.8u
-XMR va va vss vss sg13_lv_nmos w=34u l=0.13u ng=17 ad=6.76p as=6.76p pd=42.8u ps=42.8u
+* MA's drain is on d, above the cascode. On x its IM3 current came back to g through the
+* Miller paths of x, and the cancellation moved the IIP3 by under 2 dB.
+* MA = 1.33 x MR, 2 um fingers. At d MA runs near 1.2 V, so DIBL lifts it to 3 to 4 x MR's
+* current, 4 to 51 uA at tt. Its DC gm3 peaks at 3.7 uA/um or more, above code 31 at every corner.
+XMA d ga sa vss sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.1p as=6.4p pd=38.1u ps=40.4u
+XMR va va vss vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.6p as=4.8p pd=28.6u ps=30.3u
 
 * MAIN BIAS REPLICA
 * MB sits at its own Vgs and M1 near 0.4 V, so MB is cut to 0.86 um to keep M1 at 20 x I(vb) at tt

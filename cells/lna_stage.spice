@@ -1,7 +1,8 @@
 * LNA stage: core with coupling, bias feeds, tank capacitor and cascode bypass
 .subckt lna_stage in d s vb idac t0 t1 t2 t3 t4 vdd vss
 
-XCORE d g s s ga vcas vcas vb va idac t0 t1 t2 t3 t4 vdd vss lna_core
+* MA's source returns to vss, outside the degeneration loop
+XCORE d g s vss ga vcas vcas vb va idac t0 t1 t2 t3 t4 vdd vss lna_core
 
 * INPUT COUPLING AND GATE BIAS
 * 2 pF is part of the series resonance with Lg, 14 ohm at 5.5 GHz
@@ -12,16 +13,16 @@ XRG vb g vss rhigh w=0.5u l=7.3u
 XCEX g s cap_cmim w=6.5u l=6.5u
 
 * AUXILIARY GATE COUPLING
-* about 490 fF, four times MA's gate capacitance, for k near 0.86
+* about 490 fF, near eight times MA's gate capacitance, for k near 0.87
 XCC g ga cap_cmim w=18u l=18u
 * 20 kohm: g's rise kicks ga up through Cc, and Ra must drain that within a few tens of ns
 XRA va ga vss rhigh w=0.5u l=7.3u
 
 * TANK
-* Centred near 5.6 GHz at tt, so the wcs capacitors at ss pull the peak towards 5.5 GHz, not below it
-XCT d vdd cap_cmim w=18.5u l=18.5u
-* about 500 ohm across Ld wins back the gain given up at the input
-XRT d vdd vss rppd w=2u l=3u
+* centred at 5.5 GHz with typical capacitors, MA's drain included
+XCT d vdd cap_cmim w=17.7u l=17.7u
+* about 600 ohm across Ld: enough gain at ss and 85 C with bcs capacitors, loaded Q still under 5
+XRT d vdd vss rppd w=2u l=3.6u
 
 * CASCODE BYPASS
 XRCAS vdd vcas vss rhigh w=0.5u l=1.8u

@@ -3,10 +3,17 @@
 
 * OFF-CORE INDUCTORS
 * The loop capacitance is near 165 fF, so Lg is still large and its loss leads the noise figure.
-* 5.0 nH puts the input resonance a little above 5.5 GHz at tt for the same reason as the tank.
-XLG rf_in gin inductor_q10 l=5n
+* 5.65 nH centres the input resonance at 5.5 GHz with typical capacitors.
+XLG rf_in gin inductor_q10 l=5.65n
 XLS s vss inductor_q10 l=0.42n
 XLD vdd d inductor_q10 l=1.2n
+
+* SECOND-HARMONIC TRAP AT THE SOURCE
+* Series resonance near 11 GHz. M1's second-order current at 2f, fed back through Ls, returned
+* as IM3 that MA cannot reach. At 5.5 GHz the trap is capacitive, and the reactance at s is
+* about 20 ohm against 14.5 ohm for Ls alone.
+XLTRAP s strap inductor_q10 l=0.5n
+XCTRAP strap vss cap_cmim w=16.6u l=16.6u
 
 XSTAGE gin d s vb idac t0 t1 t2 t3 t4 vdd vss lna_stage
 XBIAS bias_en vb ibuf idac vdd vss bias_cgm

@@ -8,8 +8,8 @@ import klayout.db as db
 SIZES = {
     "M1": ("nmos", 10.0, 0.13, 8),
     "M2": ("nmos", 60.0, 0.13, 30),
-    "MA": ("nmos", 64.0, 0.13, 32),
-    "MR": ("nmos", 34.0, 0.13, 17),
+    "MA": ("nmos", 32.0, 0.13, 16),
+    "MR": ("nmos", 24.0, 0.13, 12),
     "MB": ("nmos", 0.86, 0.13, 1),
     "unit": ("pmos", 1.0, 2.0, 1),  # XPR, XPZ and XPU
     "XIN": ("nmos", 0.5, 0.13, 1),
@@ -157,112 +157,119 @@ def odd(items):
 
 
 # RF BLOCK
-# Rows from the bottom: s and sa buses, M1 with MA and MR, the x bus, M2A and M2B, the d bus.
-# The lower strips of each device run down to the bus below it, the upper strips up to the bus above.
+# Rows from the bottom: the s bus, M1, the x bus with the sa bus beside it, M2A and M2B with the MR-MA-MR group
+# beside them, the d bus. The lower strips of each device run down to the bus below it, the upper strips up to
+# the bus above, so M1's drains and M2's sources meet on the x bus and M2's and MA's drains on d.
+def mirrored_alternate(strips):
+    """Every other strip, counted from both ends towards the middle, so the picks mirror about the centre."""
+    half = len(strips) // 2
+    return strips[:half][::2] + strips[half:][::-1][::2][::-1]
+
+
 def rf_block(x0, y0):
     _, m1_width, m1_length, m1_fingers = SIZES["M1"]
     _, m2_width, m2_length, m2_fingers = SIZES["M2"]
     _, ma_width, ma_length, ma_fingers = SIZES["MA"]
     _, mr_width, mr_length, mr_fingers = SIZES["MR"]
-    if m1_fingers % 2 or m2_fingers % 2 or ma_fingers % 4:
-        raise RuntimeError("the RF rows need an even finger count for each M1 and M2 half and for each MA half")
+    if m1_fingers % 2 or m2_fingers % 2 or mr_fingers % 2:
+        raise RuntimeError("the RF rows need an even finger count for each M1 and M2 half and for MR")
 
     bus_height = 1.5
-    row_b = y0 + bus_height + 1.2
+    m2_pitch = m2_length + FINGER_EXTRA
+    m1_pitch = m1_length + FINGER_EXTRA
 
-    # M1 halves as A B B A, each piece sharing its outer source strips with the next
+    # M1 halves as A B B A, each piece sharing its outer source strips with the next.
+    # The centre source sits under the x strip that M2A and M2B share, to keep the x bus's sideways run short.
+    row_b = y0 + bus_height + 1.2
     pieces = 4 if m1_fingers % 4 == 0 else 2
     piece_fingers = 2 * m1_fingers // pieces
     piece_width = m1_width * piece_fingers / m1_fingers
-    m1_pitch = m1_length + FINGER_EXTRA
-    m1 = [Device("nmos", piece_width, m1_length, piece_fingers, x0 + i * piece_fingers * m1_pitch, row_b) for i in range(pieces)]
+    m1_x = snap(x0 + m2_fingers * m2_pitch - m1_fingers * m1_pitch)
+    m1 = [Device("nmos", piece_width, m1_length, piece_fingers, m1_x + i * piece_fingers * m1_pitch, row_b)
+          for i in range(pieces)]
     m1_strips = m1[0].strips[:-1] + [strip for piece in m1[1:] for strip in piece.strips[:-1]] + m1[-1].strips[-1:]
-
-    # MA halves around MR, a common centroid in one row
-    ma_left = Device("nmos", ma_width / 2, ma_length, ma_fingers // 2, m1[-1].right + 1.6, row_b)
-    mr = Device("nmos", mr_width, mr_length, mr_fingers, ma_left.right + 0.6, row_b)
-    ma_right = Device("nmos", ma_width / 2, ma_length, ma_fingers // 2, mr.right + 0.6, row_b)
-    rf_right = ma_right.right + 0.4
-
-    row_b_top = max(m1[0].top, ma_left.top, mr.top)
-    x_bus = row_b_top + 1.1
+    x_bus = m1[0].top + 1.1
     row_a = x_bus + bus_height + 1.2
 
     # M2 halves share one x strip in the middle
-    m2_pitch = m2_length + FINGER_EXTRA
-    m2_span = 2 * m2_fingers * m2_pitch + 0.3
-    m2_x = (x0 + rf_right) / 2 - m2_span / 2
-    m2a = Device("nmos", m2_width, m2_length, m2_fingers, m2_x, row_a)
-    m2b = Device("nmos", m2_width, m2_length, m2_fingers, m2_x + m2_fingers * m2_pitch, row_a)
-    d_bus = m2a.top + 1.1
+    m2a = Device("nmos", m2_width, m2_length, m2_fingers, x0, row_a)
+    m2b = Device("nmos", m2_width, m2_length, m2_fingers, x0 + m2_fingers * m2_pitch, row_a)
 
-    # SOURCE BUSES
-    bus(x0 - 1.0, y0, m1[-1].right + 0.2, y0 + bus_height)
-    bus(ma_left.x - 0.2, y0 + bus_height - 0.6, rf_right, y0 + bus_height, metals=("Metal1",))  # MA's 31 uA at most
+    # MA between the MR halves, a common centroid in the cascode row
+    mr_left = Device("nmos", mr_width / 2, mr_length, mr_fingers // 2, m2b.right + 0.6, row_a)
+    ma = Device("nmos", ma_width, ma_length, ma_fingers, mr_left.right + 0.6, row_a)
+    mr_right = Device("nmos", mr_width / 2, mr_length, mr_fingers // 2, ma.right + 0.6, row_a)
+    rf_right = mr_right.right + 0.4
+    d_bus = max(m2a.top, ma.top, mr_left.top) + 1.1
+
+    # S BUS
+    bus(m1[0].x - 0.6, y0, m1[-1].right + 0.2, y0 + bus_height)
     for x in even(m1_strips):
         strip_extension(x, y0 + bus_height - 0.1, row_b + 0.1)
-    for device in (ma_left, ma_right):
-        for x in even(device.strips):
-            strip_extension(x, y0 + bus_height - 0.1, row_b + 0.1)
-    label("Metal2", "s", x0 - 0.5, y0 + bus_height / 2)
-    label("Metal1", "sa", rf_right - 0.5, y0 + bus_height - 0.3)
+    label("Metal2", "s", m1[0].x - 0.3, y0 + bus_height / 2)
 
-    # GATES OF THE LOWER ROW
+    # MAIN GATE
     # every other contact, mirrored about the shared source, keeps the pads beside s few
-    upper = odd(m1_strips)
-    m1_contacts = upper[:len(upper) // 2][::2] + upper[len(upper) // 2:][::-1][::2][::-1]
-    gate_bar_below(m1, m1_contacts, x0 - 1.0, m1_contacts[-1] + 0.2)
-    label("Metal2", "g", x0 - 0.8, row_b - 0.35)
-    # MA's gate is fed through Cc and Ra, so every other contact is enough and halves the pads beside sa
-    gate_bar_below([ma_left], odd(ma_left.strips)[::2], odd(ma_left.strips)[0] - 0.2, odd(ma_left.strips)[-1] + 0.2)
-    gate_bar_below([ma_right], odd(ma_right.strips)[1::2], odd(ma_right.strips)[1] - 0.2, odd(ma_right.strips)[-1] + 0.2)
-    bridge_y = row_b - 0.35
-    via(2, odd(ma_left.strips)[-1], bridge_y)
-    via(2, odd(ma_right.strips)[1], bridge_y)
-    rect("Metal3", odd(ma_left.strips)[-1], bridge_y - 0.1, odd(ma_right.strips)[1], bridge_y + 0.1)
-    label("Metal2", "ga", odd(ma_right.strips)[-1], row_b - 0.35)
-
-    # MR WIRED IN METAL2 OVER ITS ACTIVE AREA
-    # MR has no strip running off its area, so the x bus and the MA buses pass it freely.
-    vss_line = row_b + 0.25 * mr.finger_width
-    va_line = row_b + 0.75 * mr.finger_width
-    for x in even(mr.strips):
-        via(1, x, vss_line)
-    for x in odd(mr.strips):
-        via(1, x, va_line)
-    rect("GatPoly", mr.gates[0][0], mr.top + 0.15, mr.gates[-1][1], mr.top + 0.55)
-    for x in mr.strips[1:-1]:
-        rect("Cont", x - CONT / 2, mr.top + 0.32, x + CONT / 2, mr.top + 0.48)
-        via(1, x, mr.top + 0.40)
-        rect("Metal1", x - VIA_PAD / 2, mr.top + 0.255, x + VIA_PAD / 2, mr.top + 0.60)
-    rect("Metal2", mr.strips[0] - 0.2, mr.top + 0.21, mr.right + 0.445, mr.top + 0.59)
-    rect("Metal2", mr.right + 0.155, va_line - TRACK / 2, mr.right + 0.445, mr.top + 0.59)
-    rect("Metal2", mr.strips[0] - 0.2, va_line - TRACK / 2, rf_right + 0.6, va_line + TRACK / 2)
-    rect("Metal2", mr.strips[0] - 0.2, vss_line - TRACK / 2, rf_right + 0.6, vss_line + TRACK / 2)
+    m1_contacts = mirrored_alternate(odd(m1_strips))
+    gate_bar_below(m1, m1_contacts, m1[0].x - 0.6, m1_contacts[-1] + 0.2)
+    label("Metal2", "g", m1[0].x - 0.4, row_b - 0.35)
 
     # X BUS
-    x_left = min(m1[0].x, m2a.x) - 0.2
-    bus(x_left, x_bus, rf_right, x_bus + bus_height)
+    bus(m2a.x - 0.2, x_bus, m2b.right + 0.2, x_bus + bus_height)
     for x in odd(m1_strips):
         strip_extension(x, m1[0].top - 0.1, x_bus + 0.1)
-    for device in (ma_left, ma_right):
-        for x in odd(device.strips):
-            strip_extension(x, device.top - 0.1, x_bus + 0.1)
     m2_strips = m2a.strips + m2b.strips[1:]
     for x in even(m2_strips):
         strip_extension(x, x_bus + bus_height - 0.1, row_a + 0.1)
 
     # CASCODE GATES
     gate_bar_below([m2a], odd(m2a.strips), x0 - 1.0, odd(m2a.strips)[-1] + 0.2)
-    gate_bar_below([m2b], odd(m2b.strips), odd(m2b.strips)[0] - 0.2, rf_right)
+    gate_bar_below([m2b], odd(m2b.strips), odd(m2b.strips)[0] - 0.2, odd(m2b.strips)[-1] + 0.2)
     label("Metal2", "vcas_a", x0 - 0.8, row_a - 0.35)
-    label("Metal2", "vcas_b", rf_right - 0.3, row_a - 0.35)
+    label("Metal2", "vcas_b", odd(m2b.strips)[-1], row_a - 0.35)
+
+    # SA BUS
+    # Metal1 alone beside the x bus, because MA carries 60 uA at most
+    bus(ma.x - 0.2, x_bus + bus_height - 0.6, ma.right + 0.2, x_bus + bus_height, metals=("Metal1",))
+    for x in even(ma.strips):
+        strip_extension(x, x_bus + bus_height - 0.1, row_a + 0.1)
+    label("Metal1", "sa", ma.right - 0.1, x_bus + bus_height - 0.3)
+
+    # AUXILIARY GATE
+    # MA's gate is fed through Cc and Ra, so every other contact is enough and halves the pads beside sa
+    ma_contacts = mirrored_alternate(odd(ma.strips))
+    gate_bar_below([ma], ma_contacts, ma_contacts[0] - 0.2, ma_contacts[-1] + 0.2)
+    label("Metal2", "ga", ma_contacts[-1], row_a - 0.35)
 
     # D BUS
+    # MA's drains join it by one Metal1 line over MR's left half. The line stays 0.3 um wide,
+    # enough for MA's current and less capacitance on the tank node than the bus stack.
     bus(m2a.x - 0.2, d_bus, m2b.right + 0.2, d_bus + bus_height)
     for x in odd(m2_strips):
         strip_extension(x, m2a.top - 0.1, d_bus + 0.1)
+    rect("Metal1", m2b.right, d_bus, odd(ma.strips)[-1] + 0.13, d_bus + 0.3)
+    for x in odd(ma.strips):
+        strip_extension(x, ma.top - 0.1, d_bus + 0.1)
     label("Metal2", "d", (m2a.x + m2b.right) / 2, d_bus + bus_height / 2)
+
+    # MR WIRED IN METAL2 OVER ITS ACTIVE AREA
+    # No strip leaves MR, and each half's gate bar sits above it, joined to va at its right edge.
+    vss_line = row_a + 0.25 * mr_left.finger_width
+    va_line = row_a + 0.75 * mr_left.finger_width
+    for mr in (mr_left, mr_right):
+        for x in even(mr.strips):
+            via(1, x, vss_line)
+        for x in odd(mr.strips):
+            via(1, x, va_line)
+        rect("GatPoly", mr.gates[0][0], mr.top + 0.15, mr.gates[-1][1], mr.top + 0.55)
+        for x in mr.strips[1:-1]:
+            rect("Cont", x - CONT / 2, mr.top + 0.32, x + CONT / 2, mr.top + 0.48)
+            via(1, x, mr.top + 0.40)
+            rect("Metal1", x - VIA_PAD / 2, mr.top + 0.255, x + VIA_PAD / 2, mr.top + 0.60)
+        rect("Metal2", mr.strips[0] - 0.2, mr.top + 0.21, mr.right + 0.445, mr.top + 0.59)
+        rect("Metal2", mr.right + 0.155, va_line - TRACK / 2, mr.right + 0.445, mr.top + 0.59)
+    rect("Metal2", mr_left.strips[0] - 0.2, va_line - TRACK / 2, rf_right + 0.6, va_line + TRACK / 2)
+    rect("Metal2", mr_left.strips[0] - 0.2, vss_line - TRACK / 2, rf_right + 0.6, vss_line + TRACK / 2)
 
     return {"right": rf_right, "top": d_bus + bus_height, "va_line": va_line, "vss_line": vss_line,
             "line_end": rf_right + 0.6}

@@ -1,6 +1,6 @@
 # lna_core layout
 
-layout/lna_core.py draws the core with klayout.db and the kit's SG13_dev PCells (nmos, pmos). `make layout` writes build/layout/lna_core.gds, which is never committed. The sizes come from one table at the top of the script (SIZES), which must follow cells/lna_core.spice. The drawing is 54.8 x 72.7 um (3982 um2 as signoff reports it).
+layout/lna_core.py draws the core with klayout.db and the kit's SG13_dev PCells (nmos, pmos). `make layout` writes build/layout/lna_core.gds, which is never committed. The sizes come from one table at the top of the script (SIZES), which must follow cells/lna_core.spice. The drawing is 56.0 x 72.0 um (4033 um2 as signoff reports it).
 
 ![lna_core layout](../lna_core_layout.png)
 
@@ -10,12 +10,14 @@ The picture is drawn by layout/plot.py (`make layout-picture`) from the GDS that
 
 The RF devices sit in the lower part of the core and the trim DAC sits above them, with a substrate tie strip between the two.
 
-- RF block, from the bottom: the s and sa buses, then M1 beside MA and MR, then the x bus, then M2A and M2B, then the d bus. Each multi-finger device has its gate fingers joined by a poly bar below the active area, contacted to a Metal2 gate bus. Its lower strips run down in Metal1 past the bar to the bus below, and its upper strips run up to the bus above, so M1's drains and M2's sources meet on the x bus with no detour.
+- RF block, from the bottom: the s bus, then M1, then the x bus with the sa bus beside it, then the cascode row, then the d bus. The cascode row holds M2A and M2B, then MR's left half, MA and MR's right half. Each multi-finger device has its gate fingers joined by a poly bar below the active area, contacted to a Metal2 gate bus. Its lower strips run down in Metal1 past the bar to the bus below, and its upper strips run up to the bus above. M1's drains and M2's sources meet on the x bus, and M2's and MA's drains meet on d, with no detour.
+- M1 is centred under the x strip that M2A and M2B share, so the x current runs at most half of M2's width sideways. The rest of the lower row is empty.
+- MA and MR sit in the cascode row, because from M1's row MA's drains could not reach d without crossing the x bus. MA's drains join the d bus by one Metal1 line, 0.3 um wide, that runs over MR's left half at the height of the bus. Its sources run down to the sa bus, which lies at the height of the x bus, to the right of its end.
 - DAC block, from the bottom: the NMOS switch row (XIN, XNP for each bit, and MB), the PMOS switch row (XIP, XPH, XPP for each bit), then six rows of twelve unit PMOS. Every small device has its gate contact above it and its strips below it. Gate stubs go up and strip stubs go down in Metal1 to Metal2 tracks, and Metal3 verticals join a net's tracks across rows. The verticals of va, vdd, idac and unitgate0 to unitgate4 form a spine at the left edge.
 - va leaves MR on Metal2, climbs to Metal4 at the right edge of the RF block and reaches the spine over the tie strip, because the spine is all Metal3.
 - Resistors, capacitors and inductors are not on the core.
 
-Wide currents stay on wide metal. The s, x and d buses are 1.5 um of Metal1, Metal2 and Metal3 stacked with via arrays, and they carry M1's and M2's 4 mA sideways. The sa bus is 0.6 um of Metal1 alone, because MA carries about 31 uA at most. Each strip extension is 0.26 um of Metal1 and carries at most two fingers' current. Electromigration is not checked by signoff and was not checked here either.
+Wide currents stay on wide metal. The s, x and d buses are 1.5 um of Metal1, Metal2 and Metal3 stacked with via arrays, and they carry M1's and M2's 4 mA sideways. MA carries about 60 uA at most, so the sa bus is 0.6 um of Metal1 alone and the line from MA's drains to d is 0.3 um of Metal1. Each strip extension is 0.26 um of Metal1 and carries at most two fingers' current. Electromigration is not checked by signoff and was not checked here either.
 
 ## Matching
 
@@ -23,14 +25,14 @@ Wide currents stay on wide metal. The s, x and d buses are 1.5 um of Metal1, Met
 |---|---|
 | M1A, M1B | four 4-finger pieces in one diffusion, A B B A, each piece sharing its outer source strips with the next, so the halves are mirrored about the centre source |
 | M2A, M2B | side by side, sharing the x strip between them, with separate gate buses (vcas_a to the left, vcas_b to the right) |
-| MA, MR | MA in two 16-finger halves with MR (17 fingers) between them, one common centroid in one row |
+| MA, MR | MA (16 fingers) between two 6-finger halves of MR, one common centroid in the cascode row |
 | DAC units | 4 x 10 active units in point-symmetric pairs about the array centre, the smaller groups nearer the centre, inside a ring of dummies (6 x 12 in all) |
 
-MB sits at the end of the NMOS switch row, about 35 um from M1, so the 20 x I(vb) ratio of M1 to MB is not protected by placement. The dummies have gate, source, drain and body on vdd, and LVS drops them. unitgate0 has one unit, so its mirror position holds a dummy. Three N-well tie columns (left, middle and right of the array) keep every unit within 20 um of a tie, and the middle one sits in a gap that keeps the array symmetric.
+MB sits at the end of the NMOS switch row, about 27 um from M1, so the 20 x I(vb) ratio of M1 to MB is not protected by placement. The dummies have gate, source, drain and body on vdd, and LVS drops them. unitgate0 has one unit, so its mirror position holds a dummy. Three N-well tie columns (left, middle and right of the array) keep every unit within 20 um of a tie, and the middle one sits in a gap that keeps the array symmetric.
 
-MR is wired in Metal2 over its own active area, with its gate bar above it, so no strip leaves MR and the x, sa and ga wiring of the MA halves passes it freely. The two MA gate buses are joined by a Metal3 bridge under MR.
+MR is wired in Metal2 over its own active area, with each half's gate bar above it and joined to va at the half's right edge, so no strip leaves MR. The va and vss lines of the two halves cross MA in Metal2. MR's left half neighbours M2B and its right half the edge of the block, so the halves do not see the same surroundings.
 
-M1 and MA are contacted on every other upper strip, mirrored about the group centre. Fewer pads beside the s and sa strips took g from 4.7 to 4.2 fF and, with the Metal3 bridge, ga from 12.1 to 10.2 fF (see below). The longer poly runs between contacts raise the gate resistance a little, which the capacitance-only extraction does not carry.
+M1 and MA are contacted on every other upper strip, mirrored about the device centre. MA is now one device with one gate bus, so the Metal3 bridge that joined the gate buses of the two MA halves of the previous drawing is gone. The longer poly runs between contacts raise the gate resistance a little, which the capacitance-only extraction does not carry.
 
 ## Ports
 
@@ -38,11 +40,11 @@ Every port is a label on metal in the top cell.
 
 | port | layer | on |
 |---|---|---|
-| d | Metal2 | d bus |
+| d | Metal2 | d bus, middle |
 | g | Metal2 | M1 gate bus, left end |
 | s | Metal2 | s bus, left end |
 | sa | Metal1 | sa bus, right end |
-| ga | Metal2 | MA gate bus |
+| ga | Metal2 | MA gate bus, right end |
 | vcas_a, vcas_b | Metal2 | M2A and M2B gate buses, left and right ends |
 | vb | Metal3 | MB's vertical |
 | va, idac, vdd | Metal3 | spine |
@@ -51,9 +53,11 @@ Every port is a label on metal in the top cell.
 
 ## Substrate and well ties
 
-A ptap ring surrounds the core, a ptap strip runs between the RF block and the DAC, and two ptap columns reach the MR source line and the NMOS switch row. The DAC's N-well carries its three ntap columns on vdd.
+A ptap ring surrounds the core, a ptap strip runs between the RF block and the DAC, and two ptap columns reach the MR source line (right edge of the RF block) and the NMOS switch row (left edge). The DAC's N-well carries its three ntap columns on vdd.
 
 ## Results
+
+The drawing follows cells/lna_core.spice with MA's drain on d, MA at 32 um in 16 fingers and MR at 24 um in 12 fingers.
 
 | check | command | result |
 |---|---|---|
@@ -62,51 +66,61 @@ A ptap ring surrounds the core, a ptap strip runs between the RF block and the D
 | LU.b and wide-metal spacing, own script | `make layout-rules` | 0 violations (16 N+ areas outside N-wells, one merged substrate tie) |
 | dac_line fault | `signoff run signoff/lna_core.toml` (faults) | caught by LVS |
 | dac_line fault on a copy of the tree without build/ | `patch -p1 < tests/faults/dac_line.patch`, `make layout`, `signoff run signoff/lna_core.toml --only lvs` | LVS fails: 21 PMOS in the layout against 22 in the schematic, parallel ones counted as one |
-| gain on the extracted core | `signoff run signoff/lna_core.toml` | 12.11 dB at ss and 85 C, met (SIGNOFF PASS) |
+| gain on the extracted core | `signoff run signoff/lna_core.toml` | 10.66 dB at ss and 85 C, missed (SIGNOFF FAIL) |
 
-The gain row on the extracted core, from the same run, with bias_cgm and sf_buffer as reworked after commit 596a8be. The schematic gives 13.37 dB at ss and 85 C with the same cells (`signoff sim signoff/lna_core.toml ac --corner ss --at temp=85 --schematic`).
+The gain row on the extracted core, from the same run, with lna_stage as it stands (it still carries the wire-load estimates CW_G, CW_D, CW_S and CW_GA). The second table is the same run on a copy of the tree with those four capacitors removed from lna_stage. The schematic figures come from `signoff sim signoff/lna_core.toml ac --corner CORNER --at temp=-40,85 --schematic` on the same trees.
 
-| corner | -40 C | 85 C |
-|---|---|---|
-| tt | 14.80 dB | 14.37 dB |
-| ss | 12.87 dB | 12.11 dB |
-| ff | 15.40 dB | 14.93 dB |
+| corner | extracted, -40 C | extracted, 85 C | schematic, -40 C | schematic, 85 C |
+|---|---|---|---|---|
+| tt | 13.83 dB | 13.41 dB | 14.99 dB | 14.46 dB |
+| ss | 11.35 dB | 10.66 dB | 12.95 dB | 12.25 dB |
+| ff | 15.89 dB | 15.40 dB | 15.81 dB | 15.03 dB |
+
+| corner, without the wire-load estimates | extracted, -40 C | extracted, 85 C | schematic, -40 C | schematic, 85 C |
+|---|---|---|---|---|
+| tt | 14.81 dB | 14.33 dB | 14.71 dB | 13.96 dB |
+| ss | 12.31 dB | 11.61 dB | 13.37 dB | 12.53 dB |
+| ff | 16.25 dB | 15.49 dB | 14.47 dB | 13.46 dB |
+
+Without the estimates the row misses by 0.39 dB at ss and 85 C, and every other corner meets it.
 
 Wiring capacitance on the RF nets, summed from build/extracted/lna_core.spice (`signoff extract signoff/lna_core.toml lna_core`):
 
 | net | d | x | g | s | sa | ga |
 |---|---|---|---|---|---|---|
-| fF | 24.2 | 43.3 | 4.0 | 6.7 | 13.5 | 8.9 |
+| fF | 29.9 | 31.8 | 4.0 | 6.6 | 6.4 | 4.3 |
 
-Most of d to x (13.5 fF) and sa to x (7.1 fF) is the Metal1 of the strips inside M2 and MA, beside each other across every gate.
+Of d's 29.9 fF, 13.6 fF is to x, mostly the Metal1 of the strips inside M2. The remaining 16.3 fF goes to nets that are AC ground at 5.5 GHz: 8.0 fF to vss, 3.5 fF to sa inside MA (lna_stage ties sa to vss), 3.1 fF to vcas_a and vcas_b, and about 1.7 fF to va, ga and the DAC nets. Against the previous drawing, with MA's drain on x, d gained about 5.6 fF and x lost about 11.5 fF. ga fell from 8.9 to 4.3 fF, with half of MA's fingers and no bridge.
 
 ## Gain lost in extraction
 
-Extraction costs about 1.3 dB at ss and 85 C. The figures in this section were taken with the cells of commit 596a8be, before the bias and buffer rework, where the row missed. The gain there fell from 12.52 dB on the schematic (`signoff sim signoff/lna_core.toml ac --corner ss --at temp=85 --schematic`) to 10.96 dB on the first drawing and 11.26 dB on the final one. We split the loss by simulating the extracted netlist in place of the schematic from a scratch configuration under build/, with `signoff sim ... ac --corner ss --at temp=85`:
+Extraction costs 1.59 dB at ss and 85 C with lna_stage as it stands. We split the loss by simulating modified netlists of lna_core in place of the schematic, from scratch configurations under build/ with `signoff sim CONFIG ac --corner ss --at temp=85`:
 
 | netlist of lna_core | gain at ss, 85 C |
 |---|---|
-| schematic | 12.52 dB |
-| extracted devices, wiring capacitance removed | 12.07 dB |
-| schematic devices with the extracted wiring capacitance | 11.92 dB |
-| extracted (the signoff figure) | 11.26 dB |
-| extracted, with CW_G, CW_D, CW_S and CW_GA removed from a copy of lna_stage | 12.02 dB |
+| schematic | 12.25 dB |
+| extracted devices, wiring capacitance removed | 11.64 dB |
+| schematic devices with the extracted wiring capacitance | 11.41 dB |
+| schematic devices with the extracted capacitance of one net (d, g, ga, s, x) | 11.88, 12.00, 12.04, 12.11, 12.19 dB |
+| schematic devices with the d to x capacitance alone | 12.36 dB |
+| extracted (the signoff figure) | 10.66 dB |
 
-- The extracted devices are simulated finger by finger (ng=1 each), where the schematic gives ng=8 to 32, and that alone costs 0.45 dB.
-- Adding one net's extracted capacitance at a time to the schematic shows the gain most sensitive to ga and g, about 0.035 dB per fF each, then to s and sa, about 0.01 dB per fF. Capacitance on d alone raised the gain slightly (12.58 dB), and x cost 0.07 dB for 44 fF.
-- lna_stage still holds the wire-load estimates that were to be taken until the core is drawn (15 fF on d, 10 fF on g and s, 5 fF on ga), so those wires are now counted twice. Without them every corner met the row even before the rework, with 12.02 dB the worst (ss, 85 C).
+- The extracted devices are simulated finger by finger (ng=1 each), where the schematic gives ng=8 to 30, and that alone costs 0.61 dB.
+- The gain is now most sensitive to g and ga, about 0.06 and 0.05 dB per fF, then to d's capacitance to ground, about 0.03 dB per fF, and to s, about 0.02 dB per fF. Capacitance from d to x raises the gain slightly.
+- The tank and the input are centred at 5.5 GHz with typical capacitors, and CW_D was part of that centring. With the estimates in place, d's extracted capacitance to ground comes on top of CW_D's 15 fF.
 
-Layout changes made against the loss, each measured at ss and 85 C on the extracted core:
+A copy of the ac deck under build/ that sweeps 4.5 to 6.5 GHz in 25 MHz steps (`signoff sim CONFIG sweep --corner tt,ss,ff`, with and without `--schematic`, at the corners' own temperatures of 27, -40 and 85 C) shows that the extracted core moves both resonances down rather than lowering the peak gain:
 
-| change | gain |
-|---|---|
-| first drawing, 2.5 um buses | 10.96 dB |
-| s, x and d buses 1.5 um high | 10.995 dB |
-| MA gate contacts on every other strip, MA gate buses joined in Metal3 instead of Metal2 under MR | 11.11 dB |
-| sa bus as 0.6 um of Metal1 alone | 11.20 dB |
-| M1 gate contacts on every other strip, mirrored about the centre | 11.245 dB |
-| DAC moved from beside the RF block to above it | 11.236 dB |
-| gate bars and gate buses 0.05 um narrower | 11.26 dB |
+| lna_stage | netlist | tt: gain peak, S11 minimum | ss: gain peak, S11 minimum | ff: gain peak, S11 minimum |
+|---|---|---|---|---|
+| as it stands | schematic | 5.425 GHz (15.12 dB), 5.550 GHz | 5.325 GHz (13.98 dB), 5.450 GHz | 5.575 GHz (15.25 dB), 5.700 GHz |
+| as it stands | extracted | 5.275 GHz (15.55 dB), 5.400 GHz | 5.150 GHz (14.27 dB), 5.300 GHz | 5.400 GHz (15.74 dB), 5.550 GHz |
+| without the estimates | schematic | 5.550 GHz (14.75 dB), 5.675 GHz | 5.425 GHz (13.57 dB), 5.575 GHz | 5.725 GHz (14.91 dB), 5.850 GHz |
+| without the estimates | extracted | 5.375 GHz (15.33 dB), 5.525 GHz | 5.275 GHz (14.02 dB), 5.425 GHz | 5.525 GHz (15.54 dB), 5.675 GHz |
+
+On the extracted core without the estimates, the gain peaks 125 MHz below 5.5 GHz at tt and 225 MHz below at ss, where the peak is still 14.02 dB. The row at ss is lost to tuning, not to a lower peak, and the layout cannot win it back. The tank and the input must be centred on the extracted core rather than on the schematic.
+
+One layout change was tried against the loss and not kept. Dropping Metal1 from the d bus, with two Via1 cuts at the top of each drain strip, raised the gain at ss and 85 C from 10.657 to 10.677 dB (extracted, lna_stage as it stands), too little to give up a third of the bus's conductance. Measures kept from the previous drawing are the 1.5 um bus height, gate contacts on every other strip, the sa bus in Metal1 alone, and gate bars and gate buses 0.05 um narrower than first drawn.
 
 ## Design failures met
 
@@ -116,4 +130,4 @@ Layout changes made against the loss, each measured at ss and 85 C on the extrac
 - M2.b and V1.b where MR's source line met the switch row's vss track over the same tie column. MR's line now lands on a tie column of its own at the right edge of the RF block.
 - M3.d on the lone Metal3 pad of the va via stack. The pad was lengthened to 0.17 um2.
 - The own wide-metal check found nothing in its first test cases, because KLayout's separation check with shielding lets the wide part's own edge hide the gap. layout/rules.py runs it without shielding, and tests/test_layout_rules.py covers the gap on either side of the wide line.
-- The gain row was missed at ss and 85 C on the extracted core with the cells of commit 596a8be (11.26 dB, above).
+- The gain row is missed at ss and 85 C on the extracted core after MA's drain moved to d: 10.66 dB with lna_stage as it stands, 11.61 dB without its wire-load estimates (above). The cause is the tuning of the tank and the input, which the extracted core moves 150 to 200 MHz down. It is not fixed in the layout.

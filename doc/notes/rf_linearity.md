@@ -53,6 +53,9 @@ Every IIP3 row now holds, with -7.54 dBm at tt and -40 C the worst. The trimmed 
 
 ## Open items
 
+The items below were taken up in the note on the RF stage, cancellation at the drain, which moved MA above the cascode.
+
+
 - The trim stays flat because M1's RF IM3 is set by the swing at x, not by its DC gm3. A null that the DC search can find needs M1 clear of triode at the swing, so the RF and DC nulls meet. A wider M1 at lower density with a stronger MA (a narrower MR) is the next step to try.
 - A wider M1 (attempt 1) lowers vgs at the same gain but doubles its DC gm3, which MA cannot null with the present MR ratio.
 - The buffer's share, about -4.0 dBm port-referred, now limits the macro.

@@ -49,6 +49,10 @@ All from `signoff sim signoff/scila.toml BENCH --corner C` (`--samples 0` for ii
 
 The whole-circuit top bench gives 13.01 dB at ss and -40 C, 12.29 dB at ss and 85 C, and 14.51, 14.97 and 14.40 dB at tt and -40, 27 and 85 C (`top --corner ss`, `top --corner tt`). The supply current at tt and 85 C is 9.21 mA (`supply --corner tt --at temp=85`), and the start-up current ratio at ss is 0.973 at -40 C and 0.996 at 85 C (`startup --corner ss`).
 
+## Centring for typical capacitors
+
+Tuning high holds only while the MOS corner and the cap_cmim corner move together, which they do not. With ss transistors against bcs capacitors both resonances moved further up, and the gain fell well below the row (finding C3 of the design review). Both resonances are now centred at 5.5 GHz with typical capacitors (Lg 5.65 nH, Ct 17.7 by 17.7 um), and every RF row is run at the crossings. The figures are in the note on the RF stage, cancellation at the drain.
+
 ## Open items
 
 - The noise row still fails at ss and 85 C (5.03 dB, was 5.43 dB).
