@@ -87,7 +87,7 @@ cload out 0 150f
 * RIG: THE MACRO'S WIRING AROUND THE COPY
 rrs rport 0 50
 xrfix rport vdd 0 port_fixture
-xrlg rport rgin inductor_q10 l=5.65n
+xrlg rport rgin inductor_q10 l=5.8n
 xrls rs 0 inductor_q10 l=0.42n
 xrld vdd rd inductor_q10 l=1.2n
 xrltrap rs rstrap inductor_q10 l=0.5n

@@ -29,9 +29,12 @@ TIMEOUT = 900
 # what its DC gm3 predicts and the buffer's input adds IM3 at d. The search compares with this fixed offset.
 TRIM_OFFSET = 0.10  # A/V^3
 
-PROBE_DEVICE = "n.xdut.xstage.xcore.xma.nsg13_lv_nmos"
-MAIN_CURRENT = " + ".join(f"@n.xdut.xstage.xcore.xm1{half}.nsg13_lv_nmos[ids]" for half in "ab")
-AUXILIARY_CURRENT = f"@{PROBE_DEVICE}[ids]"
+# The extracted core's devices are renumbered finger by finger, so no probe can name M1 or MA.
+# Their currents are read as the supply current instead: with vb, g, va and ga forced, only the
+# device whose gate moves changes it, and the constant remainder drops out of the third difference.
+MISMATCH_PROBE = "n.xdut.xbias.xn1.nsg13_lv_nmos"
+MAIN_CURRENT = "-i(vsupply)"
+AUXILIARY_CURRENT = "-i(vsupply)"
 
 # DEVICE NODES
 # MA's source is on vss inside lna_stage, so its own return carries none of the IM3 that it removes
@@ -149,7 +152,7 @@ def printed(output, name):
 
 
 def probe_threshold():
-    return f"print @{PROBE_DEVICE}[delvto]"
+    return f"print @{MISMATCH_PROBE}[delvto]"
 
 
 def voltage(node):
@@ -198,7 +201,7 @@ def sweep_control(main_only=False):
         "op",
         "let vb0 = v(xdut.vb)",
         "let va0 = v(xdut.xstage.va)",
-        f"print vb0 va0 {AUXILIARY_CURRENT}",
+        "print vb0 va0",
         "set vb0 = $&vb0",
         "set va0 = $&va0",
         f"set ga0 = {'0' if main_only else '$&va0'}",
@@ -306,9 +309,9 @@ def main():
             return 1
     thresholds = set(re.findall(r"^@\S+\[delvto\]\s*=\s*(\S+)", (folder / "iip3.log").read_text(), re.M))
     if len(thresholds) != 1:
-        print(f"iip3: MA's threshold offset differs between runs ({', '.join(sorted(thresholds))}), so the trim and the tones saw different mismatch", file=sys.stderr)
+        print(f"iip3: the bias reference's threshold offset differs between runs ({', '.join(sorted(thresholds))}), so the trim and the tones saw different mismatch", file=sys.stderr)
         return 1
-    print(f"# MA threshold offset {thresholds.pop()} V in the weighting, trim, gm3 and two-tone runs alike")
+    print(f"# bias reference threshold offset {thresholds.pop()} V in the weighting, trim, gm3 and two-tone runs alike")
     print(f"weight = {weight:.4f}")
     print(f"phase_deg = {phase:.2f}")
     print(f"code = {code}")

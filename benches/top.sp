@@ -34,8 +34,9 @@ cload rf_out vss 150f
 
 .control
 set num_threads=1
-save v(rf_in) v(rf_out) v(ready) v(vdd) @n.xdut.xstage.xcore.xma.nsg13_lv_nmos[ids]
+* MA's gate rather than its current, because the extracted core's devices are renumbered
+save v(rf_in) v(rf_out) v(ready) v(vdd) v(xdut.xstage.ga)
 tran 10p 4.02u 0 50p
-wrdata top.txt v(rf_in) v(rf_out) v(ready) v(vdd) @n.xdut.xstage.xcore.xma.nsg13_lv_nmos[ids]
+wrdata top.txt v(rf_in) v(rf_out) v(ready) v(vdd) v(xdut.xstage.ga)
 .endc
 .end

@@ -1,4 +1,5 @@
 """Gain after ready, wake error and MA's settling, from the top bench's wave file."""
+import math
 import os
 import sys
 from pathlib import Path
@@ -16,12 +17,17 @@ SETTLED = 2.9e-6  # after en, before the second tone window opens
 FUSE_CODE = 16
 BASE_UNITS = 2  # DAC units always on, so one trim step is I_MA / (code + 2)
 
+# MA's current is taken from its gate voltage as exp(dv / (n kT/q)). The lowest slope factor
+# of the kit's lv NMOS in weak inversion is used, so the figure overstates the current error.
+SLOPE_FACTOR = 1.2
+BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
+
 
 def main():
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "top.txt"
     try:
         data = read_columns(path, 10)
-        time, port, out, ready, supply, ma = (data[:, column] for column in (0, 1, 3, 5, 7, 9))
+        time, port, out, ready, supply, gate = (data[:, column] for column in (0, 1, 3, 5, 7, 9))
         level = 0.5 * value_at(time, supply, EN_TIME + FINAL)
         ready_at = first_rise(time, ready, level, after=EN_TIME)
         if ready_at > EN_TIME + FINAL - WINDOW:
@@ -30,20 +36,24 @@ def main():
         for name, reading in (("early", EARLY), ("final", FINAL)):
             stop = EN_TIME + reading
             gains[name] = tone_gain_db(time, port, out, TONE, stop - WINDOW, stop)
-        ma_ready = abs(window_mean(time, ma, ready_at - WINDOW, ready_at))
-        ma_final = abs(window_mean(time, ma, EN_TIME + SETTLED - WINDOW, EN_TIME + SETTLED))
-        if not ma_final > 0:
-            raise MeasureError("MA carries no current at the final reading")
-    except MeasureError as error:
+        gate_ready = window_mean(time, gate, ready_at - WINDOW, ready_at)
+        gate_final = window_mean(time, gate, EN_TIME + SETTLED - WINDOW, EN_TIME + SETTLED)
+        if not gate_final > 0:
+            raise MeasureError("MA's gate is at vss at the final reading")
+        temperature = os.environ.get("SIGNOFF_TEMP")
+        if temperature is None:
+            raise MeasureError("SIGNOFF_TEMP is not set; run this bench through signoff")
+        thermal = BOLTZMANN_OVER_CHARGE * (float(temperature) + 273.15)
+    except (MeasureError, ValueError) as error:
         print(f"top: {error}", file=sys.stderr)
         return 1
-    step = ma_final / (FUSE_CODE + BASE_UNITS)
-    print(f"# ready {1e6 * (ready_at - EN_TIME):.3f} us after en; MA {1e6 * ma_ready:.2f} uA at ready, {1e6 * ma_final:.2f} uA final")
+    ratio = math.exp((gate_ready - gate_final) / (SLOPE_FACTOR * thermal))
+    print(f"# ready {1e6 * (ready_at - EN_TIME):.3f} us after en; MA's gate {1e3 * gate_ready:.2f} mV at ready, {1e3 * gate_final:.2f} mV final")
     print(f"ready_us = {1e6 * (ready_at - EN_TIME):.4f}")
     print(f"gain_db = {gains['final']:.3f}")
     print(f"gain_early_db = {gains['early']:.3f}")
     print(f"wake_error_db = {abs(gains['early'] - gains['final']):.4f}")
-    print(f"ma_settle_lsb = {abs(ma_ready - ma_final) / step:.4f}")
+    print(f"ma_settle_lsb = {abs(ratio - 1) * (FUSE_CODE + BASE_UNITS):.4f}")
     return 0
 
 

@@ -19,8 +19,8 @@ XCC g ga cap_cmim w=18u l=18u
 XRA va ga vss rhigh w=0.5u l=7.3u
 
 * TANK
-* centred at 5.5 GHz with typical capacitors, MA's drain included
-XCT d vdd cap_cmim w=17.7u l=17.7u
+* gain peak at 5.5 GHz at tt with typical capacitors, on the extracted core
+XCT d vdd cap_cmim w=15.6u l=15.6u
 * about 600 ohm across Ld: enough gain at ss and 85 C with bcs capacitors, loaded Q still under 5
 XRT d vdd vss rppd w=2u l=3.6u
 
@@ -29,10 +29,10 @@ XRCAS vdd vcas vss rhigh w=0.5u l=1.8u
 XCCAS vcas vss cap_cmim w=36.5u l=36.5u
 
 * WIRE LOAD ESTIMATES
-* taken until the core is drawn and extracted
-CW_G g vss 10f
-CW_D d vss 15f
-CW_S s vss 10f
-CW_GA ga vss 5f
+* wires outside the drawn core, to the capacitors, resistors and inductors beside it
+CW_G g vss 5f
+CW_D d vss 10f
+CW_S s vss 5f
+CW_GA ga vss 2f
 
 .ends lna_stage

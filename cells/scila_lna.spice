@@ -3,8 +3,8 @@
 
 * OFF-CORE INDUCTORS
 * The loop capacitance is near 165 fF, so Lg is still large and its loss leads the noise figure.
-* 5.65 nH centres the input resonance at 5.5 GHz with typical capacitors.
-XLG rf_in gin inductor_q10 l=5.65n
+* 5.8 nH puts the input resonance near 5.55 GHz at tt with typical capacitors, on the extracted core.
+XLG rf_in gin inductor_q10 l=5.8n
 XLS s vss inductor_q10 l=0.42n
 XLD vdd d inductor_q10 l=1.2n
 

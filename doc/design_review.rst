@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan, and a second reading of the plan against the specification followed. Each row below is a failing case that the reading showed, with the fix that the design carries and the test or run that covers it. Rows 1 to 12 come from the first review and rows 13 to 16 from the second.
+The plan was reviewed before design work by readers who had only the requirements and the plan, and a second reading of the plan against the specification followed. Each row below is a failing case that the reading showed, with the fix that the design carries and the test or run that covers it. Rows 1 to 12 come from the first review and rows 13 to 16 from the second. Rows 17 to 21 come from the review of the first circuit, rows 22 to 26 from the reading of the revised plan, and rows 27 and 28 from the work that followed.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,12 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 1
      - The DC trim weighs MA fully, while at 5.5 GHz MA's gate sees only k (0.80 to 0.89) of M1's drive, so a DC null leaves 30 to 48% of M1's gm3 at RF.
      - high
-     - MA's source is on s. The trim offsets are D at Rg's far end and k x D at Ra's, with k from an ac run at the same corner, and Cc is near ten times MA's gate capacitance.
+     - The first circuit put MA's source on s and weighted MA by k^3. That arrangement cancelled nothing (row 17), and the weighting now follows row 22.
      - ``iip3`` bench (prints k and the code), rows iip3 and iip3_mismatch; ``make iip3-sweep``
    * - 2
      - MA's gate capacitance, seen through Cc at g outside the degeneration loop, costs 3.5 to 5.4 dB of transconductance and can leave no Ls that gives 50 ohm.
      - high
-     - MA's source on s puts its gate capacitance inside the loop, and the match is tuned with it at codes 0 and 31.
+     - The first circuit put MA's source on s, inside the loop. With MA returned to vss its gate capacitance is at g again, halved, and the match is tuned with it at codes 0 and 31 (row 23).
      - rows gain, s11 and nf, each judged at the worse of codes 0 and 31
    * - 3
      - M1 sized for 300 fF runs near its own gm3 zero crossing, so at ff and 85 C its gm3 can turn positive and the search keeps no bit.
@@ -91,4 +91,64 @@ The plan was reviewed before design work by readers who had only the requirement
      - With one configuration of kind models, the core's DRC, LVS and extraction are never required.
      - medium
      - A configuration of kind analog for lna_core with its layout, whose extracted netlist the RF benches then simulate.
-     - not built yet; the layout and the analog configuration are listed as pending
+     - ``signoff run signoff/lna_core.toml`` (DRC, LVS, extraction, gain row); signoff/scila.toml gives lna_core the same layout, so every RF row runs on the extracted core
+   * - 17
+     - The gm3 cancellation sets nothing: the two-tone IIP3 moves by 0.3 dB over all 32 codes at tt, because MA's IM3 returns through Ls and through the gate-drain capacitance at x.
+     - high
+     - MA's drain is on d above the cascode and its source returns to vss on its own pin (sa), a series trap at s near 11 GHz takes M1's second harmonic off Ls, and MA was halved to 32 um. The front end's IIP3 at d now peaks with code, 3.2 dB above the worse end code at tt and 27 C against the 6 dB aimed for (three recorded attempts, RF stage cancellation at the drain). The trimmed code lands on the peak.
+     - ``make iip3-sweep`` (front end from d beside the macro at rf_out, three corners); rows iip3 and iip3_mismatch; the 6 dB rise is listed as pending
+   * - 18
+     - The buffer caps the macro: sf_buffer alone is -1.9 dBm port-referred at tt and -6.1 dBm at ss and -40 C against its 0 dBm budget.
+     - high
+     - The buffer's sink is fed from a constant-gm share plus a threshold reference that falls with temperature, and is shorter (L 0.18 um) so it stays out of triode at ss. The share is now -0.8 dBm at tt and -4.1 dBm at ss and -40 C. The rest is the follower's headroom at 1.08 V, which no sink size fixes (sf_buffer linearity).
+     - ``make buffer-ip3`` record; rows iip3 and idd
+   * - 19
+     - The tank and the input are tuned high at tt so that the slow corner's wcs capacitors pull them back, which fails when MOS and capacitor corners do not move together.
+     - high
+     - Both resonances are centred for typical capacitors on the extracted core (RF stage on the extracted core), and every MOS corner is run against bcs and wcs passives at both temperature ends.
+     - ``make crossings`` (doc/results/crossings.md); misses there are listed as pending
+   * - 20
+     - NF misses at ss, 1.08 V and 85 C (5.03 dB).
+     - medium
+     - A larger tank resistance raises the gain ahead of the buffer, and the buffer's gate resistor is about 25 ohm. A larger loop capacitance with less Lg was tried and made the noise worse (RF stage cancellation at the drain, Noise attempts).
+     - row nf at every corner; the crossing ss with bcs passives at 85 C is listed as pending
+   * - 21
+     - The start-up check's forced reference is itself a start-up, because its operating point converges only through the transient fallback.
+     - medium
+     - The forced run has a deck of its own with the start-up gate held at vss and nodesets on the bias nodes. Its operating point converges by plain Newton iteration, and the bench fails if the log shows gmin, source or transient stepping.
+     - ``startup`` bench (prints the iteration count of the forced operating point); row startup
+   * - 22
+     - Off s, weighting MA's DC gm3 like M1's lands the search on a code worse than no MA at all, because the loop halves M1's IM3 and MA's drive leads M1's by 30 to 60 degrees.
+     - high
+     - Each device's DC gm3 is weighted by the cube of its drive and the transfer of its own drain current to d, magnitude and phase, from an ac run at the corner's process, 1.2 V and 27 C. The search compares the weighted sum with a fixed offset of +0.10 A/V^3, because the RF null lies above the weighted DC null (M1's IM3 under the swing at x, the buffer's input at d).
+     - ``iip3`` bench (prints weight, phase_deg and code); ``make iip3-sweep`` (trimmed code against the peak)
+   * - 23
+     - Off s, MA's gate capacitance sits at g outside the loop and raises Lg's share of the noise.
+     - high
+     - MA was halved to 32 um, so its gate capacitance at g through Cc is half the first circuit's, and the match was redone with it there.
+     - rows nf and s11 at codes 0 and 31
+   * - 24
+     - The analog configuration lists lna_core alone, so the ac run has no definitions for the other leaves and ngspice stops.
+     - high
+     - The ac deck includes the schematics of bias_cgm, sf_buffer and inductor_q10 itself, and signoff replaces them where a configuration lists them.
+     - ``signoff run signoff/lna_core.toml`` (gain row on the extracted core)
+   * - 25
+     - With bcs resistors the constant-gm current rises as 1/R^2, so the enabled current at tt and 85 C would pass 10 mA, which the specification bounds at typical passives only.
+     - medium
+     - The supply row stays at typical passives. The figure with bcs resistors is printed in the crossings table as information, and the buffer's threshold reference no longer follows the constant-gm current alone.
+     - ``make crossings`` (supply section); row idd
+   * - 26
+     - MA's weak-inversion gm3 moves against the reference over temperature, so the held code cannot sit on the peak at -40 or 85 C.
+     - medium
+     - The code must land on the peak at 27 C. At -40 and 85 C the held code is judged against the row, and its distance from that corner's peak is printed. At ff and 85 C the peak lies at code 0, below the DAC's range.
+     - ``make iip3-sweep``; row iip3 at -40 and 85 C
+   * - 27
+     - The start-up fault was planned but not planted, so no run showed that the startup row catches a start-up device that never conducts.
+     - medium
+     - tests/faults/startup_gate.patch ties the start-up device's gate to its source in bias_cgm. It is planted in a copy by the sign-off command and fails the startup row at every corner (ratios near zero).
+     - faults check of ``signoff run signoff/scila.toml``
+   * - 28
+     - The buffer's new threshold reference is a three-stage loop with 0.5 pF on one node, and its phase margin was 19 to 30 degrees.
+     - high
+     - About 16 kohm of rppd in series with the capacitor puts a zero near 20 MHz, for 62 to 73 degrees over the corners. The beta multiplier's positive loop gain stays below 0.7.
+     - ``bias_loop`` bench (Tian's method on a checked copy of the loop); project rows bias_loop and bias_loop_beta
