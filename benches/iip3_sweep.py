@@ -13,7 +13,7 @@ import iip3  # noqa: E402
 
 SWEEP = ROOT / "build/iip3_sweep"
 RESULT = ROOT / "doc/results/iip3_sweep.md"
-WORKERS = 4
+WORKERS = int(os.environ.get("SWEEP_JOBS", 4))
 CODES = range(32)
 
 # CORNERS

@@ -9,7 +9,7 @@ A sink of L = 0.5 um goes into triode there. At ss and 85 C with 3.1 mA its satu
 
 | device | size | reason |
 |---|---|---|
-| XRSF | rppd, 4 um by 0.5 um, 50 ohm | damps the follower's negative input resistance; more costs NF |
+| XRSF | rppd, 8 um by 0.5 um, about 25 ohm | damps the follower's negative input resistance; more costs NF |
 | XMF | 48 um, 4 fingers of 12 um, L = 0.13 um | input capacitance at d near 39 fF, unchanged |
 | XMS | 56 um, 28 fingers, L = 0.18 um | stays out of triode at ss with less drain capacitance than a long sink |
 | XMD | 2 um, L = 0.18 um | 1:28 mirror of ibuf |
@@ -21,6 +21,7 @@ The reference ibuf now comes from five constant-gm fingers and a threshold refer
 Three choices came out of the runs below.
 - The sink's current has an optimum at ss. With the sink held, the intercept at ss and -40 C peaks near 2.2 to 2.8 mA and falls by 1 dB at 3.3 mA, because more current pulls s down. The reference mix puts ss near that optimum and gives tt and the hot corners more.
 - A bypass on ib raised the gain by 0.4 to 0.55 dB on the committed sizes (5 pF), and 2 pF does as well with the new sink. Without it the swing on s reaches the sink's gate through its gate-drain capacitance, and the sink loads s like a resistor.
+- XRSF is now about 25 ohm (8 um by 0.5 um), halved again once the core was extracted, because NF at ss and 85 C was 4.58 dB there with 50 ohm and 4.44 dB with 25 ohm, with K still 8.8 or more (RF stage on the extracted core). The figures of this note were taken at 50 ohm.
 - XRSF was 2 um by 0.8 um, 138 ohm in the kit model at tt (its comment said 100 ohm). At 50 ohm the NF at ss and 85 C falls by 0.36 dB and the intercept rises by 0.2 dB. The input conductance of the buffer alone then reaches -0.26 mS between 1 and 40 GHz (ac run of the buffer bench), small beside the 4 mS or so of Rt and Ld's loss at d. K of the macro is 54 or more, against 64 before at ff and 85 C.
 
 ## Results

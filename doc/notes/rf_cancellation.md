@@ -2,13 +2,15 @@
 
 MA now sits above the cascode. Its drain is on d and its source on vss (through the sa pin, tied in lna_stage), so neither its IM3 current nor its return passes through x, s or Ls. A series trap from s to vss, resonant near 11 GHz, takes M1's second-harmonic current off Ls. The input loop and the tank are centred for typical capacitors at 5.5 GHz, and the tank resistor is a little larger for gain and noise at ss and 85 C. M1, M2, MB and the DAC are unchanged.
 
+The figures in this note come from the schematic core, before the core was drawn. On the extracted core the tank and the input were centred again and the buffer's gate resistor was halved (RF stage on the extracted core), and the sign-off figures after that are in the README.
+
 | element | before | now | reason |
 |---|---|---|---|
 | MA | 64 um, 32 x 2 um, drain x, source s | 32 um, 16 x 2 um, drain d, source vss | IM3 correction reaches d without passing x or Ls; half the gate capacitance at g |
 | MR | 34 um, 17 x 2 um | 24 um, 12 x 2 um | MA = 1.33 x MR in width, peak near code 5 at tt |
 | Ltrap, Ctrap (new, s to vss) | | 0.5 nH (Q 10), cap_cmim 16.6 x 16.6 um (about 420 fF) | second-harmonic trap at s |
-| Lg | 5.0 nH | 5.65 nH | input resonance at 5.5 GHz with typical capacitors |
-| Ct | 18.5 x 18.5 um | 17.7 x 17.7 um | tank at 5.5 GHz with typical capacitors and MA's drain on d |
+| Lg | 5.0 nH | 5.65 nH (5.8 nH on the extracted core) | input resonance at 5.5 GHz with typical capacitors |
+| Ct | 18.5 x 18.5 um | 17.7 x 17.7 um (15.6 x 15.6 um on the extracted core) | tank at 5.5 GHz with typical capacitors and MA's drain on d |
 | Rt | rppd 2 x 3 um | rppd 2 x 3.6 um | gain at ss with bcs capacitors and NF at ss, both at 85 C |
 
 Final sizes of the core devices:

@@ -51,7 +51,7 @@ The whole-circuit top bench gives 13.01 dB at ss and -40 C, 12.29 dB at ss and 8
 
 ## Centring for typical capacitors
 
-Tuning high holds only while the MOS corner and the cap_cmim corner move together, which they do not. With ss transistors against bcs capacitors both resonances moved further up, and the gain fell well below the row (finding C3 of the design review). Both resonances are now centred at 5.5 GHz with typical capacitors (Lg 5.65 nH, Ct 17.7 by 17.7 um), and every RF row is run at the crossings. The figures are in the note on the RF stage, cancellation at the drain.
+Tuning high holds only while the MOS corner and the cap_cmim corner move together, which they do not. With ss transistors against bcs capacitors both resonances moved further up, and the gain fell well below the row (finding C3 of the design review). Both resonances are now centred at 5.5 GHz with typical capacitors, first on the schematic core (Lg 5.65 nH, Ct 17.7 by 17.7 um, in the note on the RF stage, cancellation at the drain) and then on the extracted core (Lg 5.8 nH, Ct 15.6 by 15.6 um, in the note on the RF stage on the extracted core). Every RF row is run at the crossings.
 
 ## Open items
 
