@@ -95,7 +95,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 17
      - The gm3 cancellation sets nothing: the two-tone IIP3 moves by 0.3 dB over all 32 codes at tt, because MA's IM3 returns through Ls and through the gate-drain capacitance at x.
      - high
-     - MA's drain is on d above the cascode and its source returns to vss on its own pin (sa), a series trap at s near 11 GHz takes M1's second harmonic off Ls, and MA was halved to 32 um. The front end's IIP3 at d now peaks with code, 3.2 dB above the worse end code at tt and 27 C against the 6 dB aimed for (three recorded attempts, RF stage cancellation at the drain). The trimmed code lands on the peak.
+     - MA's drain is on d above the cascode and its source returns to vss on its own pin (sa), a series trap at s near 11 GHz takes M1's second harmonic off Ls, and MA was halved to 32 um. The front end's IIP3 at d now peaks with code, 4.5 dB above the worse end code at tt and 27 C on the extracted core against the 6 dB aimed for (three recorded attempts, RF stage, cancellation at the drain). The macro's IIP3 at the trimmed code is 0.19 dB below the sweep's best at tt.
      - ``make iip3-sweep`` (front end from d beside the macro at rf_out, three corners); rows iip3 and iip3_mismatch; the 6 dB rise is listed as pending
    * - 18
      - The buffer caps the macro: sf_buffer alone is -1.9 dBm port-referred at tt and -6.1 dBm at ss and -40 C against its 0 dBm budget.
@@ -121,7 +121,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - Off s, weighting MA's DC gm3 like M1's lands the search on a code worse than no MA at all, because the loop halves M1's IM3 and MA's drive leads M1's by 30 to 60 degrees.
      - high
      - Each device's DC gm3 is weighted by the cube of its drive and the transfer of its own drain current to d, magnitude and phase, from an ac run at the corner's process, 1.2 V and 27 C. The search compares the weighted sum with a fixed offset of +0.10 A/V^3, because the RF null lies above the weighted DC null (M1's IM3 under the swing at x, the buffer's input at d).
-     - ``iip3`` bench (prints weight, phase_deg and code); ``make iip3-sweep`` (trimmed code against the peak)
+     - ``iip3`` bench (prints weight, phase_deg and code); ``make iip3-sweep`` (trimmed code against the peak). On the extracted core the offset leaves the code three steps above the front end's peak at tt, at 0.19 dB below the macro's best.
    * - 23
      - Off s, MA's gate capacitance sits at g outside the loop and raises Lg's share of the noise.
      - high

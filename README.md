@@ -1,49 +1,61 @@
 # Scila
 
-Scila is a 5.5 GHz low-noise amplifier hard macro for the 5 GHz ISM receiver of a wireless microcontroller, in IHP SG13G2 on sg13_lv devices. A cascode common-source stage with inductive source degeneration sets gain, noise and input match. An auxiliary NMOS in weak inversion shares the main device's drain and source, and its gate is AC-coupled to the main gate, so its positive gm3 cancels the main device's negative gm3. A 5-bit current DAC sets the auxiliary bias through a diode-connected replica, and production trim picks the code. A source follower drives the mixer, and a small sequencer wakes the macro within 1 us so the radio can be duty-cycled.
+Scila is a 5.5 GHz low-noise amplifier hard macro for the 5 GHz ISM receiver of a wireless microcontroller, in IHP SG13G2 on sg13_lv devices. A cascode common-source stage with inductive source degeneration sets gain, noise and input match. An auxiliary NMOS MA in weak inversion has its gate AC-coupled to the main gate, so its positive gm3 cancels the main device's negative gm3. MA's drain is on the stage's output node d above the cascode, and its source returns to vss on a path of its own, so its correction reaches d without passing through x or the degeneration inductor. The first circuit had MA on M1's drain x with its source on s, where the correction came back to the gate through the gate-drain capacitance and Ls and the IIP3 moved by 0.3 dB over all codes (design note "RF stage, cancellation at the drain"). A series trap at the source node keeps M1's second harmonic off Ls. A 5-bit current DAC sets MA's bias through a diode-connected replica, and production trim picks the code. A source follower drives the mixer, and a small sequencer wakes the macro within 1 us so the radio can be duty-cycled.
 
 ```
                              vdd --+----------+-------------+
-                                   Ld         Ct  (tank)    |
+                                   Ld         Ct  Rt (tank) |
  port -+- Lg - Cb -+- g --+- Cex -+| d -------+-- Rsf -- sf_buffer -- Co -- rf_out
  pad + | (off-core)|      |       |M2 -- vcas_a/b (bypassed)          (mixer, 200 ohm || 150 fF)
- ESD  -+      Rg --+     Cc       || x (shared drain)
-        vb <- MB   |      |      M1 ---- MA (drain on x, gate ga, source on s)
-                   |      +- ga --+-------+
-                   |         Ra   | s
-                   |         |    Ls
+ ESD  -+      Rg --+     Cc       || x        MA (drain on d, gate ga, source on sa -> vss)
+        vb <- MB   |      |      M1
+                   |      +- ga --+-------- ga
+                   |         Ra   | s --+
+                   |         |    Ls    Ltrap - Ctrap (2f trap)
  trim DAC (5 bit) --> MR - va     vss         bias_cgm (en) -> vb, DAC reference, buffer sink
  wake_seq (clk, en, fuse[4:0]) -> bias_en, trim[4:0], ready
 ```
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet, so nothing is extracted, and the model is not built). All come from one `signoff run signoff/scila.toml` on the committed netlist, which ended SIGNOFF OPEN once signoff/pending held its misses. The supply rows were run again after the supply bench began to ramp its supplies (`signoff sim signoff/scila.toml supply --corner tt`, and `--corner ff --at temp=85`), and their figures are from those runs. Corners are tt (1.2 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), each at -40 and 85 C, plus tt at 27 C where a row asks for it.
+lna_core is drawn (layout/lna_core.py), clean in DRC and LVS, and extracted for capacitance. Every figure below comes from the extracted core inside the schematics of the other blocks, from one `signoff run signoff/scila.toml` on the committed netlist, unless it says otherwise. The model is not built. Corners are tt (1.2 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), each at -40 and 85 C, plus tt at 27 C where a row asks for it. Gain, NF and S11 are the worse of codes 0 and 31.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| gain, port to mixer load | >= 12 dB | 14.55 dB (-40 C), 14.36 dB (85 C) | 12.52 dB | ss, 85 C | met |
-| NF | <= 4.5 dB | 3.67 dB (27 C) | 5.03 dB | ss, 85 C | missed |
-| IIP3 at the trimmed code | >= -8 dBm | -4.58 dBm at code 9 (27 C) | -7.18 dBm | ss, -40 C | met |
-| IIP3 at mid-code (printed) | | -4.55 dBm (27 C) | | | |
-| IIP3 under mismatch, 8 samples | >= -8 dBm | | -4.67 dBm | tt, sample 2 | met |
-| S11 | <= -8 dB | -18.7 dB (-40 C), -15.9 dB (85 C) | -12.7 dB | ff, 85 C | met |
-| stability factor K, 0.1 to 20 GHz | > 1 | 82 (85 C) | 64 | ff, 85 C | met |
-| gain 1 us after en, distance from final | <= 1 dB | 0.0001 dB (-40 C) | 0.0045 dB | ss, -40 C | met |
-| supply current, enabled | <= 10 mA at tt | 5.26, 7.40, 9.21 mA (-40, 27, 85 C) | 9.21 mA | tt, 85 C | met |
-| supply current, powered down | <= 5 uA at ff, 85 C | 1.11 uA (27 C) | 3.18 uA | ff, 85 C | met |
-| start-up current ratio | 0.9 to 1.1 | 0.996 (-40 C) | 0.973 | ss, -40 C | met |
-| whole circuit gain after ready, tt | >= 12 dB | 14.97 dB (27 C) | | | met |
-| whole circuit gain after ready | >= 12 dB | 14.51 dB (-40 C) | 12.29 dB | ss, 85 C | met |
-| MA current at ready, distance from final (own row) | <= 1 trim step | 0.009 steps (-40 C) | 0.14 steps | ss, -40 C | met |
+| gain, port to mixer load | >= 12 dB | 15.05 dB (-40 C), 14.54 dB (85 C) | 12.67 dB | ss, 85 C | met |
+| NF | <= 4.5 dB | 2.70 dB (-40 C), 3.99 dB (85 C), 3.32 dB (27 C) | 4.44 dB | ss, 85 C | met |
+| IIP3 at the trimmed code | >= -8 dBm | 1.56 dBm (-40 C), 1.54 dBm (85 C), 0.50 dBm (27 C) at code 5 | -2.49 dBm | ss, -40 C | met |
+| IIP3 under mismatch, 8 samples | >= -8 dBm | -0.24 to 0.56 dBm | -0.24 dBm | tt, sample 7 | met |
+| S11 | <= -8 dB | -16.0 dB (-40 C), -14.7 dB (85 C) | -11.8 dB | ff, 85 C | met |
+| stability factor K, 0.1 to 20 GHz | > 1 | 9.9 (-40 C) | 8.8 | ff, -40 C | met |
+| gain 1 us after en, distance from final | <= 1 dB | 0.0002 dB (-40 C) | 0.0021 dB | ss, -40 C | met |
+| supply current, enabled | <= 10 mA at tt | 6.16, 7.54, 8.63 mA (-40, 27, 85 C) | 8.63 mA | tt, 85 C | met |
+| supply current, powered down | <= 5 uA at ff, 85 C | | 2.49 uA | ff, 85 C | met |
+| start-up current ratio | 0.9 to 1.1 | 0.997 (-40 C) | 0.975 | ss, -40 C | met |
+| whole circuit gain after ready, tt | >= 12 dB | 15.41 dB (27 C) | | | met |
+| whole circuit gain after ready | >= 12 dB | 15.26 dB (-40 C) | 12.77 dB | ss, 85 C | met |
+| gain, analog configuration (signoff/lna_core.toml) | >= 12 dB | 15.05 dB (-40 C), 14.54 dB (85 C) | 12.67 dB | ss, 85 C | met |
+| MA at ready, distance from final (own row) | <= 1 trim step | 0.010 steps (-40 C) | 0.14 steps | ss, -40 C | met |
+| bias loop phase margin (own row) | >= 45 degrees | 66.1 degrees (-40 C) | 62.4 degrees | ff, -40 C | met |
+| beta multiplier loop gain (own row) | <= 1 | 0.65 (-40 C) | 0.68 | ss, -40 C | met |
 | model gain against the core | <= 0.5 dB | | | | not built |
 | logic bench, reset test, flow slack and routing | | | | | not built |
-| IIP3, stretch | >= -3 dBm at tt | -4.58 dBm | | | missed (gates nothing) |
-| NF, stretch | <= 3.5 dB at tt | 3.67 dB | | | missed (gates nothing) |
+| IIP3, stretch | >= -3 dBm at tt | 0.50 dBm | | | met (gates nothing) |
+| NF, stretch | <= 3.5 dB at tt | 3.32 dB | | | met (gates nothing) |
 
-Every miss and every part not built stands in signoff/pending with its reason. The NF miss at ss and 85 C comes from Lg's loss and the buffer, and the noise rises with temperature at every corner. The tank and the input are tuned a little above 5.5 GHz at tt, so that the wcs capacitors at ss land near 5.4 GHz (doc/notes/rf_slow_corner.md). The enabled current is 12.3 mA at ff and 85 C, which no row bounds.
+`signoff run signoff/lna_core.toml` ends SIGNOFF PASS: DRC and LVS are clean, the core is extracted (4033 um2), the DAC wiring fault is caught by LVS, and its gain row holds on the extracted core. `signoff run signoff/scila.toml` ends SIGNOFF OPEN, with the model and logic rows in signoff/pending. The start-up gate fault is caught by the startup row at every corner.
 
-The gm3 cancellation does not yet set the IIP3. `make iip3-sweep` (doc/results/iip3_sweep.md) shows the two-tone IIP3 at tt and 27 C within 0.3 dB over all 32 codes, so the trimmed code (9) and the best (15) differ by 6 LSB but only 0.02 dB. The front end's distortion comes mostly from the swing at M1's drain, which the DC search does not see (doc/notes/rf_linearity.md), and the buffer's share sets most of the rest (doc/results/buffer_ip3.md).
+The signoff command labels these runs "schematic" in its tables because three of the four leaf cells are schematics. The netlist of every RF run begins with "lna_core, extracted by Magic" (build/signoff/scila/spec/ac/*/cells.spice).
+
+MA's current at ready is taken from its gate voltage with a weak-inversion slope factor of 1.2, the lowest for the kit's lv NMOS, because the extracted core's devices cannot be probed by name. The iip3 bench reads M1's and MA's DC currents from the supply current with every other gate forced, for the same reason.
+
+### The cancellation
+
+`make iip3-sweep` (doc/results/iip3_sweep.md) records the two-tone IIP3 at all 32 codes, at rf_out and referred from d, at tt and 27 C and at ss -40 C and ff 85 C with the code held from 27 C. The cancellation now acts. On the extracted core the front end's IIP3 at d rises from the end codes to a peak 4.50 dB above the worse of codes 0 and 31 at tt and 27 C (6.03 dB at ss and -40 C, 4.69 dB at ff and 85 C), against the 6 dB aimed for at tt, which stands in signoff/pending after three recorded attempts. The trim search lands on code 5 at tt, three codes above the front end's peak (code 2), because its fixed offset was set on the schematic core, but the macro's IIP3 at code 5 is only 0.19 dB below the sweep's best (code 7), within the 0.5 dB aimed for. With the code held from 27 C the macro is 0.06 dB below its best at ss and -40 C and 1.43 dB below it at ff and 85 C, where the front end peaks at code 0, the bottom of the DAC's range.
+
+### Margins and crossings
+
+The margins aimed for at the worst corner and crossing are 1 dB on gain, 0.5 dB on NF, 2 dB on IIP3 and 2 dB on S11. At the CI corners the gain has 0.67 dB (ss, 85 C), NF 0.06 dB (ss, 85 C), IIP3 5.5 dB and S11 3.8 dB, so the gain and NF margins fall short. The buffer's own IIP3 share is -0.8 dBm port-referred at tt and -4.1 dBm at ss and -40 C against its 0 dBm budget (doc/results/buffer_ip3.md), limited by the follower's headroom at 1.08 V. `make crossings` (doc/results/crossings.md) ran each block's benches at ss, 1.32 V and -40 C, at ff, 1.08 V and 85 C, and at every MOS corner with bcs and wcs passives at -40 and 85 C. Every row holds there except at ss transistors with bcs passives at 85 C, where the gain is 11.22 dB and NF 4.77 dB, both listed in signoff/pending. The bcs capacitors move both resonances about 5% up while the slow transistors at 1.08 V and 85 C give the least gain. The whole-circuit gain there is 12.32 dB. The worst S11 at a crossing is -9.9 dB (2 dB margin missed by 0.1 dB) and the worst IIP3 -2.49 dBm (ss, wcs, -40 C). The enabled current with bcs resistors at tt and 85 C is 9.50 mA, printed as information because the row holds at typical passives.
 
 ## Using it
 
@@ -52,40 +64,50 @@ Two commands cover the normal work. Both build what they need from source first.
 | command | what it does |
 |---|---|
 | `make tables` | runs every bench at tt and prints its figures |
-| `make check` | what CI runs: the tests, then `signoff run` on every configuration in signoff/ |
+| `make check` | what CI runs: the tests, the own layout rule check, then `signoff run` on every configuration in signoff/ |
 
-`signoff` is a tool the project needs, installed on the machine (`signoff help`). It judges the benches against the locked limits in signoff/scila.limits.toml and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every figure not yet met and every part not yet built.
+`signoff` is a tool the project needs, installed on the machine (`signoff help`). It judges the benches against the locked limits in signoff/scila.limits.toml and signoff/lna_core.limits.toml and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every figure not yet met and every part not yet built.
 
-`make iip3-sweep` and `make buffer-ip3` are records too long for CI. They write doc/results/.
+| record, outside CI | writes |
+|---|---|
+| `make iip3-sweep` | doc/results/iip3_sweep.md, two-tone IIP3 at every code at three corners |
+| `make crossings` | doc/results/crossings.md, each block's benches at the corner crossings (crossings/crossings.toml) |
+| `make buffer-ip3` | doc/results/buffer_ip3.md, sf_buffer alone at five corners |
+| `make layout-picture` | doc/lna_core_layout.png |
+
+`make layout` builds build/layout/lna_core.gds from layout/lna_core.py, and `make layout-rules` measures LU.b and the spacing beside wide metal on it with layout/rules.py.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
+| layout/ | the core's drawing script, the own rule check and the picture script |
 | rtl/ | the wake-up sequencer and its synthesis scripts |
 | benches/ | ngspice decks and the command benches that drive them |
 | measure/ | IIP3 from the FFT, gm3 by finite differences, NF from .noise, small-tone gain |
-| signoff/ | the configuration, the locked limits copy, the pending list |
-| doc/ | design review, design notes, results |
-| tests/ | pytest, with tests/cases/ for own inputs |
+| crossings/ | the configuration and corners of the crossings, and the script that runs them |
+| signoff/ | the two configurations, the locked limits copies, the pending list |
+| doc/ | design review, design notes, results, the layout picture |
+| tests/ | pytest, with tests/cases/ for own inputs and tests/faults/ for the planted faults |
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, Yosys with read_slang for synthesis to the kit's standard cells, Python 3 with NumPy and pytest, and signoff. `.ci/run` installs the Python packages from requirements.txt and make and patch from Debian.
+ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, Yosys with read_slang for synthesis to the kit's standard cells, KLayout with the kit's PCells for the drawing, Python 3 with NumPy, pytest and the klayout module, and signoff, which runs the kit's KLayout DRC deck, Magic and Netgen itself. `.ci/run` installs the Python packages from requirements.txt and make and patch from Debian.
 
 ## Run time
 
-The whole `signoff run signoff/scila.toml` took 7.3 minutes of wall time and 44 CPU-minutes on 8 cores (`time signoff run signoff/scila.toml`). The CPU time of one run of each bench was measured at tt with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt` (`--samples 0` for iip3), divided by the runs it made, on the netlist just before the last retune of the tank and the buffer reference.
+The whole `signoff run signoff/scila.toml` took 20.4 minutes of wall time and 117 CPU-minutes on 8 cores, and `signoff run signoff/lna_core.toml` 16 seconds (`time signoff run ...`). The extracted core is simulated finger by finger, which made the transient benches two to three times slower than on the schematic. The CPU time of one run of each bench was measured at tt and 27 C with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1`, or taken from a three-temperature run divided by three, and includes about a second of loading the kit.
 
 | bench | CPU per run | runs in a whole sign-off | plan |
 |---|---|---|---|
-| ac | 1.5 s | 6 | seconds |
-| noise | 1.8 s | 7 | seconds |
-| sparam | 1.7 s | 6 | seconds |
-| startup | 16 s | 6 | < 1 min |
-| supply | 2.5 min | 4 | < 1 min |
-| iip3 | 1.1 min | 15 | <= 2 min |
-| top | 3.0 min | 7 | <= 1.5 min |
+| ac | 4 s | 6 | seconds |
+| noise | 5 s | 7 | seconds |
+| sparam | 5 s | 6 | seconds |
+| bias_loop | 9 s | 6 | |
+| startup | 22 s | 6, and 6 more for the fault | < 1 min |
+| supply | 6.4 min | 4 | < 1 min |
+| iip3 | 3.3 min | 15 | <= 2 min |
+| top | 6.2 min | 7 | <= 1.5 min |
 
-The top bench takes twice the plan's time and the supply bench 2.5 times, because both carry the sequencer (d_cosim, or the synthesised netlist as kit transistors) through microseconds of the 20 MHz clock. The whole run stays well under the plan's 110 CPU-minutes because the model, logic and flow benches are not built yet. CI's own wall time is printed at the end of `.ci/run`.
+The top bench takes four times the plan's time, the iip3 bench 1.7 times and the supply bench six times, because they carry the extracted core, and the top and supply benches also carry the sequencer through microseconds of the 20 MHz clock. CI's own wall time is printed at the end of `.ci/run`.
