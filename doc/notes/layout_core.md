@@ -66,7 +66,7 @@ The drawing follows cells/lna_core.spice with MA's drain on d, MA at 32 um in 16
 | LU.b and wide-metal spacing, own script | `make layout-rules` | 0 violations (16 N+ areas outside N-wells, one merged substrate tie) |
 | dac_line fault | `signoff run signoff/lna_core.toml` (faults) | caught by LVS |
 | dac_line fault on a copy of the tree without build/ | `patch -p1 < tests/faults/dac_line.patch`, `make layout`, `signoff run signoff/lna_core.toml --only lvs` | LVS fails: 21 PMOS in the layout against 22 in the schematic, parallel ones counted as one |
-| gain on the extracted core | `signoff run signoff/lna_core.toml` | 10.66 dB at ss and 85 C, missed (SIGNOFF FAIL) |
+| gain on the extracted core | `signoff run signoff/lna_core.toml` | 10.66 dB at ss and 85 C, missed (SIGNOFF FAIL), before the tank and input were centred on the extracted core; 12.67 dB after it (SIGNOFF PASS) |
 
 The gain row on the extracted core, from the same run, with lna_stage as it stands (it still carries the wire-load estimates CW_G, CW_D, CW_S and CW_GA). The second table is the same run on a copy of the tree with those four capacitors removed from lna_stage. The schematic figures come from `signoff sim signoff/lna_core.toml ac --corner CORNER --at temp=-40,85 --schematic` on the same trees.
 
@@ -130,4 +130,4 @@ One layout change was tried against the loss and not kept. Dropping Metal1 from 
 - M2.b and V1.b where MR's source line met the switch row's vss track over the same tie column. MR's line now lands on a tie column of its own at the right edge of the RF block.
 - M3.d on the lone Metal3 pad of the va via stack. The pad was lengthened to 0.17 um2.
 - The own wide-metal check found nothing in its first test cases, because KLayout's separation check with shielding lets the wide part's own edge hide the gap. layout/rules.py runs it without shielding, and tests/test_layout_rules.py covers the gap on either side of the wide line.
-- The gain row is missed at ss and 85 C on the extracted core after MA's drain moved to d: 10.66 dB with lna_stage as it stands, 11.61 dB without its wire-load estimates (above). The cause is the tuning of the tank and the input, which the extracted core moves 150 to 200 MHz down. It is not fixed in the layout.
+- The gain row is missed at ss and 85 C on the extracted core after MA's drain moved to d: 10.66 dB with lna_stage as it stands, 11.61 dB without its wire-load estimates (above). The cause is the tuning of the tank and the input, which the extracted core moves 150 to 200 MHz down. It is not fixed in the layout. The tank and the input were then centred on the extracted core, and lna_stage keeps estimates only for the wires outside the core (RF stage on the extracted core). The row now holds with 12.67 dB at ss and 85 C, and `signoff run signoff/lna_core.toml` ends SIGNOFF PASS.
