@@ -97,7 +97,7 @@ ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, Yosys with
 
 ## Run time
 
-The whole `signoff run signoff/scila.toml` took 20.4 minutes of wall time and 117 CPU-minutes on 8 cores, and `signoff run signoff/lna_core.toml` 16 seconds (`time signoff run ...`). The extracted core is simulated finger by finger, which made the transient benches two to three times slower than on the schematic. The CPU time of one run of each bench was measured at tt and 27 C with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1`, or taken from a three-temperature run divided by three, and includes about a second of loading the kit.
+`.ci/run` took 23 minutes (1383 s) on a clean clone on 8 cores, both configurations whole. The whole `signoff run signoff/scila.toml` took 20.4 minutes of wall time and 117 CPU-minutes on 8 cores, and `signoff run signoff/lna_core.toml` 16 seconds (`time signoff run ...`). The extracted core is simulated finger by finger, which made the transient benches two to three times slower than on the schematic. The CPU time of one run of each bench was measured at tt and 27 C with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1`, or taken from a three-temperature run divided by three, and includes about a second of loading the kit.
 
 | bench | CPU per run | runs in a whole sign-off | plan |
 |---|---|---|---|
