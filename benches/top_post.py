@@ -17,8 +17,8 @@ SETTLED = 2.9e-6  # after en, before the second tone window opens
 FUSE_CODE = 16
 BASE_UNITS = 2  # DAC units always on, so one trim step is I_MA / (code + 2)
 
-# MA's current is taken from its gate voltage as exp(dv / (n kT/q)). The lowest slope factor
-# of the kit's lv NMOS in weak inversion is used, so the figure overstates the current error.
+# MA's current is taken from its gate voltage as exp(dv / (n kT/q)). n = 1.2 sits at the low end
+# of the usual weak-inversion range, so the figure errs high. The kit's value was not extracted.
 SLOPE_FACTOR = 1.2
 BOLTZMANN_OVER_CHARGE = 8.617333e-5  # V/K
 

@@ -47,7 +47,7 @@ lna_core is drawn (layout/lna_core.py), clean in DRC and LVS, and extracted for 
 
 The signoff command labels these runs "schematic" in its tables because three of the four leaf cells are schematics. The netlist of every RF run begins with "lna_core, extracted by Magic" (build/signoff/scila/spec/ac/*/cells.spice).
 
-MA's current at ready is taken from its gate voltage with a weak-inversion slope factor of 1.2, the lowest for the kit's lv NMOS, because the extracted core's devices cannot be probed by name. The iip3 bench reads M1's and MA's DC currents from the supply current with every other gate forced, for the same reason.
+MA's current at ready is taken from its gate voltage with a weak-inversion slope factor of 1.2, at the low end of the usual range so that the figure errs high (the kit's own value was not extracted), because the extracted core's devices cannot be probed by name. The iip3 bench reads M1's and MA's DC currents from the supply current with every other gate forced, for the same reason.
 
 ### The cancellation
 
