@@ -32,7 +32,7 @@ check: test signoff
 
 # BENCHES AT TT
 tables: all
-	@for bench in ac noise sparam iip3 supply startup top bias_loop; do \
+	@for bench in ac noise sparam iip3 supply startup top bias_loop model logic flow; do \
 	  signoff sim signoff/scila.toml $$bench --corner tt | grep -v '^row \|^Not a sign-off' ; \
 	done
 

@@ -1,7 +1,6 @@
 """IIP3 bench: weights from an ac run, five-step trim on the weighted net gm3, two-tone transients."""
 import cmath
 import math
-import os
 import re
 import subprocess
 import sys
@@ -9,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.bench import BenchError, env, printed, simulate  # noqa: E402
 from measure.common import MeasureError, read_columns  # noqa: E402
 from measure.gm3 import gm3_from_file  # noqa: E402
 from measure.iip3 import iip3_from_wave  # noqa: E402
@@ -23,7 +23,6 @@ TONE_DBM = -30.0
 TONE_EMF = (8 * 50 * 10 ** (TONE_DBM / 10) * 1e-3) ** 0.5  # peak EMF for -30 dBm available into 50 ohm
 SETTLE, WINDOW = 3e-9, 20e-9
 MAX_STEP = 1e-12
-TIMEOUT = 900
 
 # The 5.5 GHz null lies where MA's weighted DC gm3 is about twice M1's, because M1's IM3 at RF exceeds
 # what its DC gm3 predicts and the buffer's input adds IM3 at d. The search compares with this fixed offset.
@@ -76,17 +75,6 @@ iinject_auxiliary {auxiliary_drain} {auxiliary_source} dc 0 ac 0
 """
 
 
-class BenchError(Exception):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
 def header(vdd=None, temp=None):
     """The corner's header, with supply and temperature replaced where given."""
     text = Path(env("SIGNOFF_HEADER")).read_text()
@@ -136,19 +124,11 @@ def run(name, text, log):
     folder = Path(env("SIGNOFF_DIR"))
     path = folder / f"{name}.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    output = result.stdout + result.stderr
+    output, failed = simulate(path)
     log.write(f"\n==== {name}\n{output}")
-    if result.returncode != 0 or re.search(r"^(Error|.*fatal error|.*Timestep too small)", output, re.M | re.I):
-        raise BenchError(f"ngspice failed in {name} (see {folder / 'iip3.log'})")
+    if failed:
+        raise BenchError(f"ngspice failed in {name} (see {log.name})")
     return output
-
-
-def printed(output, name):
-    match = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M)
-    if not match:
-        raise BenchError(f"ngspice printed no '{name}'")
-    return float(match[-1])
 
 
 def probe_threshold():
@@ -195,7 +175,7 @@ def weighting(code, log):
 
 
 def sweep_control(main_only=False):
-    """Operating point, then the forcing closed: g moved with ga held, then ga moved with g held."""
+    """Operating point, then the forcing closed: g swept with ga held, then ga swept with g held."""
     lines = [
         probe_threshold(),
         "op",
@@ -212,25 +192,27 @@ def sweep_control(main_only=False):
         "alter vforce_vb dc = $vb0",
         "alter vforce_va dc = $va0",
         "alter vforce_ga dc = $ga0",
+        "alter vforce_g dc = $vb0",
     ]
-    for step in STEPS:
-        lines += [
-            f"let vg = $vb0 + {step * OFFSET_STEP}",
-            "alter vforce_g dc = vg",
-            "op",
-            f"let main = {MAIN_CURRENT}",
-            "print main",
-        ]
+    sweeps = [("main", "vforce_g", "$vb0", MAIN_CURRENT)]
     if not main_only:
-        lines.append("alter vforce_g dc = $vb0")
-        for step in STEPS:
-            lines += [
-                f"let vga = $ga0 + {step * OFFSET_STEP}",
-                "alter vforce_ga dc = vga",
-                "op",
-                f"let auxiliary = {AUXILIARY_CURRENT}",
-                "print auxiliary",
-            ]
+        sweeps.append(("auxiliary", "vforce_ga", "$ga0", AUXILIARY_CURRENT))
+
+    # Each sweep is one dc analysis, so every point starts from its neighbour's solution. Separate
+    # op runs once stopped short of convergence, 1 uA off the curve, and moved the code at ss.
+    for name, source, centre, current in sweeps:
+        lines += [
+            f"let low = {centre} - {-STEPS[0] * OFFSET_STEP:g}",
+            f"let high = {centre} + {(STEPS[-1] + 0.5) * OFFSET_STEP:g}",
+            "set low = $&low",
+            "set high = $&high",
+            f"dc {source} $low $high {OFFSET_STEP:g}",
+            f"let {name} = {current}",
+            f"let {name}_points = length({name})",
+            f"print {name}_points",
+        ]
+        for index in range(len(STEPS)):
+            lines += [f"let {name}_point = {name}[{index}]", f"print {name}_point"]
     return "\n".join(lines)
 
 
@@ -250,10 +232,14 @@ def device_gm3(code, log, main_only=False, vdd=TRIM_VDD, temp=TRIM_TEMP):
     name = "gm3_main" if main_only else f"gm3_code{code}"
     text = deck(f"device gm3 at code {code}", code, sweep_control(main_only), vdd=vdd, temp=temp, precise=True)
     output = run(name, text, log)
-    main = gm3_of(f"{name}_main", re.findall(r"^main\s*=\s*(\S+)", output, re.M))
+    sweeps = ("main",) if main_only else ("main", "auxiliary")
+    for sweep in sweeps:
+        if printed(output, f"{sweep}_points") != len(STEPS):
+            raise BenchError(f"{name}: the {sweep} sweep has {printed(output, f'{sweep}_points'):g} points, {len(STEPS)} expected")
+    main = gm3_of(f"{name}_main", re.findall(r"^main_point\s*=\s*(\S+)", output, re.M))
     if main_only:
         return main, None
-    return main, gm3_of(f"{name}_auxiliary", re.findall(r"^auxiliary\s*=\s*(\S+)", output, re.M))
+    return main, gm3_of(f"{name}_auxiliary", re.findall(r"^auxiliary_point\s*=\s*(\S+)", output, re.M))
 
 
 def search(weight, phase, log):

@@ -1,5 +1,4 @@
 """Start-up bench: supply ramp and enable step against a forced run of its own."""
-import os
 import re
 import subprocess
 import sys
@@ -7,21 +6,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-TIMEOUT = 900
+sys.path.insert(0, str(ROOT))
+
+from benches.bench import BenchError, env, printed, simulate  # noqa: E402
 
 # ngspice notes any fallback from plain Newton iteration at the operating point
 FALLBACK = re.compile(r"^.*(gmin stepping|source stepping|Transient op).*$", re.M | re.I)
-
-
-class BenchError(Exception):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 def deck(name):
@@ -41,20 +31,12 @@ def run(name, log):
     folder = Path(env("SIGNOFF_DIR"))
     path = folder / f"{name}.sp"
     path.write_text(deck(f"{name}.sp"))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    output = result.stdout + result.stderr
+    output, failed = simulate(path)
     (folder / f"{name}.log").write_text(output)
     log.append(output)
-    if result.returncode != 0 or re.search(r"^(Error|.*fatal error|.*Timestep too small)", output, re.M | re.I):
+    if failed:
         raise BenchError(f"ngspice failed in {name} (see {folder / (name + '.log')})")
     return output
-
-
-def printed(output, name):
-    match = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M)
-    if not match:
-        raise BenchError(f"ngspice printed no '{name}'")
-    return float(match[-1])
 
 
 def worst(ratios):

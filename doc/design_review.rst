@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan, and a second reading of the plan against the specification followed. Each row below is a failing case that the reading showed, with the fix that the design carries and the test or run that covers it. Rows 1 to 12 come from the first review and rows 13 to 16 from the second. Rows 17 to 21 come from the review of the first circuit, rows 22 to 26 from the reading of the revised plan, and rows 27 and 28 from the work that followed.
+The plan was reviewed before design work by readers who had only the requirements and the plan, and a second reading of the plan against the specification followed. Each row below is a failing case that the reading showed, with the fix that the design carries and the test or run that covers it. Rows 1 to 12 come from the first review and rows 13 to 16 from the second. Rows 17 to 21 come from the review of the first circuit, rows 22 to 26 from the reading of the revised plan, and rows 27 to 34 from the work that followed.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,33 @@ The plan was reviewed before design work by readers who had only the requirement
      - high
      - About 16 kohm of rppd in series with the capacitor puts a zero near 20 MHz, for 62 to 73 degrees over the corners. The beta multiplier's positive loop gain stays below 0.7.
      - ``bias_loop`` bench (Tian's method on a checked copy of the loop); project rows bias_loop and bias_loop_beta
+   * - 29
+     - The stock flow built a clock tree on clk as well as on the gated clock, with sg13g2_buf_4 cells and delay buffers for the clock gate's insertion delay. clk runs while en is low, so with the routed netlist in the supply bench the macro drew 9.0 uA powered down at ff and 85 C, against 5 uA. The bench had run the Yosys netlist, which has no tree.
+     - high
+     - The flow builds a tree on gated_clk alone with sg13g2_buf_1 and no insertion-delay buffers, and ``make seq`` builds the supply bench's sequencer from the routed netlist. 2.65 uA at ff and 85 C.
+     - row ipd (supply bench on the routed netlist); rows flow_setup, flow_hold and flow_route
+   * - 30
+     - With 0.25 ns of clock uncertainty on hold as well as setup, hold repair put 19 delay cells into the sequencer, each adding leakage to the powered-down budget.
+     - low
+     - Hold uncertainty is 0.05 ns, since the tree is propagated by then. Two delay cells remain, on the synchroniser.
+     - rows flow_hold and ipd
+   * - 31
+     - MA's gate is not pulled to vss while the macro is powered down, as the plan says. va and ga rest at 0.16 to 0.18 V, where MR takes only the DAC units' leakage.
+     - low
+     - None. MA's current there is part of the powered-down figure (2.65 uA at ff and 85 C, row 5 uA), and a pull-down on va would put another switch into the drawn core. The datasheet states the resting level.
+     - row ipd; MA's gate in the top bench (datasheet, wake-up plot)
+   * - 32
+     - On the extracted core MA's DC gm3 does not rise with code to code 31, as the plan assumes. It peaks near code 15 at tt, 20 at ss and 11 at ff (27 C), where MA nears moderate inversion, so a successive approximation could keep bit 4 on the falling side.
+     - medium
+     - None in the circuit, because a wider MA adds gate capacitance at g. At every corner the weighted net gm3 at code 16, the first trial, is above the offset (0.155, 0.194 and 0.128 A/V^3 against 0.10 at tt, ss and ff), so the search clears bit 4 and goes on below the peak, where the net rises with code.
+     - ``make trim`` (record "Model trim at each corner" lists every trial); rows iip3 and iip3_mismatch
+   * - 33
+     - The iip3 bench took each point of its gm3 sweeps as a separate operating point. At ss and -40 C one point stopped 1 uA short of convergence, MA's gm3 at code 8 read -3.86 A/V^3 against +0.24 beside it, and the search kept bit 3.
+     - medium
+     - Each sweep is one dc analysis, so every point starts from its neighbour. The search then lands on code 4 at ss, as the model does, and the row reads -3.03 dBm there.
+     - rows iip3 and iip3_mismatch; ``make trim`` (the model's code beside the bench's)
+   * - 34
+     - The model's IIP3 is memoryless, while the chain's two IM3 sidebands differ by 1.0 to 2.7 dB, and the code-independent cubic term changes in size with code. At the trimmed code the model reads up to 1.2 dB below the transistors (tt, 85 C).
+     - low
+     - The residual is fitted on the worse sideband at code 16, and the weights are taken at each sideband's own frequency, so the model is within 0.28 dB of the transistors at code 16 everywhere and within 1 dB at the trimmed code except at tt and 85 C. The note "Trim on the model" records the attempts.
+     - ``make trim``; model bench (prints model_iip3_mid_dbm beside iip3_mid_dbm)

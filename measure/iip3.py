@@ -3,34 +3,15 @@ import argparse
 import math
 import sys
 
-import numpy as np
-
 from measure.common import MeasureError, read_columns
+from measure.cubic import phasors
 
-SAMPLES = 16384
 FLOOR = 1e-9  # relative to the largest tone; below it a DFT bin is rounding noise
 
 
 def tone_amplitudes(time, value, freqs, start, stop):
     """Peak amplitude of each frequency in value(time) over [start, stop]."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.size < 2 or time.size != value.size:
-        raise MeasureError("time and value must be equal arrays of two points or more")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the wave ({time[0]:g} to {time[-1]:g} s)")
-    span = stop - start
-    for freq in freqs:
-        periods = freq * span
-        if abs(periods - round(periods)) > 1e-6 * max(periods, 1):
-            raise MeasureError(f"window of {span:g} s holds {periods:.6f} periods of {freq:g} Hz, not a whole number")
-
-    # uniform grid, end point left out so the window closes on itself
-    grid = start + span * np.arange(SAMPLES) / SAMPLES
-    samples = np.interp(grid, time, value)
-    return [abs(2.0 / SAMPLES * np.sum(samples * np.exp(-2j * math.pi * freq * (grid - start)))) for freq in freqs]
+    return [abs(phasor) for phasor in phasors(time, value, freqs, start, stop)]
 
 
 def iip3_sides(pin_dbm, fundamental_low, fundamental_high, im3_low, im3_high):

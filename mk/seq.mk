@@ -5,15 +5,23 @@ SEQ_CELL_VERILOG := $(SEQ_CELLS)/verilog
 
 .PHONY: seq buffer-ip3
 
+SEQ_PORTS := clk en fuse0 fuse1 fuse2 fuse3 fuse4 bias_en trim0 trim1 trim2 trim3 trim4 ready
+SEQ_ROUTED := build/flow/orfs/results/ihp-sg13g2/wake_seq/base/6_final.v
+
 seq: build/seq/wake_seq_cells.spice build/seq/wake_seq.vvp
 
-# SYNTHESIS
-build/seq/wake_seq.json: rtl/wake_seq.sv rtl/synth.tcl | check-kit
-	@mkdir -p build/seq
-	SEQ_LIBERTY=$(SEQ_LIBERTY) SEQ_OUT=build/seq yosys -q -l build/seq/synth.log -c rtl/synth.tcl
+# ROUTED NETLIST
+# The supply bench runs the sequencer as routed, with its clock tree, hold cells and port buffers,
+# because those clock with clk while en is low.
+$(SEQ_ROUTED): rtl/wake_seq.sv $(wildcard flow/*) | check-kit
+	$(PYTHON) flow/run.py
 
-build/seq/wake_seq_cells.spice: build/seq/wake_seq.json rtl/cells_spice.py | check-kit
-	python3 rtl/cells_spice.py $< $(SEQ_CELL_SPICE) --top wake_seq --name wake_seq_cells --output $@
+build/seq/wake_seq_routed.json: $(SEQ_ROUTED)
+	@mkdir -p build/seq
+	yosys -q -l build/seq/read_routed.log -p "read_liberty -lib $(SEQ_LIBERTY); read_verilog $<; hierarchy -check -top wake_seq; write_json $@"
+
+build/seq/wake_seq_cells.spice: build/seq/wake_seq_routed.json rtl/cells_spice.py | check-kit
+	python3 rtl/cells_spice.py $< $(SEQ_CELL_SPICE) --top wake_seq --name wake_seq_cells --ports "$(SEQ_PORTS)" --output $@
 
 # ICARUS MODULE FOR D_COSIM
 # The clock gate's model is cut out of the kit's library, since Icarus rejects other cells in that file.

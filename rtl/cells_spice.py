@@ -21,6 +21,7 @@ def main():
     parser.add_argument("--top", required=True)
     parser.add_argument("--name", required=True, help="subcircuit name to write")
     parser.add_argument("--output", required=True)
+    parser.add_argument("--ports", help="pin order of the subcircuit, as flat names separated by spaces")
     args = parser.parse_args()
 
     module = json.load(open(args.netlist))["modules"][args.top]
@@ -37,6 +38,13 @@ def main():
                 sys.exit(f"port bit {name} is the constant {bit}; map constants to tie cells first")
             names.setdefault(bit, name)
             ports.append(name)
+
+    # The routed netlist lists its ports in another order than the RTL.
+    if args.ports:
+        order = args.ports.split()
+        if sorted(order) != sorted(ports):
+            sys.exit(f"--ports {' '.join(order)} does not name exactly the ports {' '.join(ports)}")
+        ports = order
 
     for wire, info in sorted(module["netnames"].items()):
         bits = info["bits"]

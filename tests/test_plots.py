@@ -1,0 +1,106 @@
+import math
+
+import numpy as np
+import pytest
+
+from doc.plots import PlotError, envelope, main, parse_iip3_sweep, read_sweep
+from measure.common import MeasureError
+
+RECORD = "doc/results/iip3_sweep.md"
+HEADER = "| code | tt 27 C, d | tt 27 C, rf_out |\n|---:|---:|---:|\n"
+
+
+def small_table(rows, trimmed=5):
+    lines = [f"| {code} | {1.0 + code / 10:.2f}{' (trimmed)' if code == trimmed else ''} | {-code / 10:.2f} |"
+             for code in rows]
+    return "# IIP3 against trim code\n\n" + HEADER + "\n".join(lines) + "\n"
+
+
+# IIP3 RECORD
+def test_committed_record_parses():
+    sweeps = parse_iip3_sweep(open(RECORD).read())
+    assert set(sweeps) == {("tt", 27), ("ss", -40), ("ff", 85)}
+    assert [sweeps[key]["trimmed"] for key in (("tt", 27), ("ss", -40), ("ff", 85))] == [5, 8, 5]
+    assert sweeps[("tt", 27)]["d"][2] == pytest.approx(6.07)
+    assert sweeps[("ff", 85)]["rf_out"][31] == pytest.approx(-0.83)
+    assert all(len(sweep["d"]) == len(sweep["rf_out"]) == 32 for sweep in sweeps.values())
+
+
+def test_columns_keep_their_own_values():
+    sweeps = parse_iip3_sweep(small_table(range(32), trimmed=9))
+    sweep = sweeps[("tt", 27)]
+    assert sweep["trimmed"] == 9
+    assert sweep["d"][9] == pytest.approx(1.9)
+    assert sweep["rf_out"][9] == pytest.approx(-0.9)
+
+
+@pytest.mark.parametrize("text, message", [
+    (small_table(range(31)), "31 codes"),
+    (small_table([0, 2, 1] + list(range(3, 32))), "code 2 where 1"),
+    (small_table(range(32)).replace("| 7 | 1.70 |", "| 7 | 1.7O |"), "not an IIP3"),
+    (small_table(range(32)).replace("| 7 | 1.70 | -0.70 |", "| 7 | 1.70 |"), "2 cells, 3 expected"),
+    (small_table(range(32)).replace("| 7 | 1.70 |", "| 7 | 1.70 (trimmed) |"), "2 trimmed codes"),
+    (small_table(range(32), trimmed=40), "0 trimmed codes"),
+    (small_table(range(32)).replace("tt 27 C, rf_out", "tt 27 C, out"), "is not"),
+    (small_table(range(32)).replace("|---:|---:|---:|\n", ""), "no rule line"),
+    (small_table(range(32)) + "\n" + small_table(range(32)), "found 2"),
+    ("no table here\n", "found 0"),
+])
+def test_garbled_record_fails(text, message):
+    with pytest.raises(PlotError, match=message):
+        parse_iip3_sweep(text)
+
+
+def test_garbled_record_stops_the_plot(tmp_path, capsys):
+    path = tmp_path / "iip3_sweep.md"
+    path.write_text(small_table(range(30)))
+    assert main(["iip3", str(path), str(tmp_path / "out.png")]) == 1
+    assert "30 codes" in capsys.readouterr().err
+    assert not (tmp_path / "out.png").exists()
+
+
+# FREQUENCY SWEEP
+def write_sweep(folder, code, freqs, gain, s11, total, source):
+    with open(folder / f"sweep_ac_code{code}.txt", "w") as handle:
+        for row in zip(freqs, gain, s11):
+            handle.write(f"{row[0]:e} {row[1]:e} {row[0]:e} {row[2]:e}\n")
+    with open(folder / f"sweep_noise_code{code}.txt", "w") as handle:
+        for row in zip(freqs, total, source):
+            handle.write(f"{row[0]:e} {row[1]:e} {row[0]:e} {row[2]:e}\n")
+
+
+def test_sweep_noise_figure_is_total_over_source(tmp_path):
+    freqs = np.array([5e9, 5.5e9, 6e9])
+    write_sweep(tmp_path, 0, freqs, [10, 15, 11], [-5, -16, -6], [2e-18, 4e-18, 1e-18], [1e-18, 1e-18, 1e-18])
+    freq, gain, s11, nf = read_sweep(tmp_path, 0)
+    assert list(freq) == list(freqs)
+    assert gain[1] == 15 and s11[1] == -16
+    assert nf == pytest.approx([10 * math.log10(2), 10 * math.log10(4), 0.0], abs=1e-9)
+
+
+def test_sweep_on_other_frequencies_fails(tmp_path):
+    write_sweep(tmp_path, 31, [5e9, 6e9], [1, 2], [-1, -2], [2e-18, 2e-18], [1e-18, 1e-18])
+    noise = tmp_path / "sweep_noise_code31.txt"
+    noise.write_text(noise.read_text().replace("6.000000e+09", "6.100000e+09"))
+    with pytest.raises(PlotError, match="same frequencies"):
+        read_sweep(tmp_path, 31)
+
+
+def test_sweep_with_source_noise_above_total_fails(tmp_path):
+    write_sweep(tmp_path, 0, [5e9], [1], [-1], [1e-18], [2e-18])
+    with pytest.raises(MeasureError, match="exceeds"):
+        read_sweep(tmp_path, 0)
+
+
+def test_missing_sweep_fails(tmp_path, capsys):
+    assert main(["sweep", str(tmp_path), str(tmp_path / "out.png")]) == 1
+    assert "found 0" in capsys.readouterr().err
+
+
+# WAKE-UP
+def test_envelope_keeps_the_extremes_of_each_slot():
+    time = np.linspace(0, 1, 1001)
+    value = np.sin(2 * np.pi * 50 * time) * (time > 0.5)
+    (_, low), (_, high) = envelope(time, value, 10)
+    assert np.all(high[:4] == 0) and np.all(low[:4] == 0)
+    assert high[-1] == pytest.approx(1, abs=1e-3) and low[-1] == pytest.approx(-1, abs=1e-3)

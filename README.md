@@ -18,19 +18,19 @@ Scila is a 5.5 GHz low-noise amplifier hard macro for the 5 GHz ISM receiver of 
 
 ## Results
 
-lna_core is drawn (layout/lna_core.py), clean in DRC and LVS, and extracted for capacitance. Every figure below comes from the extracted core inside the schematics of the other blocks, from one `signoff run signoff/scila.toml` on the committed netlist, unless it says otherwise. The model is not built. Corners are tt (1.2 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), each at -40 and 85 C, plus tt at 27 C where a row asks for it. Gain, NF and S11 are the worse of codes 0 and 31.
+lna_core is drawn (layout/lna_core.py), clean in DRC and LVS, and extracted for capacitance. Every figure below comes from the extracted core inside the schematics of the other blocks, from one `signoff run signoff/scila.toml` on the committed netlist, unless it says otherwise. The model's, the logic's and the flow's rows are marked as such. Corners are tt (1.2 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), each at -40 and 85 C, plus tt at 27 C where a row asks for it. Gain, NF and S11 are the worse of codes 0 and 31.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
 | gain, port to mixer load | >= 12 dB | 15.05 dB (-40 C), 14.54 dB (85 C) | 12.67 dB | ss, 85 C | met |
 | NF | <= 4.5 dB | 2.70 dB (-40 C), 3.99 dB (85 C), 3.32 dB (27 C) | 4.44 dB | ss, 85 C | met |
-| IIP3 at the trimmed code | >= -8 dBm | 1.56 dBm (-40 C), 1.54 dBm (85 C), 0.50 dBm (27 C) at code 5 | -2.49 dBm | ss, -40 C | met |
+| IIP3 at the trimmed code | >= -8 dBm | 1.56 dBm (-40 C), 1.54 dBm (85 C), 0.50 dBm (27 C) at code 5 | -3.03 dBm | ss, -40 C, code 4 | met |
 | IIP3 under mismatch, 8 samples | >= -8 dBm | -0.24 to 0.56 dBm | -0.24 dBm | tt, sample 7 | met |
 | S11 | <= -8 dB | -16.0 dB (-40 C), -14.7 dB (85 C) | -11.8 dB | ff, 85 C | met |
 | stability factor K, 0.1 to 20 GHz | > 1 | 9.9 (-40 C) | 8.8 | ff, -40 C | met |
 | gain 1 us after en, distance from final | <= 1 dB | 0.0002 dB (-40 C) | 0.0021 dB | ss, -40 C | met |
 | supply current, enabled | <= 10 mA at tt | 6.16, 7.54, 8.63 mA (-40, 27, 85 C) | 8.63 mA | tt, 85 C | met |
-| supply current, powered down | <= 5 uA at ff, 85 C | | 2.49 uA | ff, 85 C | met |
+| supply current, powered down, routed sequencer | <= 5 uA at ff, 85 C | | 2.65 uA | ff, 85 C | met |
 | start-up current ratio | 0.9 to 1.1 | 0.997 (-40 C) | 0.975 | ss, -40 C | met |
 | whole circuit gain after ready, tt | >= 12 dB | 15.41 dB (27 C) | | | met |
 | whole circuit gain after ready | >= 12 dB | 15.26 dB (-40 C) | 12.77 dB | ss, 85 C | met |
@@ -38,12 +38,16 @@ lna_core is drawn (layout/lna_core.py), clean in DRC and LVS, and extracted for 
 | MA at ready, distance from final (own row) | <= 1 trim step | 0.010 steps (-40 C) | 0.14 steps | ss, -40 C | met |
 | bias loop phase margin (own row) | >= 45 degrees | 66.1 degrees (-40 C) | 62.4 degrees | ff, -40 C | met |
 | beta multiplier loop gain (own row) | <= 1 | 0.65 (-40 C) | 0.68 | ss, -40 C | met |
-| model gain against the core | <= 0.5 dB | | | | not built |
-| logic bench, reset test, flow slack and routing | | | | | not built |
+| model gain against the extracted core (model) | <= 0.5 dB | 0.0015 dB (-40 C), 0.0065 dB (85 C) | 0.0065 dB | tt, 85 C | met |
+| sequencer bench, failed checks (RTL and model in Icarus) | 0 | 0 of 223 | | | met |
+| sequencer outputs unknown after reset (RTL in Icarus) | 0 | 0 of 7 | | | met |
+| routed sequencer, setup slack at slow and fast, 5% derate | >= 0 ns | 38.69 ns | | | met |
+| routed sequencer, hold slack at slow and fast, 5% derate | >= 0 ns | 0.135 ns | | | met |
+| routed sequencer, routing violations | 0 | 0 | | | met |
 | IIP3, stretch | >= -3 dBm at tt | 0.50 dBm | | | met (gates nothing) |
 | NF, stretch | <= 3.5 dB at tt | 3.32 dB | | | met (gates nothing) |
 
-`signoff run signoff/lna_core.toml` ends SIGNOFF PASS: DRC and LVS are clean, the core is extracted (4033 um2), the DAC wiring fault is caught by LVS, and its gain row holds on the extracted core. `signoff run signoff/scila.toml` ends SIGNOFF OPEN, with the model and logic rows in signoff/pending. The start-up gate fault is caught by the startup row at every corner.
+`signoff run signoff/lna_core.toml` ends SIGNOFF PASS: DRC and LVS are clean, the core is extracted (4033 um2), the DAC wiring fault is caught by LVS, and its gain row holds on the extracted core. `signoff run signoff/scila.toml` ends SIGNOFF PASS. Its three planted faults are caught: the start-up gate fault by the startup row, the tank capacitor at twice its value by the gain row (3.8 to 9.7 dB over the six corners), and the settle count compared against 8 by the sequencer bench. signoff/pending still lists the 6 dB cancellation rise and two rows at one crossing, which are judged outside these two configurations.
 
 The signoff command labels these runs "schematic" in its tables because three of the four leaf cells are schematics. The netlist of every RF run begins with "lna_core, extracted by Magic" (build/signoff/scila/spec/ac/*/cells.spice).
 
@@ -51,11 +55,17 @@ MA's current at ready is taken from its gate voltage with a weak-inversion slope
 
 ### The cancellation
 
-`make iip3-sweep` (doc/results/iip3_sweep.md) records the two-tone IIP3 at all 32 codes, at rf_out and referred from d, at tt and 27 C and at ss -40 C and ff 85 C with the code held from 27 C. The cancellation now acts. On the extracted core the front end's IIP3 at d rises from the end codes to a peak 4.50 dB above the worse of codes 0 and 31 at tt and 27 C (6.03 dB at ss and -40 C, 4.69 dB at ff and 85 C), against the 6 dB aimed for at tt, which stands in signoff/pending after three recorded attempts. The trim search lands on code 5 at tt, three codes above the front end's peak (code 2), because its fixed offset was set on the schematic core, but the macro's IIP3 at code 5 is only 0.19 dB below the sweep's best (code 7), within the 0.5 dB aimed for. With the code held from 27 C the macro is 0.06 dB below its best at ss and -40 C and 1.43 dB below it at ff and 85 C, where the front end peaks at code 0, the bottom of the DAC's range.
+`make iip3-sweep` (doc/results/iip3_sweep.md) records the two-tone IIP3 at all 32 codes, at rf_out and referred from d, at tt and 27 C and at ss -40 C and ff 85 C with the code held from 27 C. The cancellation now acts. On the extracted core the front end's IIP3 at d rises from the end codes to a peak 4.50 dB above the worse of codes 0 and 31 at tt and 27 C (6.03 dB at ss and -40 C, 4.69 dB at ff and 85 C), against the 6 dB aimed for at tt, which stands in signoff/pending after three recorded attempts. The trim search lands on code 5 at tt, three codes above the front end's peak (code 2), because its fixed offset was set on the schematic core, but the macro's IIP3 at code 5 is only 0.19 dB below the sweep's best (code 7), within the 0.5 dB aimed for. With the code held from 27 C the macro is 0.61 dB below its best at ss and -40 C (code 4 against 10) and 1.43 dB below it at ff and 85 C, where the front end peaks at code 0, the bottom of the DAC's range. The search at ss landed on code 8 until the bench took each gm3 sweep as one dc analysis, because one separate operating point had stopped short of convergence (design review, row 33).
+
+### Model and sequencer
+
+model/scila_lna_model.sv is a real-number model, rf_out = a1 rf_in + a3 rf_in^3 at each trim code, with the bias's settling after bias_en, the supply current and power-down. The model bench (benches/model.py) builds a1 from three block runs at the run's corner (the short-circuit transadmittance from rf_in to d, the impedance at d, and the buffer's gain into the mixer load) and a3 from DC sweeps of M1 and MA plus one term fitted to a two-tone run at code 16, then runs the model in Icarus. Its gain is within 0.0065 dB of the extracted chain at codes 0, 16 and 31 at every corner. `make trim` runs the production search on the model and finds the transistors' code at every corner (5, 4 and 5 at tt, ss and ff). The model's IIP3 at that code is within 1 dB of the transistors' except at tt and 85 C, where it reads 1.20 dB low (doc/results/trim.md, note "Trim on the model").
+
+The sequencer's testbench (benches/logic_tb.sv) runs wake_seq with the model through ten wake-ups, four of them cut short by en, and checks the synchroniser, the 16-clock count, the trim register, the clear and the model's gain at ready. The reset test starts every register unknown. flow/run.py takes wake_seq through the stock OpenROAD flow at the slow and fast corners with a 5% derate. The flow's default clock tree put buffers on the free-running clk, which drew 8.1 uA with en low. The tree is now built on the gated clock alone, and the supply bench runs the routed netlist (note "wake_seq through the stock OpenROAD flow").
 
 ### Margins and crossings
 
-The margins aimed for at the worst corner and crossing are 1 dB on gain, 0.5 dB on NF, 2 dB on IIP3 and 2 dB on S11. At the CI corners the gain has 0.67 dB (ss, 85 C), NF 0.06 dB (ss, 85 C), IIP3 5.5 dB and S11 3.8 dB, so the gain and NF margins fall short. The buffer's own IIP3 share is -0.8 dBm port-referred at tt and -4.1 dBm at ss and -40 C against its 0 dBm budget (doc/results/buffer_ip3.md), limited by the follower's headroom at 1.08 V. `make crossings` (doc/results/crossings.md) ran each block's benches at ss, 1.32 V and -40 C, at ff, 1.08 V and 85 C, and at every MOS corner with bcs and wcs passives at -40 and 85 C. Every row holds there except at ss transistors with bcs passives at 85 C, where the gain is 11.22 dB and NF 4.77 dB, both listed in signoff/pending. The bcs capacitors move both resonances about 5% up while the slow transistors at 1.08 V and 85 C give the least gain. The whole-circuit gain there is 12.32 dB. The worst S11 at a crossing is -9.9 dB (2 dB margin missed by 0.1 dB) and the worst IIP3 -2.49 dBm (ss, wcs, -40 C). The enabled current with bcs resistors at tt and 85 C is 9.50 mA, printed as information because the row holds at typical passives.
+The margins aimed for at the worst corner and crossing are 1 dB on gain, 0.5 dB on NF, 2 dB on IIP3 and 2 dB on S11. At the CI corners the gain has 0.67 dB (ss, 85 C), NF 0.06 dB (ss, 85 C), IIP3 5.0 dB and S11 3.8 dB, so the gain and NF margins fall short. The buffer's own IIP3 share is -0.8 dBm port-referred at tt and -4.1 dBm at ss and -40 C against its 0 dBm budget (doc/results/buffer_ip3.md), limited by the follower's headroom at 1.08 V. `make crossings` (doc/results/crossings.md) ran each block's benches at ss, 1.32 V and -40 C, at ff, 1.08 V and 85 C, and at every MOS corner with bcs and wcs passives at -40 and 85 C. Every row holds there except at ss transistors with bcs passives at 85 C, where the gain is 11.22 dB and NF 4.77 dB, both listed in signoff/pending. The bcs capacitors move both resonances about 5% up while the slow transistors at 1.08 V and 85 C give the least gain. The whole-circuit gain there is 12.32 dB. The worst S11 at a crossing is -9.9 dB (2 dB margin missed by 0.1 dB) and the worst IIP3 -2.49 dBm (ss, wcs, -40 C). The enabled current with bcs resistors at tt and 85 C is 9.50 mA, printed as information because the row holds at typical passives.
 
 ## Using it
 
@@ -74,6 +84,11 @@ Two commands cover the normal work. Both build what they need from source first.
 | `make crossings` | doc/results/crossings.md, each block's benches at the corner crossings (crossings/crossings.toml) |
 | `make buffer-ip3` | doc/results/buffer_ip3.md, sf_buffer alone at five corners |
 | `make layout-picture` | doc/lna_core_layout.png |
+| `make trim` | doc/results/trim.md, the five-step search on the model at tt, ss and ff, held from 27 C to -40 and 85 C |
+| `make model-params` | model/scila_lna_tt.params, the model's parameters at tt and 27 C, which the sequencer bench loads |
+| `make plots` | doc/plot_sweep.png, doc/plot_iip3_code.png and doc/plot_wake.png (doc/plots.py) |
+| `make datasheet` | the characteristics table of doc/datasheet.md, from the last `make signoff` |
+| `make flow`, `make logic` | the stock OpenROAD flow on wake_seq in build/flow, and the sequencer's Icarus benches |
 
 `make layout` builds build/layout/lna_core.gds from layout/lna_core.py, and `make layout-rules` measures LU.b and the spacing beside wide metal on it with layout/rules.py.
 
@@ -83,25 +98,27 @@ Two commands cover the normal work. Both build what they need from source first.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
 | layout/ | the core's drawing script, the own rule check and the picture script |
-| rtl/ | the wake-up sequencer and its synthesis scripts |
+| rtl/ | the wake-up sequencer, and the writer of its routed netlist as a SPICE subcircuit |
+| model/ | the real-number model and its parameters at tt and 27 C |
+| flow/ | the script and settings that take wake_seq through the stock OpenROAD flow |
 | benches/ | ngspice decks and the command benches that drive them |
 | measure/ | IIP3 from the FFT, gm3 by finite differences, NF from .noise, small-tone gain |
 | crossings/ | the configuration and corners of the crossings, and the script that runs them |
 | signoff/ | the two configurations, the locked limits copies, the pending list |
-| doc/ | design review, design notes, results, the layout picture |
+| doc/ | datasheet, design review, design notes, results, plots and their scripts |
 | tests/ | pytest, with tests/cases/ for own inputs and tests/faults/ for the planted faults |
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, Yosys with read_slang for synthesis to the kit's standard cells, KLayout with the kit's PCells for the drawing, Python 3 with NumPy, pytest and the klayout module, and signoff, which runs the kit's KLayout DRC deck, Magic and Netgen itself. `.ci/run` installs the Python packages from requirements.txt and make and patch from Debian.
+ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, the stock OpenROAD flow in $FLOW_HOME (with Yosys and read_slang) for the sequencer, KLayout with the kit's PCells for the drawing, Python 3 with NumPy, pytest, matplotlib and the klayout module, and signoff, which runs the kit's KLayout DRC deck, Magic and Netgen itself. `.ci/run` installs the Python packages from requirements.txt and make and patch from Debian.
 
 ## Run time
 
-`.ci/run` took 23 minutes (1383 s) on a clean clone on 8 cores, both configurations whole. The whole `signoff run signoff/scila.toml` took 20.4 minutes of wall time and 117 CPU-minutes on 8 cores, and `signoff run signoff/lna_core.toml` 16 seconds (`time signoff run ...`). The extracted core is simulated finger by finger, which made the transient benches two to three times slower than on the schematic. The CPU time of one run of each bench was measured at tt and 27 C with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1`, or taken from a three-temperature run divided by three, and includes about a second of loading the kit.
+`.ci/run` took CI_TIME on a clean clone on 8 cores, both configurations whole. `make signoff` took 16.5 minutes (990 s) of wall time on 8 cores with the build done, of which the spec check of signoff/scila.toml took 923 s and its faults 55 s (build/run_full.log). The extracted core is simulated finger by finger, which made the transient benches two to three times slower than on the schematic. The CPU time of one run of each bench was measured at tt and 27 C with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1`, or taken from a three-temperature run divided by three, and includes about a second of loading the kit.
 
 | bench | CPU per run | runs in a whole sign-off | plan |
 |---|---|---|---|
-| ac | 4 s | 6 | seconds |
+| ac | 4 s | 6, and 6 more for the fault | seconds |
 | noise | 5 s | 7 | seconds |
 | sparam | 5 s | 6 | seconds |
 | bias_loop | 9 s | 6 | |
@@ -109,5 +126,8 @@ ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, Yosys with
 | supply | 6.4 min | 4 | < 1 min |
 | iip3 | 3.3 min | 15 | <= 2 min |
 | top | 6.2 min | 7 | <= 1.5 min |
+| model | 59 s (69 s on average over the six runs of a sign-off) | 6 | <= 2 min |
+| logic | 1.4 s | 1, and 1 more for the fault | < 1 min |
+| flow | 54 s (68 s of wall time) | 1 | <= 10 min |
 
 The top bench takes four times the plan's time, the iip3 bench 1.7 times and the supply bench six times, because they carry the extracted core, and the top and supply benches also carry the sequencer through microseconds of the 20 MHz clock. CI's own wall time is printed at the end of `.ci/run`.

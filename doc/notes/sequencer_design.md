@@ -31,12 +31,12 @@ The trim register follows fuse from the fourth edge to the nineteenth.
 
 `make seq` builds into build/seq from the RTL and the kit:
 
-- Yosys (read_slang) maps wake_seq onto the typical Liberty of sg13g2_stdcell, with sg13g2_lgcp_1 kept as instantiated, and constants on tie cells;
-- rtl/cells_spice.py writes the subcircuit wake_seq_cells (ports clk, en, fuse0 to fuse4, bias_en, trim0 to trim4, ready, vdd, vss) from the Yosys netlist, in the pin order of the kit's cell SPICE;
+- flow/run.py takes wake_seq through the stock OpenROAD flow (note "wake_seq through the stock OpenROAD flow"), and Yosys reads the routed netlist 6_final.v back against the typical Liberty of sg13g2_stdcell;
+- rtl/cells_spice.py writes the subcircuit wake_seq_cells (ports clk, en, fuse0 to fuse4, bias_en, trim0 to trim4, ready, vdd, vss) from that netlist, in the pin order of the kit's cell SPICE, so the supply bench sees the clock tree, hold cells and port buffers that the flow adds;
 - Icarus compiles the RTL with the kit's own model of sg13g2_lgcp_1 into wake_seq.vvp for d_cosim.
 
 The netlist includes nothing. The deck includes the kit's cell SPICE, or signoff supplies it.
-The mapped design holds 35 cells, 14 of them sg13g2_dfrbpq_1.
+The routed design holds 56 cells besides fill, 14 of them sg13g2_dfrbpq_1. The wire capacitance of the routed nets is not carried into the subcircuit. With en low only clk, the synchroniser and the clock gate toggle, and clk's own wire is charged by the driver outside the macro.
 
 ## Co-simulation
 
@@ -59,7 +59,7 @@ The .model line names the module as $ROOT/build/seq/wake_seq.vvp, and signoff li
 
 ## Supply current
 
-The supply bench runs scila_lna with the synthesised sequencer as kit standard-cell transistors.
+The supply bench runs scila_lna with the routed sequencer as kit standard-cell transistors.
 en is held low for 0.7 us with clk running at 20 MHz, then the sequencer wakes the macro.
 The powered-down current is the average over ten clock periods from 0.2 us, and the enabled current the average over five periods from 1.9 us, after ready.
 The sequencer is fed from a source of its own at the same level, so its share is printed as ipd_logic_ua.

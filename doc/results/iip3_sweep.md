@@ -7,7 +7,7 @@ At each corner the code comes from the five-step search of `signoff sim signoff/
 | corner | temperature | trimmed code | front-end peak (code) | peak above the worse end code | macro best (code) | macro at trimmed code, below its best |
 |---|---:|---:|---:|---:|---:|---:|
 | tt | 27 C | 5 | 6.07 dBm (2) | 4.50 dB | 0.69 dBm (7) | 0.19 dB |
-| ss | -40 C | 8 | 5.35 dBm (6) | 6.03 dB | -2.42 dBm (10) | 0.06 dB |
+| ss | -40 C | 4 | 5.35 dBm (6) | 6.03 dB | -2.42 dBm (10) | 0.61 dB |
 | ff | 85 C | 5 | 6.13 dBm (0) | 4.69 dB | 3.56 dBm (2) | 1.43 dB |
 
 | code | tt 27 C, d | tt 27 C, rf_out | ss -40 C, d | ss -40 C, rf_out | ff 85 C, d | ff 85 C, rf_out |
@@ -16,11 +16,11 @@ At each corner the code comes from the five-step search of `signoff sim signoff/
 | 1 | 4.27 | -1.22 | 0.62 | -4.03 | 3.35 | 3.48 |
 | 2 | 6.07 | -0.60 | 1.96 | -3.63 | 1.84 | 3.56 |
 | 3 | 5.98 | -0.11 | 3.22 | -3.30 | 0.99 | 3.06 |
-| 4 | 4.93 | 0.26 | 4.37 | -3.03 | 0.48 | 2.54 |
+| 4 | 4.93 | 0.26 | 4.37 (trimmed) | -3.03 | 0.48 | 2.54 |
 | 5 | 4.02 (trimmed) | 0.50 | 5.07 | -2.83 | 0.17 (trimmed) | 2.14 |
 | 6 | 3.39 | 0.64 | 5.35 | -2.67 | -0.00 | 1.87 |
 | 7 | 2.94 | 0.69 | 5.19 | -2.57 | -0.10 | 1.67 |
-| 8 | 2.63 | 0.68 | 4.93 (trimmed) | -2.49 | -0.12 | 1.54 |
+| 8 | 2.63 | 0.68 | 4.93 | -2.49 | -0.12 | 1.54 |
 | 9 | 2.42 | 0.63 | 4.47 | -2.45 | -0.10 | 1.46 |
 | 10 | 2.28 | 0.54 | 4.08 | -2.42 | -0.05 | 1.39 |
 | 11 | 2.20 | 0.43 | 3.80 | -2.43 | 0.03 | 1.33 |

@@ -1,0 +1,64 @@
+# Trim on the model
+
+`make trim` runs the model bench at tt, ss and ff at -40, 27 and 85 C, searches the code in Icarus on each corner's 27 C parameters (benches/trim_search.sv), holds it at -40 and 85 C and writes the record "Model trim at each corner". The search is the production search of the architecture (Trim), the same as the iip3 bench's. Each of the five steps applies a trial code to the model and reads that code's weighted net DC gm3 (net_gm3 in the parameter file). A bit is kept while the net is below the iip3 bench's fixed offset TRIM_OFFSET (0.10 A/V^3), which make trim passes to the search as +offset.
+
+The model bench takes net_gm3 at 1.2 V and the run's temperature, because fuses are written at nominal supply. At tt the corner's own sweeps serve, and at ss and ff a deck of operating points and a second set of DC sweeps at 1.2 V are added (note "Real-number model", Bench).
+
+## What it gives
+
+| corner | iip3 bench code (sign-off run before its sweeps became dc analyses) | model code | net_gm3 of the trials on the model, A/V^3 |
+|---|---:|---:|---|
+| tt | 5 | 5 | 0.155 (16), 0.129 (8), 0.079 (4), 0.109 (6), 0.095 (5) |
+| ss | 8 | 4 | 0.194 (16), 0.155 (8), 0.098 (4), 0.130 (6), 0.115 (5) |
+| ff | 5 | 5 | 0.128 (16), 0.125 (8), 0.084 (4), 0.109 (6), 0.098 (5) |
+
+At tt the model's net_gm3 is within 0.5% of the iip3 bench's figures at every trial (for example 0.0950 against 0.0953 A/V^3 at code 5), so both land on code 5. At ff code 5 is kept with 2% to spare on both.
+
+At ss the two differ because the iip3 bench's code 8 comes from a DC point that did not converge. In the sign-off run's ss -40 C folder of the iip3 bench, MA's five supply currents at code 8 step by 1.52, 1.74 and 1.99 uA and then by only 1.25 uA, so its gm3 reads -3.86 A/V^3 against +0.24 at the neighbouring codes, and bit 3 is kept. Repeating the last operating point of that deck in a scratch copy moved the current by 1.0 uA onto the trend (a step of 2.27 uA). With that point the net at code 8 is about 0.155 A/V^3, bit 3 is cleared, and the search goes on as it does on the model to code 4, where the net (0.098 A/V^3) is 2.4% under the offset. The model's sweeps are single DC sweeps and showed no such step. The transistors' sweep at ss and -40 C reads -3.03 dBm at code 4 and -2.49 dBm at code 8 (record "IIP3 against trim code"), so the unconverged point happened to help the row. The iip3 bench now takes each of its sweeps as one dc analysis, and at ss it lands on code 4 as the model does (`signoff sim signoff/scila.toml iip3 --corner ss --at temp=-40`: code 4, -3.03 dBm, and -3.41 dBm at worst over the 8 mismatch samples).
+
+## Model IIP3 against the transistors
+
+The record "Model trim at each corner" sets the model's IIP3 at the sign-off run's code beside the transistors'. At code 16 the model is within 0.28 dB of the transistors' worse sideband everywhere, because its residual is fitted there. At the trimmed code it is lower at tt and ff:
+
+| corner | code | -40 C | 27 C | 85 C |
+|---|---:|---:|---:|---:|
+| tt | 5 | -0.94 dB | -0.84 dB | -1.20 dB |
+| ss | 4 | -0.14 dB | not in the sign-off run | -0.36 dB |
+| ff | 5 | -0.92 dB | not in the sign-off run | -0.90 dB |
+
+The sign-off run after the iip3 bench's fix trims ss to code 4 as well, so its row is at the model's code.
+
+At tt and 27 C the model reads -2.96, -0.34, -0.05 and -1.54 dBm at codes 0, 5, 16 and 31 against the transistors' -1.96, 0.50, -0.24 and -2.09 dBm (record "IIP3 against trim code"). Its best code is 10 (0.33 dBm) against the transistors' 7 (0.69 dBm). The model still varies more with code than the transistors below code 16 and less above it. The residual of the worse sideband, taken from scratch copies of the bench's two-tone deck at codes 0, 5 and 31, is 180, 208, 232 and 245 1/V^2 at codes 0, 5, 16 and 31 with the bench's present weights, all within 4 degrees of -81 degrees. Only its size changes with code, and the model holds the code-16 value. The one difference above 1 dB (-1.20 dB at tt and 85 C) comes from this.
+
+Three checks were run at tt and 27 C on scratch copies of the bench's decks to find what changes the residual's size:
+
+- Second-order products do not explain it. The two-tone runs also saved v(ga) and v(d). Their components at 2f1 (0.05 to 0.11 mV at ga, 0.23 to 0.39 mV at d) and at f2-f1, mixed with MA's gm2 and d2I/dvg dvd from the sweeps, give an IM3 term of 0.7 to 13 1/V^2 at the output. It differs from its code-16 value by 5 to 7 1/V^2 at the other codes, where the residual differs by 16 to 54 1/V^2.
+- MA's charge does not explain it either. MA's transadmittance into a forced d was run at 5.5 GHz and at 1 MHz across the ga sweep. Its second derivative in the gate level matches the DC gm3 within 1% at both frequencies, with a phase of -1 degree at 5.5 GHz.
+- The swing at d rises with MA's gm. If the residual were wholly the IM3 of the cascode and the buffer input, it would scale with V abs(V)^2 of d's swing, 0.83 at code 0 and 1.11 at code 31 against code 16. The residual falls by 22% from code 16 to code 0 and rises by 6% to code 31, so part of it follows the swing at d and part does not.
+
+## Attempts
+
+Each attempt was measured on the tt and 27 C run at codes 0, 5, 16 and 31, against the transistors' worse side of -1.96, 0.50, -0.24 and -2.09 dBm.
+
+| step | what changed | codes 0, 5, 16, 31 | model's best code |
+|---|---|---|---:|
+| first cut | DC gm3 weighted at 5.5 GHz, residual at 2f1-f2 | -4.31, -1.08, 1.44, -0.32 dBm | |
+| 1 | MA's drain terms added | -3.21, 0.12, 1.44, -0.72 dBm | |
+| 2 | residual fitted on the worse sideband | -4.50, -1.95, -0.05, -2.26 dBm | 14 |
+| 3 | weights at each sideband, MA's gate term from its DC curve at the test tones | -2.96, -0.34, -0.05, -1.54 dBm | 10 |
+
+The first cut's figures were simulated by its bench. Step 1 was computed with the model's equation (IIP3 from abs(a1/a3) and the port ratio) from the a1, a3 and port ratio of a tt and 27 C run of the bench with the drain terms (`signoff sim signoff/scila.toml model --corner tt --at temp=27`). Steps 2 and 3 are the model simulated in Icarus, step 2 in the first `make trim` run with those weights and step 3 in the present record "Model trim at each corner".
+
+**Search on the sign of a3.** The first cut kept a bit while the model's a3, read from its output, was compressive. It landed on code 31 at tt and ss and on 7 at ff, because MA's DC gm3 peaks near code 15 and a3 never turned expansive at tt and ss. It was replaced by the search on net_gm3 above.
+
+**MA's drain terms.** From code 16 to code 5 the model at 2f1-f2 then lost 1.32 dB instead of 2.56 dB, while the transistors' 2f1-f2 side gains 0.48 dB (1.38 to 1.86 dBm). An earlier scratch attempt weighted the drain terms like gm3 and gave -2.55, 0.82, 1.44 and -1.26 dBm. The weights now used are exact for a memoryless expansion and are tested against a two-tone run of it.
+
+**Residual on the worse sideband.** The chain's 2f2-f1 side is the worse one at every corner and temperature, 1.0 to 2.7 dB below 2f1-f2 at code 16. Fitting the residual there moved the model at code 16 from within 0.21 dB of the 2f1-f2 side to within 0.28 dB of the worse side, which the iip3 row reads. Every other code moved down with it, and at the trimmed code the model fell 2.45 to 3.40 dB below the transistors at tt. With weights at 5.5 GHz, the residual needed at codes 0, 5, 16 and 31 turned by 17 degrees between codes, so a constant could not fit.
+
+**Weights at the sideband, and MA's gate term at the test level.** Two changes were made together, because each alone left the residual's phase or size moving with code. The drives are taken at the two tones and the transfers to rf_out at the sideband's own frequency, where they are turned by about 10 degrees from their value at 5.5 GHz. MA's gate swings 37 mV per tone at -30 dBm, so its gate term is taken from its DC curve for the test tones (note "Real-number model", Bench), 1.12 times the gm3 figure at code 0 and 0.85 at code 16. With the weights alone the model's equation gave -4.06, -1.49, -0.04 and -1.99 dBm, and with both -2.96, -0.34, -0.05 and -1.54 dBm. CPU time is unchanged (59 s at tt and 27 C).
+
+**Residual at codes 0, 16 and 31.** With step 2's weights and the worse-side residuals of the scratch runs interpolated linearly in code, the model's equation gave 1.28 dBm at code 5 but 2.23 dBm at code 9, 1.6 dB above the transistors, because linear interpolation of a complex residual deepens the cancellation between the fitted codes. It is not in the bench, because the residual is meant to be independent of code and two more transients would add about 46 s of CPU time to every run.
+
+## Next steps
+
+- Find what sets the residual's size against code. The three checks above rule out MA's second-order products and its charge, and the swing at d explains only part of it.
