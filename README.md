@@ -18,6 +18,8 @@ Scila is a 5.5 GHz low-noise amplifier hard macro for the 5 GHz ISM receiver of 
 
 ## Results
 
+The datasheet (doc/datasheet.md) gives the pins, operating conditions, characteristics at every corner, wake-up, trim and integration notes.
+
 lna_core is drawn (layout/lna_core.py), clean in DRC and LVS, and extracted for capacitance. Every figure below comes from the extracted core inside the schematics of the other blocks, from one `signoff run signoff/scila.toml` on the committed netlist, unless it says otherwise. The model's, the logic's and the flow's rows are marked as such. Corners are tt (1.2 V), ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), each at -40 and 85 C, plus tt at 27 C where a row asks for it. Gain, NF and S11 are the worse of codes 0 and 31.
 
 | row | limit | tt | worst | where | status |
@@ -65,7 +67,7 @@ The sequencer's testbench (benches/logic_tb.sv) runs wake_seq with the model thr
 
 ### Margins and crossings
 
-The margins aimed for at the worst corner and crossing are 1 dB on gain, 0.5 dB on NF, 2 dB on IIP3 and 2 dB on S11. At the CI corners the gain has 0.67 dB (ss, 85 C), NF 0.06 dB (ss, 85 C), IIP3 5.0 dB and S11 3.8 dB, so the gain and NF margins fall short. The buffer's own IIP3 share is -0.8 dBm port-referred at tt and -4.1 dBm at ss and -40 C against its 0 dBm budget (doc/results/buffer_ip3.md), limited by the follower's headroom at 1.08 V. `make crossings` (doc/results/crossings.md) ran each block's benches at ss, 1.32 V and -40 C, at ff, 1.08 V and 85 C, and at every MOS corner with bcs and wcs passives at -40 and 85 C. Every row holds there except at ss transistors with bcs passives at 85 C, where the gain is 11.22 dB and NF 4.77 dB, both listed in signoff/pending. The bcs capacitors move both resonances about 5% up while the slow transistors at 1.08 V and 85 C give the least gain. The whole-circuit gain there is 12.32 dB. The worst S11 at a crossing is -9.9 dB (2 dB margin missed by 0.1 dB) and the worst IIP3 -2.49 dBm (ss, wcs, -40 C). The enabled current with bcs resistors at tt and 85 C is 9.50 mA, printed as information because the row holds at typical passives.
+The margins aimed for at the worst corner and crossing are 1 dB on gain, 0.5 dB on NF, 2 dB on IIP3 and 2 dB on S11. At the CI corners the gain has 0.67 dB (ss, 85 C), NF 0.06 dB (ss, 85 C), IIP3 5.0 dB and S11 3.8 dB, so the gain and NF margins fall short. The buffer's own IIP3 share is -0.8 dBm port-referred at tt and -4.1 dBm at ss and -40 C against its 0 dBm budget (doc/results/buffer_ip3.md), limited by the follower's headroom at 1.08 V. `make crossings` (doc/results/crossings.md) ran each block's benches at ss, 1.32 V and -40 C, at ff, 1.08 V and 85 C, and at every MOS corner with bcs and wcs passives at -40 and 85 C. Every row holds there except at ss transistors with bcs passives at 85 C, where the gain is 11.22 dB and NF 4.77 dB, both listed in signoff/pending. The bcs capacitors move both resonances about 5% up while the slow transistors at 1.08 V and 85 C give the least gain. The whole-circuit gain there is 12.32 dB. The worst S11 at a crossing is -9.9 dB (2 dB margin missed by 0.1 dB) and the worst IIP3 -2.49 dBm (ss, wcs, -40 C). The crossings record was taken before the iip3 bench took its gm3 sweeps as dc analyses (design review, row 33), so its IIP3 and code columns come from the earlier search. A rerun of `make crossings` with the present bench was started and stopped unfinished after 53 minutes, so none of its figures are used. The enabled current with bcs resistors at tt and 85 C is 9.50 mA, printed as information because the row holds at typical passives.
 
 ## Using it
 
