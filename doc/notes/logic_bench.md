@@ -23,7 +23,7 @@ The bench wakes the macro ten times in a row from a fixed list of cases. Each ca
 | sleep | with en low and clk running, the gated clock has no rising edge and no gated register changes |
 | gain at ready | the model's gain_db at ready is within 1 dB of its value 40 clocks later (about 3 us after en), and that final value is above 0 dB, so a model that never amplifies can't pass |
 
-The model settles with a time constant of 80 ns in the present tt parameters, so the gain at ready is within 0.001 dB of its final value in every case (14.807 dB). The gain check would catch a ready that came well before the bias had settled, but with these parameters the settle count is caught by the count check alone.
+The model settles with a time constant of 84.9 ns in the present tt parameters, so the gain at ready is within 0.001 dB of its final value in every case (15.067 dB at code 0 to 15.901 dB at code 31 in the logic bench of the whole `signoff run signoff/scila.toml`). The gain check would catch a ready that came well before the bias had settled, but with these parameters the settle count is caught by the count check alone.
 
 ## Reset test
 
