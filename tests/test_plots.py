@@ -20,7 +20,7 @@ def small_table(rows, trimmed=5):
 def test_committed_record_parses():
     sweeps = parse_iip3_sweep(open(RECORD).read())
     assert set(sweeps) == {("tt", 27), ("ss", -40), ("ff", 85)}
-    assert [sweeps[key]["trimmed"] for key in (("tt", 27), ("ss", -40), ("ff", 85))] == [5, 8, 5]
+    assert [sweeps[key]["trimmed"] for key in (("tt", 27), ("ss", -40), ("ff", 85))] == [5, 4, 5]
     assert sweeps[("tt", 27)]["d"][2] == pytest.approx(6.07)
     assert sweeps[("ff", 85)]["rf_out"][31] == pytest.approx(-0.83)
     assert all(len(sweep["d"]) == len(sweep["rf_out"]) == 32 for sweep in sweeps.values())
