@@ -116,7 +116,7 @@ ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, the stock 
 
 ## Run time
 
-`.ci/run` took CI_TIME on a clean clone on 8 cores, both configurations whole. `make signoff` took 16.5 minutes (990 s) of wall time on 8 cores with the build done, of which the spec check of signoff/scila.toml took 923 s and its faults 55 s (build/run_full.log). The extracted core is simulated finger by finger, which made the transient benches two to three times slower than on the schematic. The CPU time of one run of each bench was measured at tt and 27 C with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1`, or taken from a three-temperature run divided by three, and includes about a second of loading the kit.
+`.ci/run` took 22 minutes (1308 s) on a clean clone of 67c39cd on 8 cores, with an empty HOME, both configurations whole and both ending SIGNOFF PASS. `make signoff` took 16.5 minutes (990 s) of wall time on 8 cores with the build done, of which the spec check of signoff/scila.toml took 923 s and its faults 55 s (build/run_full.log). The extracted core is simulated finger by finger, which made the transient benches two to three times slower than on the schematic. The CPU time of one run of each bench was measured at tt and 27 C with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1`, or taken from a three-temperature run divided by three, and includes about a second of loading the kit.
 
 | bench | CPU per run | runs in a whole sign-off | plan |
 |---|---|---|---|
