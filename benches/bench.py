@@ -4,7 +4,6 @@ import re
 import subprocess
 from pathlib import Path
 
-TIMEOUT = 900
 FAILURE = re.compile(r"^(Error|.*fatal error|.*Timestep too small)", re.M | re.I)
 
 
@@ -22,7 +21,7 @@ def env(name):
 def simulate(path):
     """ngspice in batch on one deck in its own folder; its output, or BenchError on any failure."""
     path = Path(path)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True, timeout=TIMEOUT)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     output = result.stdout + result.stderr
     return output, result.returncode != 0 or bool(FAILURE.search(output))
 

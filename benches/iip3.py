@@ -2,7 +2,6 @@
 import cmath
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -290,7 +289,7 @@ def main():
             main_gm3, _ = device_gm3(MID_CODE, log, main_only=True, vdd=None, temp=None)
             trimmed, trimmed_front = two_tone(code, log)
             middle = trimmed if code == MID_CODE else two_tone(MID_CODE, log)[0]
-        except (BenchError, subprocess.TimeoutExpired) as error:
+        except BenchError as error:
             print(f"iip3: {error}", file=sys.stderr)
             return 1
     thresholds = set(re.findall(r"^@\S+\[delvto\]\s*=\s*(\S+)", (folder / "iip3.log").read_text(), re.M))

@@ -73,7 +73,7 @@ def main():
             for corner, code, at_output, at_front in pool.map(one_code, *zip(*jobs)):
                 output[corner][code] = at_output
                 front[corner][code] = at_front
-    except (iip3.BenchError, subprocess.TimeoutExpired) as error:
+    except iip3.BenchError as error:
         print(f"iip3-sweep: {error}", file=sys.stderr)
         return 1
 

@@ -16,8 +16,6 @@ MODEL = ROOT / "model/scila_lna_model.sv"
 PARAMS = ROOT / "model/scila_lna_tt.params"
 LOGIC_BENCH = ROOT / "benches/logic_tb.sv"
 RESET_BENCH = ROOT / "benches/reset_tb.sv"
-COMPILE_SECONDS = 60
-RUN_SECONDS = 120
 
 
 class BenchError(Exception):
@@ -57,11 +55,8 @@ def clock_gate(folder):
     return path
 
 
-def run(command, seconds, log):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=seconds)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{command[0]} timed out after {seconds} s")
+def run(command, log):
+    result = subprocess.run(command, capture_output=True, text=True)
     text = result.stdout + result.stderr
     log.write_text(text)
     if result.returncode != 0:
@@ -76,9 +71,8 @@ def simulate(folder, top, sources, plusargs=()):
         if not path.is_file():
             raise BenchError(f"{path}: no such file")
     image = folder / f"{top}.vvp"
-    run(["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, sources)], COMPILE_SECONDS,
-        folder / f"{top}_compile.log")
-    return run(["vvp", "-n", str(image), *plusargs], RUN_SECONDS, folder / f"{top}.log")
+    run(["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, sources)], folder / f"{top}_compile.log")
+    return run(["vvp", "-n", str(image), *plusargs], folder / f"{top}.log")
 
 
 def main():

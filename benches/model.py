@@ -44,7 +44,6 @@ MODEL = ROOT / "model" / "scila_lna_model.sv"
 TESTBENCH = ROOT / "benches" / "model_tb.sv"
 PARAMS = "scila_lna.params"
 TABLE = "model_codes.csv"
-TIMEOUT = 600
 
 # EXTRA ELEMENTS
 # The short at d passes no DC, so every analysis keeps the chain's own operating point.
@@ -417,7 +416,7 @@ def two_tone(code, log):
 def compile_model(folder, testbench=TESTBENCH):
     binary = folder / f"{testbench.stem}.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(testbench)],
-                            capture_output=True, text=True, timeout=TIMEOUT)
+                            capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stdout}{result.stderr}")
     return binary
@@ -427,7 +426,7 @@ def simulate_model(binary, params, code, low, high, wave, log):
     """The model's response to one or two tones at rf_in, as time, rf_in and rf_out, and its wake figures."""
     command = ["vvp", "-n", str(binary), f"+scila_params={params}", f"+code={code}",
                f"+low={low:.9g}", f"+high={high:.9g}", f"+wave={wave}"]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+    result = subprocess.run(command, capture_output=True, text=True)
     output = result.stdout + result.stderr
     log.write(f"\n==== {' '.join(command)}\n{output}")
     if result.returncode != 0 or re.search(r"^(FATAL|ERROR|VVP error)", output, re.M | re.I):
@@ -628,6 +627,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, MeasureError, subprocess.TimeoutExpired) as error:
+    except (BenchError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

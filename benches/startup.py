@@ -1,6 +1,5 @@
 """Start-up bench: supply ramp and enable step against a forced run of its own."""
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -72,6 +71,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, subprocess.TimeoutExpired) as error:
+    except BenchError as error:
         print(f"startup: {error}", file=sys.stderr)
         sys.exit(1)

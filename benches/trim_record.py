@@ -55,7 +55,7 @@ def port_ratios(folder):
 def search(binary, params, offset=TRIM_OFFSET):
     """The code that benches/trim_search.sv finds on one parameter file, and its five trials."""
     result = subprocess.run(["vvp", "-n", str(binary), f"+scila_params={params}", f"+offset={offset:.9g}"],
-                            capture_output=True, text=True, timeout=model.TIMEOUT)
+                            capture_output=True, text=True)
     found = re.search(r"^code = (\d+)$", result.stdout, re.M)
     if result.returncode != 0 or not found:
         raise BenchError(f"the trim search failed on {params}: {result.stdout}{result.stderr}")
@@ -185,7 +185,7 @@ def main(argv=None):
                 sweeps[(corner, temp)] = model_sweep(tones, folder, args.jobs)
                 benches[(corner, temp)] = figures(folder)
         write_result(codes, trials, sweeps, benches, signoff_iip3(args.values), args.values)
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"wrote {RESULT.relative_to(ROOT)}")

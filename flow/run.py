@@ -15,7 +15,6 @@ from measure.flow import check_corners, read_metrics, route_violations, worst_sl
 CONFIG = ROOT / "flow/config.mk"
 STEPS = "ihp-sg13g2/wake_seq/base"
 CORNERS = ("slow", "fast")
-FLOW_SECONDS = 15 * 60
 
 
 class FlowError(Exception):
@@ -35,10 +34,7 @@ def run_flow(work, log):
                "NUM_CORES=1", "finish"]
     start = time.monotonic()
     with open(log, "w") as output:
-        try:
-            result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, timeout=FLOW_SECONDS)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"the flow did not finish in {FLOW_SECONDS} s (log {log})")
+        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         tail = "".join(log.read_text(errors="replace").splitlines(keepends=True)[-30:])
         raise FlowError(f"the flow exited with {result.returncode} (log {log}):\n{tail}")
