@@ -4,9 +4,9 @@ KIT_DIR := $(PDK_ROOT)/$(KIT)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check check-kit test signoff tables iip3-sweep crossings clean
+.PHONY: all check check-kit packages test signoff tables iip3-sweep crossings clean
 
-all: check-kit seq
+all: check-kit packages seq
 
 # KIT CHECK
 # every build target depends on this, so a wrong or missing kit stops the build before any tool runs
@@ -16,10 +16,21 @@ check-kit:
 	@if [ ! -d "$(KIT_DIR)/libs.tech/ngspice/models" ] || [ ! -d "$(KIT_DIR)/libs.ref/sg13g2_stdcell" ]; then \
 	  echo "error: kit ihp-sg13g2 not found under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; fi
 
+# PYTHON PACKAGES
+# Every target that runs Python depends on this, because a fresh machine has none of the packages.
+PACKAGES := build/packages.stamp
+
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 include $(wildcard mk/*.mk)
 
 # TESTS AND SIGN-OFF
-test:
+test: packages
 	$(PYTHON) -m pytest -q
 
 signoff: all

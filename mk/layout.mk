@@ -13,7 +13,7 @@ $(LAYOUT_GDS): layout/lna_core.py | check-kit
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(LAYOUT_TECH) klayout -zz -rd output=$@ -r layout/lna_core.py
 
-layout-rules: $(LAYOUT_GDS) layout/rules.py | check-kit
+layout-rules: $(LAYOUT_GDS) layout/rules.py | check-kit packages
 	$(PYTHON) layout/rules.py $(LAYOUT_GDS)
 
 # PICTURE FOR THE NOTES

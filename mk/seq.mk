@@ -13,14 +13,14 @@ seq: build/seq/wake_seq_cells.spice build/seq/wake_seq.vvp
 # ROUTED NETLIST
 # The supply bench runs the sequencer as routed, with its clock tree, hold cells and port buffers,
 # because those clock with clk while en is low.
-$(SEQ_ROUTED): rtl/wake_seq.sv $(wildcard flow/*) | check-kit
+$(SEQ_ROUTED): rtl/wake_seq.sv $(wildcard flow/*) | check-kit packages
 	$(PYTHON) flow/run.py
 
 build/seq/wake_seq_routed.json: $(SEQ_ROUTED)
 	@mkdir -p build/seq
 	yosys -q -l build/seq/read_routed.log -p "read_liberty -lib $(SEQ_LIBERTY); read_verilog $<; hierarchy -check -top wake_seq; write_json $@"
 
-build/seq/wake_seq_cells.spice: build/seq/wake_seq_routed.json rtl/cells_spice.py | check-kit
+build/seq/wake_seq_cells.spice: build/seq/wake_seq_routed.json rtl/cells_spice.py | check-kit packages
 	python3 rtl/cells_spice.py $< $(SEQ_CELL_SPICE) --top wake_seq --name wake_seq_cells --ports "$(SEQ_PORTS)" --output $@
 
 # ICARUS MODULE FOR D_COSIM
@@ -36,5 +36,5 @@ build/seq/wake_seq.vvp: rtl/wake_seq.sv build/seq/sg13g2_lgcp_1.v
 	iverilog -g2012 -s wake_seq -o $@ $^
 
 # BUFFER TWO-TONE RECORD
-buffer-ip3: cells/sf_buffer.spice cells/bias_cgm.spice benches/buffer_ip3.sp benches/buffer_ip3.py | check-kit
+buffer-ip3: cells/sf_buffer.spice cells/bias_cgm.spice benches/buffer_ip3.sp benches/buffer_ip3.py | check-kit packages
 	PYTHONPATH=$(CURDIR) python3 benches/buffer_ip3.py
