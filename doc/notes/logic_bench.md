@@ -7,7 +7,7 @@ The logic bench (benches/logic.py) runs two Icarus testbenches on rtl/wake_seq.s
 | failures | logic_bench, at most 0 | benches/logic_tb.sv, wake_seq driving model/scila_lna_model.sv with model/scila_lna_tt.params |
 | unknown_outputs | logic_reset, at most 0 | benches/reset_tb.sv, wake_seq alone |
 
-The script exits non-zero on a compile error, a non-zero exit of vvp (which $fatal gives), a FATAL or ERROR line, a time-out (60 s to compile, 120 s to run), a missing summary line, a failure count that differs from the FAIL lines listed, or a reset summary that leaves out an output port of the RTL or reads it at another width. The parsing is in measure/logic.py, with tests in tests/test_logic.py.
+The script exits non-zero on a compile error, a non-zero exit of vvp (which $fatal gives), a FATAL or ERROR line, a missing summary line, a failure count that differs from the FAIL lines listed, or a reset summary that leaves out an output port of the RTL or reads it at another width. The script sets no time limit of its own, because signoff bounds the bench by its minutes. The parsing is in measure/logic.py, with tests in tests/test_logic.py.
 
 ## Self-checking bench
 
