@@ -21,7 +21,8 @@ rfuse3 fuse3 vss 10k
 rfuse4 fuse4 vdd 10k
 
 * SMALL TONE, ON 40 NS BEFORE EACH READING AT 1 US AND 3 US AFTER EN
-vgate gate 0 pwl(0 0 1.96u 0 1.961u 1 2.02u 1 2.021u 0 3.96u 0 3.961u 1 4.02u 1 4.021u 0)
+* Each window closes with its reading, because nothing after a reading bears on it.
+vgate gate 0 pwl(0 0 1.96u 0 1.961u 1 2.0u 1 2.001u 0 3.96u 0 3.961u 1 4.0u 1 4.001u 0)
 btone tone 0 v = 2m * v(gate) * sin(2 * 3.14159265358979 * 5.5e9 * time)
 rsource tone rf_in 50
 xfixture rf_in vdd vss port_fixture
@@ -36,7 +37,9 @@ cload rf_out vss 150f
 set num_threads=1
 * MA's gate rather than its current, because the extracted core's devices are renumbered
 save v(rf_in) v(rf_out) v(ready) v(vdd) v(xdut.xstage.ga)
-tran 10p 4.02u 0 50p
+* Truncation error holds the step near 3.5 ps while the tone is on, and the gate's corners are
+* breakpoints, so the 1 ns limit only acts between the windows.
+tran 10p 4.001u 0 1n
 wrdata top.txt v(rf_in) v(rf_out) v(ready) v(vdd) v(xdut.xstage.ga)
 .endc
 .end

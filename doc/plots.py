@@ -19,7 +19,7 @@ LIMITS = {"gain": 12.0, "s11": -8.0, "nf": 4.5, "iip3": -8.0}  # the specificati
 
 # wake-up bench timing, as set in benches/top.sp
 EN_TIME = 1e-6
-TONE_WINDOWS = ((1.96e-6, 2.02e-6), (3.96e-6, 4.02e-6))
+TONE_WINDOWS = ((1.96e-6, 2.0e-6), (3.96e-6, 4.0e-6))
 TONE_WINDOW = 20e-9
 
 WIDTH, HEIGHT, DPI = 6.4, 4.8, 100

@@ -117,7 +117,7 @@ At 20 MHz ready rises 0.91 us after en in the whole-circuit bench. The gain 1 us
 
 ![Power-up and wake-up](plot_wake.png)
 
-Made by `python3 doc/plots.py wake build/plots/top doc/plot_wake.png` from `signoff sim signoff/scila.toml top --corner tt --at temp=27 --out build/plots/top` (benches/top.sp, whole circuit with the extracted core and the sequencer in d_cosim, fuses at code 16). en is drawn from the bench's source, because the bench does not save it. The small tone is gated on for 60 ns around each reading, 1 us and 3 us after en, so between the readings the output shows only the bias settling.
+Made by `python3 doc/plots.py wake build/plots/top doc/plot_wake.png` from `signoff sim signoff/scila.toml top --corner tt --at temp=27 --out build/plots/top` (benches/top.sp, whole circuit with the extracted core and the sequencer in d_cosim, fuses at code 16). en is drawn from the bench's source, because the bench does not save it. The small tone is gated on for the 40 ns before each reading, 1 us and 3 us after en, so between the readings the output shows only the bias settling.
 
 ## Trim
 
