@@ -16,6 +16,8 @@ Scila is a 5.5 GHz low-noise amplifier hard macro for the 5 GHz ISM receiver of 
  wake_seq (clk, en, fuse[4:0]) -> bias_en, trim[4:0], ready
 ```
 
+The specification places the auxiliary device on the main device's drain. In Scila MA's drain is on d, the cascode's drain, and its source returns to vss on a path of its own, because the cancellation did not act from M1's drain x. With MA's drain on x and its source on s, MA's IM3 current came back to the gate through the gate-drain capacitances and Ls, and the two-tone IIP3 moved by 0.3 dB over all 32 codes at tt. With the source on vss and the drain still on x, the front end's IIP3 at d rose 1.7 dB from the worse end code to its peak. With the drain on d the front end's IIP3 at d moves by 4.5 dB over the codes at tt and 27 C on the extracted core. The runs on x are in the design note "RF stage, cancellation at the drain" (sections "Why the cancellation did nothing" and "Attempts", on the schematic core), and the sweep on d is the record "IIP3 against trim code".
+
 The port node in the diagram is the rf_in pin, and the pad and ESD drawn there belong to the port fixture of the testbenches (see Integration notes). The drawn core (lna_core) holds M1, the cascode M2, MA, its replica MR, the bias replica MB and the DAC. The inductors, resistors and MIM capacitors sit beside it in the macro, and the sequencer is placed and routed in the kit's standard cells by the stock OpenROAD flow.
 
 ![lna_core layout](lna_core_layout.png)
