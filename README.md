@@ -112,7 +112,7 @@ Two commands cover the normal work. Both build what they need from source first.
 
 ## Tools
 
-ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, the stock OpenROAD flow in $FLOW_HOME (with Yosys and read_slang) for the sequencer, KLayout with the kit's PCells for the drawing, Python 3 with NumPy, pytest, matplotlib and the klayout module, and signoff, which runs the kit's KLayout DRC deck, Magic and Netgen itself. `.ci/run` installs the Python packages from requirements.txt and make and patch from Debian.
+ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, the stock OpenROAD flow in $FLOW_HOME (with Yosys and read_slang) for the sequencer, KLayout with the kit's PCells for the drawing, Python 3 with NumPy, pytest, matplotlib and the klayout module, and signoff, which runs the kit's KLayout DRC deck, Magic and Netgen itself. `make packages` installs the Python packages from requirements.txt, and every target that runs Python depends on it, so `make tables` and `make check` work on a fresh machine. `.ci/run` installs make and patch from Debian and then calls the same target.
 
 ## Run time
 
@@ -125,11 +125,23 @@ ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, the stock 
 | sparam | 5 s | 6 | seconds |
 | bias_loop | 9 s | 6 | |
 | startup | 22 s | 6, and 6 more for the fault | < 1 min |
-| supply | 6.4 min | 4 | < 1 min |
-| iip3 | 3.3 min | 15 | <= 2 min |
-| top | 6.2 min | 7 | <= 1.5 min |
+| supply | 5.2 min | 4 | < 1 min |
+| iip3 | 2.7 min | 15 | <= 2 min |
+| top | 2.4 min | 7 | <= 1.5 min |
 | model | 59 s (69 s on average over the six runs of a sign-off) | 6 | <= 2 min |
 | logic | 1.4 s | 1, and 1 more for the fault | < 1 min |
 | flow | 54 s (68 s of wall time) | 1 | <= 10 min |
 
-The top bench takes four times the plan's time, the iip3 bench 1.7 times and the supply bench six times, because they carry the extracted core, and the top and supply benches also carry the sequencer through microseconds of the 20 MHz clock. CI's own wall time is printed at the end of `.ci/run`.
+The top bench takes 1.6 times the plan's time, the iip3 bench 1.3 times and the supply bench five times, because they carry the extracted core, and the top and supply benches also carry the sequencer through microseconds of the 20 MHz clock. CI's own wall time is printed at the end of `.ci/run`.
+
+The top bench now limits its step to 1 ns between its two tone windows, where it held 50 ps before, and each window closes with its reading (design note "Run time of the transient benches", which compares the readings of both decks on a known tone). One run of each transient bench at tt and 27 C, measured as above on the same machine before and after that change:
+
+| bench | before | after |
+|---|---|---|
+| top | 369 s | 141 s |
+| supply | 314 s | 314 s, unchanged |
+| iip3 | 160 s | 160 s, unchanged |
+
+At ss and -40 C the top bench went from 460 s to 137 s. From these times the spec check of signoff/scila.toml needs about 107 CPU-minutes in place of 134, about 12.5 minutes on 8 cores, so `.ci/run` should take about 19 minutes. This is an estimate, and CI has not been run since. The 16 minutes aimed for would need about 25 more CPU-minutes off the spec check, and the iip3 and supply benches gave none within their tolerances (same note).
+
+`make crossings` runs each bench at each crossing as a job of its own, up to 8 at once, longest first. At the times above it needs about 90 CPU-minutes (about 5.6 minutes a crossing for the six RF benches, and two supply runs), about 12 minutes on 8 otherwise idle cores. Before, each crossing ran its six benches one after another, and the two supply runs waited for every crossing to finish, which made at least 24 minutes at the same times.
