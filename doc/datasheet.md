@@ -106,7 +106,7 @@ Made by `python3 doc/plots.py iip3 doc/results/iip3_sweep.md doc/plot_iip3_code.
 
 en is the sequencer's reset, and there is no power-on reset, because an always-on block would spend the powered-down budget. en must therefore be held low while vdd ramps, and raised only once vdd is within its range. The MCU's peripheral enables are held low by its own reset, which meets this rule. With en high during the ramp, the registers start at random, ready can rise at once and the trim register never loads the fuses. While vdd is below the threshold of the output buffers, ready can read a few hundred millivolts (0.21 V at a vdd of 0.30 V in the whole-circuit bench), so the receiver of ready should ignore it until vdd is up.
 
-While en is low the macro is powered down. Every current source is off. The gates of M1 and of the buffer sink are pulled to vss, the DAC units are switched off and the cascode gates stay at vdd. MA's gate is not pulled down and rests at the voltage that MR takes from the units' leakage, 0.16 V at tt and 27 C in the whole-circuit bench, well below MA's threshold. The clock gate stops every register after the synchroniser, so clk can keep running. en low clears every register at once, and ready falls without waiting for clk.
+While en is low the macro is powered down. Every current source is off. The gates of M1 and of the buffer sink are pulled to vss, the DAC units are switched off and the cascode gates stay at vdd. MA's gate is not pulled down and rests at the voltage that MR takes from the units' leakage, 0.16 V at tt and 27 C in the whole-circuit bench, well below MA's threshold. At ff and 85 C it rests at 72 mV, and MA draws about 0.39 uA of the 2.65 uA powered-down current (note "MA while powered down"). The clock gate stops every register after the synchroniser, so clk can keep running. en low clears every register at once, and ready falls without waiting for clk.
 
 | clk edge after en rises | event |
 |---|---|
