@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan, and a second reading of the plan against the specification followed. Each row below is a failing case that the reading showed, with the fix that the design carries and the test or run that covers it. Rows 1 to 12 come from the first review and rows 13 to 16 from the second. Rows 17 to 21 come from the review of the first circuit, rows 22 to 26 from the reading of the revised plan, and rows 27 to 34 from the work that followed.
+The plan was reviewed before design work by readers who had only the requirements and the plan, and a second reading of the plan against the specification followed. Each row below is a failing case that the reading showed, with the fix that the design carries and the test or run that covers it. Rows 1 to 12 come from the first review and rows 13 to 16 from the second. Rows 17 to 21 come from the review of the first circuit, rows 22 to 26 from the reading of the revised plan, and rows 27 to 34 from the work that followed. Rows 35 to 40 come from the review of the drawn core and the reading of the plan beyond the specification, and from the work on the benches and records that followed.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,33 @@ The plan was reviewed before design work by readers who had only the requirement
      - low
      - The residual is fitted on the worse sideband at code 16, and the weights are taken at each sideband's own frequency, so the model is within 0.28 dB of the transistors at code 16 everywhere and within 1 dB at the trimmed code except at tt and 85 C. The note "Trim on the model" records the attempts.
      - ``make trim``; model bench (prints model_iip3_mid_dbm beside iip3_mid_dbm)
+   * - 35
+     - The benches stopped their own simulations after a wall-clock limit (900 s for each ngspice run, 600 s for Icarus in the model bench, 60 and 120 s in the logic bench, 15 minutes for the flow). On a loaded machine a correct run could be killed and its row failed, while signoff already bounds each bench by its minutes.
+     - medium
+     - Every bench, the flow script and the record scripts run their tools without a time limit of their own. The limits stay by count.
+     - tests/test_bench_timeouts.py (no bench passes a timeout to a subprocess or names TimeoutExpired)
+   * - 36
+     - The top bench held a 50 ps step over 4.02 us, about 117,000 time points, although its tone is on only around the two readings. Seven runs took 43 of the spec check's 134 CPU-minutes.
+     - medium
+     - The step limit is 1 ns, which acts only between the tone windows, because truncation error holds the step near 3.5 ps while the tone is on. Each window closes with its reading. 369 s became 141 s at tt and 27 C.
+     - known-tone comparison of the old and new decks at tt, 27 C and ss, -40 C (design note "Run time of the transient benches"), every reading within 0.0003 dB; CPU times in the README's Run time section
+   * - 37
+     - On a fresh machine ``make tables`` and ``make check`` stopped at the first Python step, because only CI's script installed NumPy, pytest and matplotlib.
+     - medium
+     - ``make packages`` installs requirements.txt once into a stamp in build/, and every target that runs Python depends on it. CI calls the same target.
+     - ``make packages`` with an empty HOME on a machine without pytest or matplotlib, then ``make test`` (183 passed); ``.ci/run`` on the final tree
+   * - 38
+     - MA's gate rests at 0.16 to 0.18 V while powered down (row 31), and MA is 32 um wide at the full supply on d, so its share of the powered-down current was not known.
+     - low
+     - None in the circuit. On the extracted core at ff and 85 C ga rests at 72 mV and MA draws about 0.39 uA of the 2.65 uA (15%), of which 0.33 uA would go with ga at vss. The sequencer draws 1.74 uA. The datasheet gives MA's share.
+     - supply bench at ff and 85 C on the extracted and schematic cores, as committed, with ga forced to vss, and with MA's drain current read by name on the schematic (note "MA while powered down"); row ipd
+   * - 39
+     - The specification places the auxiliary device on the main device's drain, while MA's drain is on d above the cascode.
+     - low
+     - The datasheet states the departure and its measured reason. On x the IIP3 moved by 0.3 dB over all codes (1.7 dB with MA's source on vss), and on d the front end's IIP3 moves by 4.5 dB over the codes at tt and 27 C.
+     - design note "RF stage, cancellation at the drain" (Why the cancellation did nothing, Attempts); record "IIP3 against trim code"
+   * - 40
+     - The crossings record predates the iip3 bench's single dc sweeps, so its IIP3 and code columns come from the older search. Its script ran each crossing's six benches one after another and started the supply runs only after every crossing, and a bench that gave no figure was only marked "no figure" while its row still read "none" missed.
+     - medium
+     - crossings/run.py runs every bench at every crossing as its own job, up to 8 at once and longest first, writes a failed bench as failed in its cells and in the last column, lists it under the runs that gave no figure, and replaces the record whole. The record is to be taken again on the final netlist.
+     - tests/test_crossings.py; ``make crossings`` on the final netlist (not yet run, so the record's figures are still those of the older search)
