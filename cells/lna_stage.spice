@@ -7,8 +7,8 @@ XCORE d g s vss ga vcas vcas vb va idac t0 t1 t2 t3 t4 vdd vss lna_core
 * INPUT COUPLING AND GATE BIAS
 * 3.8 pF, 8 ohm at 5.5 GHz, so Lg and its loss are 0.2 nH smaller than with 2 pF
 XCB in g cap_cmim w=50u l=50u
-* 20 kohm keeps Rg's noise current below M1's own at the gate
-XRG vb g vss rhigh w=0.5u l=7.3u
+* 40 kohm, since 20 kohm gave 0.07 dB of NF at ss and 85 C; g settles from vb in about 150 ns with Cb
+XRG vb g vss rhigh w=0.5u l=14.6u
 * about 65 fF lowers the input Q, so M1's vgs and MA's gate swing fall by about 2 dB
 XCEX g s cap_cmim w=6.5u l=6.5u
 
@@ -19,11 +19,9 @@ XCC g ga cap_cmim w=18u l=18u
 XRA va ga vss rhigh w=0.5u l=7.3u
 
 * TANK
-* about 150 fF of the 370 fF at d, gain peak at 5.5 GHz at tt with typical capacitors
-XCT d vdd cap_cmim w=9.9u l=9.9u
-* about 680 ohm across Ld's own 630 ohm, for 13 dB at ss and 85 C with bcs capacitors
-* Without it the gain at tt rises by 5 dB and S11 misses -8 dB, since d feeds back to g through MA.
-XRT d vdd vss rppd w=2u l=5u
+* about 150 fF of the 380 fF at d; gain peak and S11 minimum at 5.5 GHz at tt with typical capacitors
+* No resistor across Ld: its own loss (630 ohm in parallel) sets the loaded Q near 5.
+XCT d vdd cap_cmim w=10.25u l=10.25u
 
 * CASCODE BYPASS
 XRCAS vdd vcas vss rhigh w=0.5u l=1.8u

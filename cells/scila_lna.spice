@@ -3,10 +3,9 @@
 
 * OFF-CORE INDUCTORS
 * The loop capacitance is near 165 fF, so Lg is still large and its loss leads the noise figure.
-* 5.6 nH puts the input resonance near 5.58 GHz at tt with typical capacitors, on the extracted core.
-XLG rf_in gin inductor_q10 l=5.6n
-* 0.5 nH raises the real part back to 50 ohm against the larger swing that d feeds back to g
-XLS s vss inductor_q10 l=0.5n
+XLG rf_in gin inductor_q10 l=5.92n
+* 0.59 nH brings the real part back to 50 ohm, because the swing at d feeds back to g through MA
+XLS s vss inductor_q10 l=0.59n
 * 1.8 nH leaves Ct only 40% of the capacitance at d, so the cap_cmim corners move the tank less
 XLD vdd d inductor_q10 l=1.8n
 
