@@ -7,7 +7,7 @@ XCORE d g s vss ga vcas vcas vb va idac t0 t1 t2 t3 t4 vdd vss lna_core
 * INPUT COUPLING AND GATE BIAS
 * 3.8 pF, 8 ohm at 5.5 GHz, so Lg and its loss are 0.2 nH smaller than with 2 pF
 XCB in g cap_cmim w=50u l=50u
-* 40 kohm, since 20 kohm gave 0.07 dB of NF at ss and 85 C; g settles from vb in about 150 ns with Cb
+* about 48 kohm, 0.1 dB less NF at ss and 85 C than 24 kohm; with Cb it gives g a 0.2 us time constant at wake-up
 XRG vb g vss rhigh w=0.5u l=14.6u
 * about 65 fF lowers the input Q, so M1's vgs and MA's gate swing fall by about 2 dB
 XCEX g s cap_cmim w=6.5u l=6.5u
@@ -19,8 +19,8 @@ XCC g ga cap_cmim w=18u l=18u
 XRA va ga vss rhigh w=0.5u l=7.3u
 
 * TANK
-* about 150 fF of the 380 fF at d; gain peak and S11 minimum at 5.5 GHz at tt with typical capacitors
-* No resistor across Ld: its own loss (630 ohm in parallel) sets the loaded Q near 5.
+* about 160 fF of the 380 fF at d; gain peak and S11 minimum at 5.5 GHz at tt with typical capacitors
+* No resistor across Ld: its own loss (630 ohm in parallel) sets the loaded Q near 6.
 XCT d vdd cap_cmim w=10.25u l=10.25u
 
 * CASCODE BYPASS
