@@ -35,6 +35,9 @@ set num_threads=1
 ac lin 1 5.5e9 5.5e9
 let gain_low = db(v(out)/v(port))
 let s11_low = db(v(port) - 1)
+* The buffer's record refers its intercept at d to the port with this, from the available
+* voltage (half the source's 2 V), as the iip3 bench refers its tones. No row judges it.
+let gain_d_db = db(v(xdut.d) / 1)
 
 * CODE 31
 alter vt0 dc = vddv
@@ -56,6 +59,6 @@ let s11_db = ac1.s11_low
 if s11_high > ac1.s11_low
   let s11_db = s11_high
 end
-print gain_db s11_db
+print gain_db s11_db ac1.gain_d_db
 .endc
 .end
