@@ -26,10 +26,11 @@ XMD ib ib rep vss sg13_lv_nmos w=2.8u l=0.13u ng=1 ad=0.95p as=0.95p pd=6.28u ps
 XRR rep vss vss rppd w=2u l=5u
 
 * OUTPUT COUPLING
-* 2.5 nH cancels most of the load's reactance (200 ohm parallel 150 fF is 96 - j100 ohm in
-* series) together with Co, so the load's voltage rises 2 dB over a plain capacitor.
-* A larger one adds gain, but the follower's current swing grows and the intercept at d falls.
-XLO s so inductor_q10 l=2.5n
+* 1.5 nH cancels part of the load's reactance (200 ohm parallel 150 fF is 96 - j100 ohm in
+* series), so the load's voltage rises about 1.5 dB over Co alone. A larger one adds gain, but
+* it also raises the impedance behind the load, and the load's own noise then costs more NF
+* than the gain gives back (2.5 nH: NF 4.59 dB at ss and 85 C against 4.40 dB).
+XLO s so inductor_q10 l=1.5n
 * 2 pF, 14 ohm at 5.5 GHz, blocks the 70 mV on s from the mixer
 XCO so out cap_cmim w=36.5u l=36.5u
 
