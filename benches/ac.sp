@@ -37,7 +37,7 @@ let gain_low = db(v(out)/v(port))
 let s11_low = db(v(port) - 1)
 * The buffer's record refers its intercept at d to the port with this, from the available
 * voltage (half the source's 2 V), as the iip3 bench refers its tones. No row judges it.
-let gain_d_db = db(v(xdut.d) / 1)
+let gain_d_low = db(v(xdut.d) / 1)
 
 * CODE 31
 alter vt0 dc = vddv
@@ -59,6 +59,7 @@ let s11_db = ac1.s11_low
 if s11_high > ac1.s11_low
   let s11_db = s11_high
 end
-print gain_db s11_db ac1.gain_d_db
+let gain_d_db = ac1.gain_d_low
+print gain_db s11_db gain_d_db
 .endc
 .end

@@ -11,7 +11,7 @@ from measure.iip3 import tone_amplitudes
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "buffer"
 RESULTS = ROOT / "doc" / "results" / "buffer_ip3.md"
-PORT_TO_D_DB = 18.5
+GDS = ROOT / "build" / "layout" / "lna_core.gds"
 F1, F2, START, STOP = 5.45e9, 5.55e9, 3e-9, 23e-9
 CORES = 2
 
@@ -51,6 +51,7 @@ def run(corner, process, vdd, temp, res, cap):
         f".lib {models}/cornerMOSlv.lib mos_{process}",
         f".lib {models}/cornerRES.lib {res}",
         f".lib {models}/cornerCAP.lib {cap}",
+        f".include {ROOT}/cells/inductor_q10.spice",
         f".include {ROOT}/cells/sf_buffer.spice",
         f".include {ROOT}/cells/bias_cgm.spice",
         f".param vdd={vdd}",
@@ -78,10 +79,24 @@ def run(corner, process, vdd, temp, res, cap):
     if measured.returncode:
         raise MeasureError(measured.stderr.strip())
     row["iip3"] = float(re.search(r"iip3_dbm = (\S+)", measured.stdout)[1])
+    row["port_to_d"] = port_to_d(corner, temp)
     return row
 
 
+def port_to_d(corner, temp):
+    """Gain from the port's available voltage to d at code 0, from the macro's ac bench at this corner."""
+    folder = BUILD / f"ac_{corner}_{temp}"
+    done = subprocess.run(["signoff", "sim", "signoff/scila.toml", "ac", "--corner", corner, "--at", f"temp={temp}",
+                           "-j", "1", "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
+    logs = sorted(folder.glob("spec/ac/*/run.log"))
+    if done.returncode or len(logs) != 1:
+        raise MeasureError(f"the ac bench failed at {corner} and {temp} C: {(done.stdout + done.stderr).strip()[-300:]}")
+    return printed(logs[0].read_text(), "gain_d_db", logs[0].parent)
+
+
 def main():
+    if not GDS.is_file():
+        sys.exit(f"buffer_ip3: the ac bench reads {GDS.relative_to(ROOT)}, so run `make layout` first")
     with ThreadPoolExecutor(CORES) as pool:
         rows = list(pool.map(lambda corner: run(*corner), CORNERS))
     lines = [
@@ -93,20 +108,21 @@ def main():
         "Its reference current comes from bias_cgm at the same corner, with bias_cgm's other outputs loaded by a diode of MB's size at vb and the DAC's four-unit reference diode at idac.",
         f"The tones are at {F1 / 1e9:g} and {F2 / 1e9:g} GHz, and the DFT window runs from {START * 1e9:g} to {STOP * 1e9:g} ns, whole periods of both tones.",
         "The input-referred figure is the intercept of the tone voltage at d, stated as power into 50 ohm.",
-        f"The port-referred figure assumes {PORT_TO_D_DB} dB of voltage gain from the 50 ohm port to d, the budget, not a measured value.",
-        "Gain and input capacitance are from an ac run at 5.5 GHz, and the currents from the operating point.",
+        "The port-referred figure is that intercept less the gain from the port to d, which the macro's ac bench measures at the same corner and temperature",
+        "(`signoff sim signoff/scila.toml ac --corner C --at temp=T`, its gain_d_db at code 0, from the available voltage of the 50 ohm source as in the iip3 bench).",
+        "Gain and input capacitance of the buffer are from an ac run of the buffer deck at 5.5 GHz, and the currents from its operating point.",
         "",
-        "| corner | vdd (V) | temp (C) | gain d to load (dB) | input at d (fF) | buffer (mA) | bias_cgm (mA) | reference (uA) | tone at d (dBm, 50 ohm) | IIP3 at d (dBm) | IIP3 at the port (dBm) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| corner | vdd (V) | temp (C) | gain d to load (dB) | input at d (fF) | buffer (mA) | bias_cgm (mA) | reference (uA) | tone at d (dBm, 50 ohm) | IIP3 at d (dBm) | gain port to d (dB) | IIP3 at the port (dBm) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         lines.append(f"| {row['corner']} | {row['vdd']:g} | {row['temp']:g} | {row['buffer_gain_db']:.2f} | {row['input_ff']:.1f} "
                      f"| {row['buffer_ma']:.2f} | {row['bias_ma']:.3f} | {row['reference_ua']:.0f} "
-                     f"| {row['pin']:.2f} | {row['iip3']:.2f} | {row['iip3'] - PORT_TO_D_DB:.2f} |")
+                     f"| {row['pin']:.2f} | {row['iip3']:.2f} | {row['port_to_d']:.2f} | {row['iip3'] - row['port_to_d']:.2f} |")
     RESULTS.parent.mkdir(parents=True, exist_ok=True)
     RESULTS.write_text("\n".join(lines) + "\n")
     for row in rows:
-        print(f"buffer_iip3_port_dbm_{row['corner']}_{row['temp']} = {row['iip3'] - PORT_TO_D_DB:.2f}")
+        print(f"buffer_iip3_port_dbm_{row['corner']}_{row['temp']} = {row['iip3'] - row['port_to_d']:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,15 @@
 sf_buffer two-tone IIP3 into the mixer load, fed from bias_cgm
 
-* The tones stand for the tank swing at d for -30 dBm per tone at the port (18.5 dB port to d),
-* and come from 50 ohm riding on vdd, as d sits at vdd through Ld.
+* The tones stand for the tank swing at d for about -30 dBm per tone at the port, and come from
+* 50 ohm riding on vdd, as d sits at vdd through Ld.
+* Both tones start at zero phase, as in the iip3 bench, because a step at d would charge the
+* follower's gate coupling and leave a slow tail in the window.
 .param tone=0.084
 .param f1=5.45g f2=5.55g
 
 VDD vdd 0 {vdd}
-VT1 t1 vdd dc 0 ac 1 sin(0 {tone} {f1} 0 0 90)
-VT2 t2 t1 dc 0 sin(0 {tone} {f2} 0 0 90)
+VT1 t1 vdd dc 0 ac 1 sin(0 {tone} {f1})
+VT2 t2 t1 dc 0 sin(0 {tone} {f2})
 RSRC t2 d 50
 
 * BUFFER AND ITS REFERENCE

@@ -6,13 +6,14 @@ sf_buffer drives the mixer load (200 ohm in parallel with 150 fF) with its input
 Its reference current comes from bias_cgm at the same corner, with bias_cgm's other outputs loaded by a diode of MB's size at vb and the DAC's four-unit reference diode at idac.
 The tones are at 5.45 and 5.55 GHz, and the DFT window runs from 3 to 23 ns, whole periods of both tones.
 The input-referred figure is the intercept of the tone voltage at d, stated as power into 50 ohm.
-The port-referred figure assumes 18.5 dB of voltage gain from the 50 ohm port to d, the budget, not a measured value.
-Gain and input capacitance are from an ac run at 5.5 GHz, and the currents from the operating point.
+The port-referred figure is that intercept less the gain from the port to d, which the macro's ac bench measures at the same corner and temperature
+(`signoff sim signoff/scila.toml ac --corner C --at temp=T`, its gain_d_db at code 0, from the available voltage of the 50 ohm source as in the iip3 bench).
+Gain and input capacitance of the buffer are from an ac run of the buffer deck at 5.5 GHz, and the currents from its operating point.
 
-| corner | vdd (V) | temp (C) | gain d to load (dB) | input at d (fF) | buffer (mA) | bias_cgm (mA) | reference (uA) | tone at d (dBm, 50 ohm) | IIP3 at d (dBm) | IIP3 at the port (dBm) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | -3.91 | 39.1 | 3.27 | 0.430 | 127 | -11.47 | 17.71 | -0.79 |
-| ss | 1.08 | -40 | -4.01 | 39.2 | 2.63 | 0.289 | 111 | -11.47 | 14.35 | -4.15 |
-| ss | 1.08 | 85 | -4.44 | 39.6 | 2.97 | 0.393 | 126 | -11.48 | 14.71 | -3.79 |
-| ff | 1.32 | -40 | -3.64 | 39.6 | 3.52 | 0.404 | 128 | -11.47 | 19.25 | 0.75 |
-| ff | 1.32 | 85 | -3.85 | 39.5 | 4.25 | 0.637 | 155 | -11.48 | 19.46 | 0.96 |
+| corner | vdd (V) | temp (C) | gain d to load (dB) | input at d (fF) | buffer (mA) | bias_cgm (mA) | reference (uA) | tone at d (dBm, 50 ohm) | IIP3 at d (dBm) | gain port to d (dB) | IIP3 at the port (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 | 27 | -2.35 | 35.8 | 3.56 | 0.429 | 126 | -11.57 | 25.01 | 17.26 | 7.76 |
+| ss | 1.08 | -40 | -2.28 | 36.1 | 3.17 | 0.287 | 109 | -11.57 | 24.05 | 16.40 | 7.65 |
+| ss | 1.08 | 85 | -2.59 | 36.3 | 3.49 | 0.392 | 124 | -11.57 | 24.46 | 15.87 | 8.59 |
+| ff | 1.32 | -40 | -2.22 | 35.7 | 3.55 | 0.403 | 127 | -11.57 | 25.48 | 17.52 | 7.96 |
+| ff | 1.32 | 85 | -2.37 | 35.5 | 4.20 | 0.636 | 154 | -11.58 | 26.25 | 16.85 | 9.41 |
