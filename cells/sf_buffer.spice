@@ -4,24 +4,25 @@
 * GATE COUPLING
 * The gate is AC-coupled and biased from a replica, so s sits near vss on Ls and no current
 * sink needs headroom under it. A MOS sink under s was in triode at ss, 1.08 V and -40 C.
-* 1 pF is 29 ohm at 5.5 GHz in series with the follower's 37 fF.
+* 1 pF is 29 ohm at 5.5 GHz in series with the follower's 42 fF.
 XCC in gc cap_cmim w=26u l=26u
 * About 25 ohm damps the follower's negative input resistance with a capacitive load
 XRSF gc g vss rppd w=8u l=0.5u
-* 24 kohm with 1 pF settles in 24 ns, and its noise current density is 6 times below Rt's at d
-XRB ib g vss rhigh w=0.5u l=7.3u
+* 48 kohm with 1 pF settles in 48 ns. At 24 kohm the bias path loaded d with 20 uS more.
+XRB ib g vss rhigh w=0.5u l=14.6u
 
 * FOLLOWER
 * The drain is on vdd, so the follower has 1 V across it at every corner.
+* Four 14 um fingers hold the capacitance at d near 40 fF, as before the gate coupling.
 * The output s is on the inner diffusions, the ones with the smaller junction.
-XMF vdd g s vss sg13_lv_nmos w=48u l=0.13u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u
+XMF vdd g s vss sg13_lv_nmos w=56u l=0.13u ng=4 ad=10.64p as=14.84p pd=57.52u ps=86.12u
 
 * DC PATH AND BIAS
 * 6 nH carries the follower's current to vss through 21 ohm of series loss, and is 207 ohm at
 * 5.5 GHz beside the output branch
 XLS s vss inductor_q10 l=6n
 * replica diode, 1:17 in width; the follower's higher drain voltage makes it about 1:28 in current
-XMD ib ib rep vss sg13_lv_nmos w=2.8u l=0.13u ng=1 ad=0.95p as=0.95p pd=6.28u ps=6.28u
+XMD ib ib rep vss sg13_lv_nmos w=3.27u l=0.13u ng=1 ad=1.11p as=1.11p pd=7.22u ps=7.22u
 * about 680 ohm degenerates the replica, so its gate follows ib less steeply than a bare diode
 XRR rep vss vss rppd w=2u l=5u
 
@@ -31,7 +32,7 @@ XRR rep vss vss rppd w=2u l=5u
 * it also raises the impedance behind the load, and the load's own noise then costs more NF
 * than the gain gives back (2.5 nH: NF 4.59 dB at ss and 85 C against 4.40 dB).
 XLO s so inductor_q10 l=1.5n
-* 2 pF, 14 ohm at 5.5 GHz, blocks the 70 mV on s from the mixer
+* 2 pF, 14 ohm at 5.5 GHz, blocks the 75 mV on s from the mixer
 XCO so out cap_cmim w=36.5u l=36.5u
 
 .ends sf_buffer
