@@ -5,9 +5,10 @@
 * The gate is AC-coupled and biased from a replica, so s sits near vss on Ls and no current
 * sink needs headroom under it. A MOS sink under s was in triode at ss, 1.08 V and -40 C.
 * 1 pF is 29 ohm at 5.5 GHz in series with the follower's 42 fF.
-XCC in gc cap_cmim w=26u l=26u
-* About 25 ohm damps the follower's negative input resistance with a capacitive load
-XRSF gc g vss rppd w=8u l=0.5u
+* The gate needs no series resistor, because s is inductive at 5.5 GHz and the follower's input
+* resistance is positive there. K stays near 10 without it, and 25 ohm cost 0.18 dB of NF at ss
+* with bcs passives and 85 C.
+XCC in g cap_cmim w=26u l=26u
 * 48 kohm with 1 pF settles in 48 ns. At 24 kohm the bias path loaded d with 20 uS more.
 XRB ib g vss rhigh w=0.5u l=14.6u
 
