@@ -4,7 +4,7 @@
 * GATE COUPLING
 * The gate is AC-coupled and biased from a replica, so s sits near vss on Ls and no current
 * sink needs headroom under it. A MOS sink under s was in triode at ss, 1.08 V and -40 C.
-* 1 pF is 29 ohm at 5.5 GHz in series with the follower's 42 fF.
+* 1 pF is 29 ohm at 5.5 GHz, in series with the follower's input.
 * The gate needs no series resistor, because s is inductive at 5.5 GHz and the follower's input
 * resistance is positive there. K stays near 10 without it, and 25 ohm cost 0.18 dB of NF at ss
 * with bcs passives and 85 C.
@@ -14,7 +14,7 @@ XRB ib g vss rhigh w=0.5u l=14.6u
 
 * FOLLOWER
 * The drain is on vdd, so the follower has 1 V across it at every corner.
-* Four 14 um fingers hold the capacitance at d near 40 fF, as before the gate coupling.
+* Four 14 um fingers hold the capacitance at d near 39.5 fF, as before the gate coupling.
 * The output s is on the inner diffusions, the ones with the smaller junction.
 XMF vdd g s vss sg13_lv_nmos w=56u l=0.13u ng=4 ad=10.64p as=14.84p pd=57.52u ps=86.12u
 
