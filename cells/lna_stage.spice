@@ -20,7 +20,7 @@ XRA va ga vss rhigh w=0.5u l=7.3u
 
 * TANK
 * gain peak at 5.5 GHz at tt with typical capacitors, on the extracted core
-XCT d vdd cap_cmim w=15.6u l=15.6u
+XCT d vdd cap_cmim w=15.55u l=15.55u
 * about 600 ohm across Ld: enough gain at ss and 85 C with bcs capacitors, loaded Q still under 5
 XRT d vdd vss rppd w=2u l=3.6u
 
