@@ -110,6 +110,7 @@ def main():
         "The input-referred figure is the intercept of the tone voltage at d, stated as power into 50 ohm.",
         "The port-referred figure is that intercept less the gain from the port to d, which the macro's ac bench measures at the same corner and temperature",
         "(`signoff sim signoff/scila.toml ac --corner C --at temp=T`, its gain_d_db at code 0, from the available voltage of the 50 ohm source as in the iip3 bench).",
+        f"Those runs are kept in {BUILD.relative_to(ROOT)}/ac_CORNER_TEMP, and the buffer deck's in {BUILD.relative_to(ROOT)}/CORNER_TEMP.",
         "Gain and input capacitance of the buffer are from an ac run of the buffer deck at 5.5 GHz, and the currents from its operating point.",
         "",
         "| corner | vdd (V) | temp (C) | gain d to load (dB) | input at d (fF) | buffer (mA) | bias_cgm (mA) | reference (uA) | tone at d (dBm, 50 ohm) | IIP3 at d (dBm) | gain port to d (dB) | IIP3 at the port (dBm) |",
