@@ -8,12 +8,13 @@ The tones are at 5.45 and 5.55 GHz, and the DFT window runs from 3 to 23 ns, who
 The input-referred figure is the intercept of the tone voltage at d, stated as power into 50 ohm.
 The port-referred figure is that intercept less the gain from the port to d, which the macro's ac bench measures at the same corner and temperature
 (`signoff sim signoff/scila.toml ac --corner C --at temp=T`, its gain_d_db at code 0, from the available voltage of the 50 ohm source as in the iip3 bench).
+Those runs are kept in build/buffer/ac_CORNER_TEMP, and the buffer deck's in build/buffer/CORNER_TEMP.
 Gain and input capacitance of the buffer are from an ac run of the buffer deck at 5.5 GHz, and the currents from its operating point.
 
 | corner | vdd (V) | temp (C) | gain d to load (dB) | input at d (fF) | buffer (mA) | bias_cgm (mA) | reference (uA) | tone at d (dBm, 50 ohm) | IIP3 at d (dBm) | gain port to d (dB) | IIP3 at the port (dBm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 | 27 | -2.20 | 39.5 | 3.65 | 0.429 | 126 | -11.55 | 25.29 | 17.41 | 7.88 |
-| ss | 1.08 | -40 | -2.11 | 39.8 | 3.26 | 0.287 | 110 | -11.55 | 24.34 | 16.55 | 7.78 |
-| ss | 1.08 | 85 | -2.40 | 39.9 | 3.60 | 0.392 | 125 | -11.55 | 24.73 | 16.03 | 8.70 |
-| ff | 1.32 | -40 | -2.09 | 39.4 | 3.62 | 0.403 | 128 | -11.55 | 25.70 | 17.67 | 8.03 |
-| ff | 1.32 | 85 | -2.22 | 39.1 | 4.30 | 0.636 | 154 | -11.56 | 26.54 | 17.01 | 9.53 |
+| tt | 1.2 | 27 | -2.20 | 39.5 | 3.65 | 0.429 | 126 | -11.55 | 25.29 | 17.35 | 7.93 |
+| ss | 1.08 | -40 | -2.11 | 39.8 | 3.26 | 0.287 | 110 | -11.55 | 24.34 | 16.50 | 7.84 |
+| ss | 1.08 | 85 | -2.40 | 39.9 | 3.60 | 0.392 | 125 | -11.55 | 24.73 | 15.98 | 8.76 |
+| ff | 1.32 | -40 | -2.09 | 39.4 | 3.62 | 0.403 | 128 | -11.55 | 25.70 | 17.61 | 8.09 |
+| ff | 1.32 | 85 | -2.22 | 39.1 | 4.30 | 0.636 | 154 | -11.56 | 26.54 | 16.95 | 9.59 |
