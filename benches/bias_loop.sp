@@ -87,9 +87,9 @@ cload out 0 150f
 * RIG: THE MACRO'S WIRING AROUND THE COPY
 rrs rport 0 50
 xrfix rport vdd 0 port_fixture
-xrlg rport rgin inductor_q10 l=5.8n
-xrls rs 0 inductor_q10 l=0.42n
-xrld vdd rd inductor_q10 l=1.2n
+xrlg rport rgin inductor_q10 l=6.08n
+xrls rs 0 inductor_q10 l=0.59n
+xrld vdd rd inductor_q10 l=1.8n
 xrltrap rs rstrap inductor_q10 l=0.5n
 xrctrap rstrap 0 cap_cmim w=16.6u l=16.6u
 xrstage rgin rd rs rvb ridac t0 t1 t2 t3 t4 vdd 0 lna_stage

@@ -5,10 +5,11 @@
 XCORE d g s vss ga vcas vcas vb va idac t0 t1 t2 t3 t4 vdd vss lna_core
 
 * INPUT COUPLING AND GATE BIAS
-* 3.8 pF, 8 ohm at 5.5 GHz, so Lg and its loss are 0.2 nH smaller than with 2 pF
-XCB in g cap_cmim w=50u l=50u
-* about 48 kohm, 0.1 dB less NF at ss and 85 C than 24 kohm; with Cb it gives g a 0.2 us time constant at wake-up
-XRG vb g vss rhigh w=0.5u l=14.6u
+* 2 pF, 14 ohm at 5.5 GHz; 3.8 pF took 0.2 nH off Lg but slowed g at wake-up (Rg below)
+XCB in g cap_cmim w=36.5u l=36.5u
+* about 22 kohm at 27 C, 25 kohm at -40 C; with Cb, g settles within 0.55 us of en at ss and -40 C.
+* 43 kohm with 3.8 pF saved 0.06 dB of NF at ss and 85 C, but left the main current at 63% 0.55 us after en at tt, -40 C.
+XRG vb g vss rhigh w=0.5u l=7.3u
 * about 65 fF lowers the input Q, so M1's vgs and MA's gate swing fall by about 2 dB
 XCEX g s cap_cmim w=6.5u l=6.5u
 

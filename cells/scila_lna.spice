@@ -3,7 +3,8 @@
 
 * OFF-CORE INDUCTORS
 * The loop capacitance is near 165 fF, so Lg is still large and its loss leads the noise figure.
-XLG rf_in gin inductor_q10 l=5.92n
+* 6.08 nH puts the S11 minimum at 5.5 GHz at tt and 27 C with typical passives.
+XLG rf_in gin inductor_q10 l=6.08n
 * 0.59 nH brings the real part back to 50 ohm, because the swing at d feeds back to g through MA
 XLS s vss inductor_q10 l=0.59n
 * 1.8 nH leaves Ct only 40% of the capacitance at d, so the cap_cmim corners move the tank less

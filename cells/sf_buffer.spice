@@ -9,7 +9,7 @@
 * resistance is positive there. K stays near 10 without it, and 25 ohm cost 0.18 dB of NF at ss
 * with bcs passives and 85 C.
 XCC in g cap_cmim w=26u l=26u
-* 48 kohm with 1 pF settles in 48 ns. At 24 kohm the bias path loaded d with 20 uS more.
+* about 43 kohm with 1 pF settles in 43 ns. At half the length the bias path loaded d with 20 uS more.
 XRB ib g vss rhigh w=0.5u l=14.6u
 
 * FOLLOWER
