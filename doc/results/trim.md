@@ -6,32 +6,32 @@ The search is the iip3 bench's own. A bit stays while the weighted net DC gm3 of
 
 | corner | temperature | model code | model IIP3 | transistors at that code | model's best code | model's best IIP3 |
 |---|---:|---:|---:|---:|---:|---:|
-| tt | -40 C | 5 | 0.62 dBm | 1.56 dBm | 9 | 1.18 dBm |
-| tt | 27 C | 5 | -0.34 dBm | 0.50 dBm | 10 | 0.33 dBm |
-| tt | 85 C | 5 | 0.34 dBm | 1.54 dBm | 10 | 0.93 dBm |
-| ss | -40 C | 4 | -3.18 dBm | -3.03 dBm | 12 | -2.26 dBm |
-| ss | 27 C | 4 | -3.18 dBm | not in the run | 13 | -2.17 dBm |
-| ss | 85 C | 4 | -2.42 dBm | -2.06 dBm | 13 | -1.30 dBm |
-| ff | -40 C | 5 | 1.89 dBm | 2.81 dBm | 5 | 1.89 dBm |
-| ff | 27 C | 5 | 1.32 dBm | not in the run | 7 | 1.48 dBm |
-| ff | 85 C | 5 | 1.24 dBm | 2.14 dBm | 5 | 1.24 dBm |
+| tt | -40 C | 1 | 1.93 dBm | 6.42 dBm | 2 | 2.11 dBm |
+| tt | 27 C | 1 | 0.35 dBm | 3.08 dBm | 3 | 1.08 dBm |
+| tt | 85 C | 1 | 0.09 dBm | 2.45 dBm | 3 | 0.47 dBm |
+| ss | -40 C | 1 | 0.34 dBm | 2.24 dBm | 4 | 3.37 dBm |
+| ss | 27 C | 1 | -0.41 dBm | not in the run | 6 | 2.24 dBm |
+| ss | 85 C | 1 | 0.17 dBm | 1.74 dBm | 5 | 2.30 dBm |
+| ff | -40 C | 1 | -0.00 dBm | 0.90 dBm | 0 | 0.11 dBm |
+| ff | 27 C | 1 | -0.80 dBm | not in the run | 1 | -0.80 dBm |
+| ff | 85 C | 1 | -1.55 dBm | 0.59 dBm | 2 | -1.52 dBm |
 
 The trials of the search on each corner's 27 C parameters:
 
-- tt: trial 16: net gm3 +1.5529e-01 A/V^3, bit 4 cleared; trial 8: net gm3 +1.2900e-01 A/V^3, bit 3 cleared; trial 4: net gm3 +7.9108e-02 A/V^3, bit 2 kept; trial 6: net gm3 +1.0853e-01 A/V^3, bit 1 cleared; trial 5: net gm3 +9.5034e-02 A/V^3, bit 0 kept
-- ss: trial 16: net gm3 +1.9379e-01 A/V^3, bit 4 cleared; trial 8: net gm3 +1.5455e-01 A/V^3, bit 3 cleared; trial 4: net gm3 +9.7603e-02 A/V^3, bit 2 kept; trial 6: net gm3 +1.3035e-01 A/V^3, bit 1 cleared; trial 5: net gm3 +1.1515e-01 A/V^3, bit 0 cleared
-- ff: trial 16: net gm3 +1.2809e-01 A/V^3, bit 4 cleared; trial 8: net gm3 +1.2487e-01 A/V^3, bit 3 cleared; trial 4: net gm3 +8.3697e-02 A/V^3, bit 2 kept; trial 6: net gm3 +1.0933e-01 A/V^3, bit 1 cleared; trial 5: net gm3 +9.7937e-02 A/V^3, bit 0 kept
+- tt: trial 16: net gm3 +2.8815e-01 A/V^3, bit 4 cleared; trial 8: net gm3 +2.4778e-01 A/V^3, bit 3 cleared; trial 4: net gm3 +1.7163e-01 A/V^3, bit 2 cleared; trial 2: net gm3 +1.0993e-01 A/V^3, bit 1 cleared; trial 1: net gm3 +7.1141e-02 A/V^3, bit 0 kept
+- ss: trial 16: net gm3 +3.3696e-01 A/V^3, bit 4 cleared; trial 8: net gm3 +2.7708e-01 A/V^3, bit 3 cleared; trial 4: net gm3 +1.9059e-01 A/V^3, bit 2 cleared; trial 2: net gm3 +1.2476e-01 A/V^3, bit 1 cleared; trial 1: net gm3 +8.4356e-02 A/V^3, bit 0 kept
+- ff: trial 16: net gm3 +2.4430e-01 A/V^3, bit 4 cleared; trial 8: net gm3 +2.3905e-01 A/V^3, bit 3 cleared; trial 4: net gm3 +1.7747e-01 A/V^3, bit 2 cleared; trial 2: net gm3 +1.1876e-01 A/V^3, bit 1 cleared; trial 1: net gm3 +7.9320e-02 A/V^3, bit 0 kept
 
 At the code of the sign-off run, the model's IIP3 is set beside the transistors'. At code 16 the model bench runs the transistors' two-tone transient itself, and the worse sideband is given. The gain error is the model bench's figure for the same run. The note "Trim on the model" explains the differences above 1 dB.
 
 | corner | temperature | sign-off code | transistors | model | model minus transistors | transistors at code 16 | model at code 16 | gain error |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | -40 C | 5 | 1.56 dBm | 0.62 dBm | -0.94 dB | 0.37 dBm | 0.53 dBm | 0.0015 dB |
-| tt | 27 C | 5 | 0.50 dBm | -0.34 dBm | -0.84 dB | -0.22 dBm | -0.05 dBm | 0.0062 dB |
-| tt | 85 C | 5 | 1.54 dBm | 0.34 dBm | -1.20 dB | 0.35 dBm | 0.52 dBm | 0.0065 dB |
-| ss | -40 C | 4 | -3.03 dBm | -3.18 dBm | -0.14 dB | -2.62 dBm | -2.36 dBm | 0.0022 dB |
-| ss | 27 C | 4 | not in the run | -3.18 dBm | | -2.50 dBm | -2.23 dBm | 0.0008 dB |
-| ss | 85 C | 4 | -2.06 dBm | -2.42 dBm | -0.36 dB | -1.68 dBm | -1.40 dBm | 0.0003 dB |
-| ff | -40 C | 5 | 2.81 dBm | 1.89 dBm | -0.92 dB | 1.18 dBm | 1.07 dBm | 0.0049 dB |
-| ff | 27 C | 5 | not in the run | 1.32 dBm | | 0.93 dBm | 0.81 dBm | 0.0056 dB |
-| ff | 85 C | 5 | 2.14 dBm | 1.24 dBm | -0.90 dB | 1.00 dBm | 0.83 dBm | 0.0064 dB |
+| tt | -40 C | 1 | 6.42 dBm | 1.93 dBm | -4.49 dB | 0.05 dBm | 0.19 dBm | 0.0115 dB |
+| tt | 27 C | 1 | 3.08 dBm | 0.35 dBm | -2.73 dB | -0.10 dBm | 0.03 dBm | 0.0029 dB |
+| tt | 85 C | 1 | 2.45 dBm | 0.09 dBm | -2.36 dB | -0.52 dBm | -0.38 dBm | 0.0077 dB |
+| ss | -40 C | 1 | 2.24 dBm | 0.34 dBm | -1.90 dB | 1.47 dBm | 1.63 dBm | 0.0089 dB |
+| ss | 27 C | 1 | not in the run | -0.41 dBm | | 1.11 dBm | 1.28 dBm | 0.0014 dB |
+| ss | 85 C | 1 | 1.74 dBm | 0.17 dBm | -1.57 dB | 1.10 dBm | 1.28 dBm | 0.0061 dB |
+| ff | -40 C | 1 | 0.90 dBm | -0.00 dBm | -0.90 dB | -1.03 dBm | -1.12 dBm | 0.0080 dB |
+| ff | 27 C | 1 | not in the run | -0.80 dBm | | -1.24 dBm | -1.39 dBm | 0.0132 dB |
+| ff | 85 C | 1 | 0.59 dBm | -1.55 dBm | -2.14 dB | -1.71 dBm | -1.87 dBm | 0.0078 dB |
