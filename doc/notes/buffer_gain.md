@@ -5,7 +5,7 @@ sf_buffer is an NMOS source follower whose gate is AC-coupled from d and biased 
 | device | size | reason |
 |---|---|---|
 | XCC | cap_cmim, 26 um square, 1 pF | AC coupling from d, 29 ohm at 5.5 GHz |
-| XRB | rhigh, 0.5 um by 14.6 um, 48 kohm | gate bias from the replica, 48 ns with XCC |
+| XRB | rhigh, 0.5 um by 14.6 um, 43 kohm | gate bias from the replica, 43 ns with XCC |
 | XMF | 56 um, 4 fingers of 14 um, L = 0.13 um | capacitance at d held at 39.5 fF |
 | XLS | inductor_q10, 6 nH | DC path to vss with 76 mV on s, 207 ohm at 5.5 GHz |
 | XMD | 3.27 um, L = 0.13 um | replica diode, 1:17 in width, 1:29 in current |
@@ -13,7 +13,7 @@ sf_buffer is an NMOS source follower whose gate is AC-coupled from d and biased 
 | XLO | inductor_q10, 1.5 nH | cancels part of the load's reactance |
 | XCO | cap_cmim, 36.5 um square, 2 pF | blocks the DC on s from the mixer |
 
-The gate resistor is gone. The tank capacitor XCT is 15.55 um square (15.6 um before), which puts the output gain peak at 5.499 GHz at tt and 27 C with typical passives.
+The gate resistor is gone. On the tank of that time (Ld 1.2 nH with about 500 ohm across it) the tank capacitor was re-centred to 15.55 um square for this buffer, which put the output gain peak at 5.499 GHz at tt and 27 C with typical passives. The tank has since changed (note "RF stage margins"), so the figures below are those of this buffer on the earlier tank, and the note on the RF stage margins gives them on the present one.
 
 ## Cause
 
@@ -27,7 +27,7 @@ The follower's source sat at vdd less its gate-source voltage, 0.30 V at ss, 1.0
 
 The follower's input conductance at d is now about +34 uS at 5.5 GHz, where it was -147 uS before (buffer bench, tt and 27 C), so d carries a little more loss. The gain from the port to d fell by 0.2 to 0.3 dB at the CI corners.
 
-## Results
+## Results on the earlier tank
 
 Gain, S11 and gain to d come from `signoff sim signoff/scila.toml ac --corner C` (CI corners) and `signoff sim crossings/crossings.toml ac --corner ss_bcs_hot`, NF from the noise bench run the same way, and K from the sparam bench. Gain and S11 are the worse of codes 0 and 31. The gain to d is referred to the port's available voltage at code 0. The buffer loss is v(out)/v(d) inside the ac bench's circuit at code 0.
 
@@ -55,7 +55,7 @@ Each attempt below was measured with the ac and noise benches at ss and 85 C and
 | attempt | change | gain ss_bcs_hot (dB) | NF ss 85 C (dB) | NF ss_bcs_hot (dB) | IIP3 at d, ss -40 C (dBm) |
 |---|---|---|---|---|---|
 | 1 | gate coupling, 48 um follower, 6 nH to vss, 2.5 nH series, 25 ohm gate resistor | 13.30 | 4.59 | 4.96 | 21.5 |
-| 2 | as 1 with 1.5 nH series, 56 um follower, 48 kohm bias | 13.31 | 4.37 | 4.68 | 24.3 |
+| 2 | as 1 with 1.5 nH series, 56 um follower, 43 kohm bias | 13.31 | 4.37 | 4.68 | 24.3 |
 | 3 | as 2 without the gate resistor (kept) | 13.35 | 4.22 | 4.50 | 24.3 |
 
 NF misses the 4.0 dB aimed for at ss and 85 C and at ss_bcs_hot and 85 C in every attempt. The limiting corner is ss_bcs_hot at 85 C. There the follower's channel noise is 9% of the output noise, the load resistor 3% and the buffer's two inductors 2%, against 36% from the source and 19% from Lg (noise bench contributions at code 0). Without those three NF would still be about 3.8 dB.

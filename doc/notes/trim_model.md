@@ -59,6 +59,10 @@ The first cut's figures were simulated by its bench. Step 1 was computed with th
 
 **Residual at codes 0, 16 and 31.** With step 2's weights and the worse-side residuals of the scratch runs interpolated linearly in code, the model's equation gave 1.28 dBm at code 5 but 2.23 dBm at code 9, 1.6 dB above the transistors, because linear interpolation of a complex residual deepens the cancellation between the fitted codes. It is not in the bench, because the residual is meant to be independent of code and two more transients would add about 46 s of CPU time to every run.
 
+## With the tank of Ld 1.8 nH and the AC-coupled buffer
+
+After the tank and buffer changes (notes "RF stage margins" and "sf_buffer gain"), `make trim` on the sign-off run of that tree lands on code 1 at every corner, as the iip3 bench does (record "Model trim at each corner"). At code 16 the model is within 0.18 dB of the transistors' worse sideband everywhere. At the trimmed code it reads 0.90 dB (ff, -40 C) to 4.49 dB (tt, -40 C) below the transistors. The null now sits at code 1, where the transistors' IIP3 is steepest against code (record "IIP3 against trim code": at tt and 27 C the front end at d moves 1.25 dB from code 1 to 2), and a likely cause, not tested, is that the residual fitted at code 16 sets a larger part of the model's a3 there than it did at code 5 before. No fix was tried. The model's error near the null stands as an open item of this note, and no row reads the model's IIP3.
+
 ## Next steps
 
 - Find what sets the residual's size against code. The three checks above rule out MA's second-order products and its charge, and the swing at d explains only part of it.
