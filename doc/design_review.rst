@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan, and a second reading of the plan against the specification followed. Each row below is a failing case that the reading showed, with the fix that the design carries and the test or run that covers it. Rows 1 to 12 come from the first review and rows 13 to 16 from the second. Rows 17 to 21 come from the review of the first circuit, rows 22 to 26 from the reading of the revised plan, and rows 27 to 34 from the work that followed. Rows 35 to 40 come from the review of the drawn core and the reading of the plan beyond the specification, and from the work on the benches and records that followed.
+The plan was reviewed before design work by readers who had only the requirements and the plan, and a second reading of the plan against the specification followed. Each row below is a failing case that the reading showed, with the fix that the design carries and the test or run that covers it. Rows 1 to 12 come from the first review and rows 13 to 16 from the second. Rows 17 to 21 come from the review of the first circuit, rows 22 to 26 from the reading of the revised plan, and rows 27 to 34 from the work that followed. Rows 35 to 42 come from the review of the drawn core and the reading of the plan beyond the specification, and from the work on the benches, records, tank, input and buffer that followed, and row 43 from a failure met in that work.
 
 .. list-table::
    :header-rows: 1
@@ -205,10 +205,25 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 39
      - The specification places the auxiliary device on the main device's drain, while MA's drain is on d above the cascode.
      - low
-     - The datasheet states the departure and its measured reason. On x the IIP3 moved by 0.3 dB over all codes (1.7 dB with MA's source on vss), and on d the front end's IIP3 moves by 4.5 dB over the codes at tt and 27 C.
+     - The datasheet states the departure and its measured reason. On x the IIP3 moved by 0.3 dB over all codes (1.7 dB with MA's source on vss), and on d the front end's IIP3 peaked 4.5 dB above the worse end code at tt and 27 C (4.4 dB with the tank and buffer of rows 41 and 42).
      - design note "RF stage, cancellation at the drain" (Why the cancellation did nothing, Attempts); record "IIP3 against trim code"
    * - 40
      - The crossings record predates the iip3 bench's single dc sweeps, so its IIP3 and code columns come from the older search. Its script ran each crossing's six benches one after another and started the supply runs only after every crossing, and a bench that gave no figure was only marked "no figure" while its row still read "none" missed.
      - medium
-     - crossings/run.py runs every bench at every crossing as its own job, up to 8 at once and longest first, writes a failed bench as failed in its cells and in the last column, lists it under the runs that gave no figure, and replaces the record whole. The record is to be taken again on the final netlist.
-     - tests/test_crossings.py; ``make crossings`` on the final netlist (not yet run, so the record's figures are still those of the older search)
+     - crossings/run.py runs every bench at every crossing as its own job, up to 8 at once and longest first, writes a failed bench as failed in its cells and in the last column, lists it under the runs that gave no figure, and replaces the record whole. The record was taken again on the final netlist.
+     - tests/test_crossings.py; ``make crossings`` on the final netlist (doc/results/crossings.md, every bench ran at every crossing, no row missed)
+   * - 41
+     - At ss transistors, 1.08 V, bcs passives and 85 C the gain was 11.22 dB and NF 4.77 dB, and at ss and 85 C in CI the gain had 0.67 dB of margin and NF 0.06 dB.
+     - high
+     - Ld is 1.8 nH where it was 1.2 nH, so the tank capacitor is only about 40% of the capacitance at d and the capacitor corners move the tank less. The resistor across the tank is gone, and Ld's own loss sets the loaded Q. Ls is 0.59 nH, which takes the real part of the input back to 50 ohm against the larger swing that d feeds back to g through MA, and Lg is 6.08 nH. With the buffer of row 42 the worst gain over the CI corners and crossings is 15.95 dB (ss, 85 C), NF 3.94 dB (ss, bcs passives, 85 C) and S11 -12.5 dB (ss, bcs passives, 85 C), against 13 dB, 4.0 dB and -10 dB aimed for.
+     - ac, noise and sparam benches at every CI corner and every crossing (``signoff sim crossings/crossings.toml ac noise sparam --corner NAME``), ``make crossings`` (doc/results/crossings.md); design note "RF stage margins"
+   * - 42
+     - sf_buffer lost 3.9 to 4.5 dB from d to the mixer load, and its own IIP3 share was -4.1 dBm port-referred at ss and -40 C, because its MOS sink went into triode under the follower's source at 1.08 V.
+     - high
+     - The follower's gate is AC-coupled from d and biased from a replica diode, its source returns to vss through a 6 nH inductor, and a 1.5 nH series inductor with 2 pF couples it to the load. It loses 2.1 to 2.4 dB from d to the load, and its share is 5.05 dBm port-referred or more at its five corners (least at ff and -40 C). The macro's IIP3 at the trimmed code at tt and 27 C is 3.08 dBm (code 1), against +2 dBm aimed for and 0.50 dBm before.
+     - ``make buffer-ip3`` (doc/results/buffer_ip3.md, port-referred from the ac bench's gain to d at each corner); iip3 bench at tt and 27 C; design note "sf_buffer gain"
+   * - 43
+     - With Cb at 3.8 pF and Rg at 43 kohm, taken for 0.2 nH less Lg and 0.06 dB less NF, M1's current 0.55 us after en was 63% of its forced value at tt and -40 C, and MA was 2.2 trim steps from its final current when ready rose.
+     - high
+     - Cb is 2 pF and Rg 22 kohm again, with Lg re-centred to 6.08 nH. The startup ratio is 0.976 at ss and -40 C, at a cost of 0.11 dB on the worst NF.
+     - rows startup and ma_settle at every CI corner; design note "M1's gate at wake-up with a larger input capacitor"

@@ -4,15 +4,15 @@ Scila is a 5.5 GHz low-noise amplifier hard macro for the 5 GHz ISM receiver of 
 
 ```
                              vdd --+----------+-------------+
-                                   Ld         Ct  Rt (tank) |
- port -+- Lg - Cb -+- g --+- Cex -+| d -------+-- Rsf -- sf_buffer -- Co -- rf_out
+                                   Ld         Ct (tank)     |
+ port -+- Lg - Cb -+- g --+- Cex -+| d -------+-- sf_buffer -- Lo -- Co -- rf_out
  pad + | (off-core)|      |       |M2 -- vcas_a/b (bypassed)          (mixer, 200 ohm || 150 fF)
  ESD  -+      Rg --+     Cc       || x        MA (drain on d, gate ga, source on sa -> vss)
         vb <- MB   |      |      M1
                    |      +- ga --+-------- ga
                    |         Ra   | s --+
                    |         |    Ls    Ltrap - Ctrap (2f trap)
- trim DAC (5 bit) --> MR - va     vss         bias_cgm (en) -> vb, DAC reference, buffer sink
+ trim DAC (5 bit) --> MR - va     vss         bias_cgm (en) -> vb, DAC reference, buffer replica
  wake_seq (clk, en, fuse[4:0]) -> bias_en, trim[4:0], ready
 ```
 
@@ -24,32 +24,32 @@ lna_core is drawn (layout/lna_core.py), clean in DRC and LVS, and extracted for 
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| gain, port to mixer load | >= 12 dB | 15.05 dB (-40 C), 14.54 dB (85 C) | 12.67 dB | ss, 85 C | met |
-| NF | <= 4.5 dB | 2.70 dB (-40 C), 3.99 dB (85 C), 3.32 dB (27 C) | 4.44 dB | ss, 85 C | met |
-| IIP3 at the trimmed code | >= -8 dBm | 1.56 dBm (-40 C), 1.54 dBm (85 C), 0.50 dBm (27 C) at code 5 | -3.03 dBm | ss, -40 C, code 4 | met |
-| IIP3 under mismatch, 8 samples | >= -8 dBm | -0.24 to 0.56 dBm | -0.24 dBm | tt, sample 7 | met |
-| S11 | <= -8 dB | -16.0 dB (-40 C), -14.7 dB (85 C) | -11.8 dB | ff, 85 C | met |
-| stability factor K, 0.1 to 20 GHz | > 1 | 9.9 (-40 C) | 8.8 | ff, -40 C | met |
-| gain 1 us after en, distance from final | <= 1 dB | 0.0002 dB (-40 C) | 0.0021 dB | ss, -40 C | met |
-| supply current, enabled | <= 10 mA at tt | 6.16, 7.54, 8.63 mA (-40, 27, 85 C) | 8.63 mA | tt, 85 C | met |
-| supply current, powered down, routed sequencer | <= 5 uA at ff, 85 C | | 2.65 uA | ff, 85 C | met |
-| start-up current ratio | 0.9 to 1.1 | 0.997 (-40 C) | 0.975 | ss, -40 C | met |
-| whole circuit gain after ready, tt | >= 12 dB | 15.41 dB (27 C) | | | met |
-| whole circuit gain after ready | >= 12 dB | 15.26 dB (-40 C) | 12.77 dB | ss, 85 C | met |
-| gain, analog configuration (signoff/lna_core.toml) | >= 12 dB | 15.05 dB (-40 C), 14.54 dB (85 C) | 12.67 dB | ss, 85 C | met |
+| gain, port to mixer load | >= 12 dB | 18.45 dB (-40 C), 18.13 dB (85 C) | 15.95 dB | ss, 85 C | met |
+| NF | <= 4.5 dB | 2.41 dB (-40 C), 3.57 dB (85 C), 2.99 dB (27 C) | 3.93 dB | ss, 85 C | met |
+| IIP3 at the trimmed code | >= -8 dBm | 6.42 dBm (-40 C), 2.45 dBm (85 C), 3.08 dBm (27 C) at code 1 | 0.59 dBm | ff, 85 C, code 1 | met |
+| IIP3 under mismatch, 8 samples | >= -8 dBm | 2.44 to 3.59 dBm | 2.44 dBm | tt, sample 1, code 0 | met |
+| S11 | <= -8 dB | -17.4 dB (-40 C), -15.9 dB (85 C) | -13.2 dB | ff, 85 C | met |
+| stability factor K, 0.1 to 20 GHz | > 1 | 2.63 (-40 C) | 2.34 | ff, -40 C | met |
+| gain 1 us after en, distance from final | <= 1 dB | 0.0001 dB (-40 C) | 0.0035 dB | ss, -40 C | met |
+| supply current, enabled | <= 10 mA at tt | 6.54, 7.90, 8.98 mA (-40, 27, 85 C) | 8.98 mA | tt, 85 C | met |
+| supply current, powered down, routed sequencer | <= 5 uA at ff, 85 C | | 2.56 uA | ff, 85 C | met |
+| start-up current ratio | 0.9 to 1.1 | 0.997 (-40 C) | 0.976 | ss, -40 C | met |
+| whole circuit gain after ready, tt | >= 12 dB | 19.11 dB (27 C) | | | met |
+| whole circuit gain after ready | >= 12 dB | 18.84 dB (-40 C) | 16.32 dB | ss, 85 C | met |
+| gain, analog configuration (signoff/lna_core.toml) | >= 12 dB | 18.45 dB (-40 C), 18.13 dB (85 C) | 15.95 dB | ss, 85 C | met |
 | MA at ready, distance from final (own row) | <= 1 trim step | 0.010 steps (-40 C) | 0.14 steps | ss, -40 C | met |
-| bias loop phase margin (own row) | >= 45 degrees | 66.1 degrees (-40 C) | 62.4 degrees | ff, -40 C | met |
+| bias loop phase margin (own row) | >= 45 degrees | 65.2 degrees (-40 C) | 61.5 degrees | ff, -40 C | met |
 | beta multiplier loop gain (own row) | <= 1 | 0.65 (-40 C) | 0.68 | ss, -40 C | met |
-| model gain against the extracted core (model) | <= 0.5 dB | 0.0015 dB (-40 C), 0.0065 dB (85 C) | 0.0065 dB | tt, 85 C | met |
+| model gain against the extracted core (model) | <= 0.5 dB | 0.0115 dB (-40 C), 0.0077 dB (85 C) | 0.0115 dB | tt, -40 C | met |
 | sequencer bench, failed checks (RTL and model in Icarus) | 0 | 0 of 223 | | | met |
 | sequencer outputs unknown after reset (RTL in Icarus) | 0 | 0 of 7 | | | met |
 | routed sequencer, setup slack at slow and fast, 5% derate | >= 0 ns | 38.69 ns | | | met |
 | routed sequencer, hold slack at slow and fast, 5% derate | >= 0 ns | 0.135 ns | | | met |
 | routed sequencer, routing violations | 0 | 0 | | | met |
-| IIP3, stretch | >= -3 dBm at tt | 0.50 dBm | | | met (gates nothing) |
-| NF, stretch | <= 3.5 dB at tt | 3.32 dB | | | met (gates nothing) |
+| IIP3, stretch | >= -3 dBm at tt | 3.08 dBm | | | met (gates nothing) |
+| NF, stretch | <= 3.5 dB at tt | 2.99 dB | | | met (gates nothing) |
 
-`signoff run signoff/lna_core.toml` ends SIGNOFF PASS: DRC and LVS are clean, the core is extracted (4033 um2), the DAC wiring fault is caught by LVS, and its gain row holds on the extracted core. `signoff run signoff/scila.toml` ends SIGNOFF PASS. Its three planted faults are caught: the start-up gate fault by the startup row, the tank capacitor at twice its value by the gain row (3.8 to 9.7 dB over the six corners), and the settle count compared against 8 by the sequencer bench. signoff/pending still lists the 6 dB cancellation rise and two rows at one crossing, which are judged outside these two configurations.
+`signoff run signoff/lna_core.toml` ends SIGNOFF PASS: DRC and LVS are clean, the core is extracted (4033 um2), the DAC wiring fault is caught by LVS, and its gain row holds on the extracted core. `signoff run signoff/scila.toml` ends SIGNOFF PASS. Its three planted faults are caught: the start-up gate fault by the startup row, the tank capacitor at twice its value by the gain row (11.77 dB at ss and 85 C, the one corner of six below 12 dB; 11.8 to 17.3 dB over the six, because Ct is now only about 40% of the capacitance at d), and the settle count compared against 8 by the sequencer bench. signoff/pending still lists the 6 dB cancellation rise aimed for, which is judged outside these two configurations, and the parts not built yet (the drawn bias and buffer, the low-gain mode and its fault).
 
 The signoff command labels these runs "schematic" in its tables because three of the four leaf cells are schematics. The netlist of every RF run begins with "lna_core, extracted by Magic" (build/signoff/scila/spec/ac/*/cells.spice).
 
@@ -57,17 +57,30 @@ MA's current at ready is taken from its gate voltage with a weak-inversion slope
 
 ### The cancellation
 
-`make iip3-sweep` (doc/results/iip3_sweep.md) records the two-tone IIP3 at all 32 codes, at rf_out and referred from d, at tt and 27 C and at ss -40 C and ff 85 C with the code held from 27 C. The cancellation now acts. On the extracted core the front end's IIP3 at d rises from the end codes to a peak 4.50 dB above the worse of codes 0 and 31 at tt and 27 C (6.03 dB at ss and -40 C, 4.69 dB at ff and 85 C), against the 6 dB aimed for at tt, which stands in signoff/pending after three recorded attempts. The trim search lands on code 5 at tt, three codes above the front end's peak (code 2), because its fixed offset was set on the schematic core, but the macro's IIP3 at code 5 is only 0.19 dB below the sweep's best (code 7), within the 0.5 dB aimed for. With the code held from 27 C the macro is 0.61 dB below its best at ss and -40 C (code 4 against 10) and 1.43 dB below it at ff and 85 C, where the front end peaks at code 0, the bottom of the DAC's range. The search at ss landed on code 8 until the bench took each gm3 sweep as one dc analysis, because one separate operating point had stopped short of convergence (design review, row 33).
+`make iip3-sweep` (doc/results/iip3_sweep.md) records the two-tone IIP3 at all 32 codes, at rf_out and referred from d, at tt and 27 C and at ss -40 C and ff 85 C with the code held from 27 C. On the extracted core the front end's IIP3 at d peaks 4.38 dB above the worse of codes 0 and 31 at tt and 27 C (6.36 dB at ss and -40 C, 3.00 dB at ff and 85 C), against the 6 dB aimed for at tt, which stands in signoff/pending after three recorded attempts. The cancellation shows at rf_out: at tt and 27 C the macro's IIP3 runs from 1.79 dBm at code 0 to 3.15 dBm at code 2 and -0.66 dBm at code 31. The trim search lands on code 1 at every corner, 0.07 dB below the sweep's best (code 2) at tt and 27 C, within the 0.5 dB aimed for. The null sits near the bottom of the DAC's range: with the code held from 27 C the macro is 3.65 dB below its best at ss and -40 C (code 1 against 3) and 1.06 dB below it at ff and 85 C, where the front end peaks at code 0 (note "RF stage margins", Open items).
 
 ### Model and sequencer
 
-model/scila_lna_model.sv is a real-number model, rf_out = a1 rf_in + a3 rf_in^3 at each trim code, with the bias's settling after bias_en, the supply current and power-down. The model bench (benches/model.py) builds a1 from three block runs at the run's corner (the short-circuit transadmittance from rf_in to d, the impedance at d, and the buffer's gain into the mixer load) and a3 from DC sweeps of M1 and MA plus one term fitted to a two-tone run at code 16, then runs the model in Icarus. Its gain is within 0.0065 dB of the extracted chain at codes 0, 16 and 31 at every corner. `make trim` runs the production search on the model and finds the transistors' code at every corner (5, 4 and 5 at tt, ss and ff). The model's IIP3 at that code is within 1 dB of the transistors' except at tt and 85 C, where it reads 1.20 dB low (doc/results/trim.md, note "Trim on the model").
+model/scila_lna_model.sv is a real-number model, rf_out = a1 rf_in + a3 rf_in^3 at each trim code, with the bias's settling after bias_en, the supply current and power-down. The model bench (benches/model.py) builds a1 from three block runs at the run's corner (the short-circuit transadmittance from rf_in to d, the impedance at d, and the buffer's gain into the mixer load) and a3 from DC sweeps of M1 and MA plus one term fitted to a two-tone run at code 16, then runs the model in Icarus. Its gain is within 0.012 dB of the extracted chain at codes 0, 16 and 31 at every corner. `make trim` runs the production search on the model and finds the transistors' code at every corner (1 at tt, ss and ff). At code 16 the model's IIP3 is within 0.18 dB of the transistors', but at the trimmed code it reads 0.90 to 4.49 dB low, because the null now sits at code 1 where the IIP3 is steepest against code (doc/results/trim.md, note "Trim on the model"). No row reads the model's IIP3.
 
 The sequencer's testbench (benches/logic_tb.sv) runs wake_seq with the model through ten wake-ups, four of them cut short by en, and checks the synchroniser, the 16-clock count, the trim register, the clear and the model's gain at ready. The reset test starts every register unknown. flow/run.py takes wake_seq through the stock OpenROAD flow at the slow and fast corners with a 5% derate. The flow's default clock tree put buffers on the free-running clk, which drew 8.1 uA with en low. The tree is now built on the gated clock alone, and the supply bench runs the routed netlist (note "wake_seq through the stock OpenROAD flow").
 
 ### Margins and crossings
 
-The margins aimed for at the worst corner and crossing are 1 dB on gain, 0.5 dB on NF, 2 dB on IIP3 and 2 dB on S11. At the CI corners the gain has 0.67 dB (ss, 85 C), NF 0.06 dB (ss, 85 C), IIP3 5.0 dB and S11 3.8 dB, so the gain and NF margins fall short. The buffer's own IIP3 share is -0.8 dBm port-referred at tt and -4.1 dBm at ss and -40 C against its 0 dBm budget (doc/results/buffer_ip3.md), limited by the follower's headroom at 1.08 V. `make crossings` (doc/results/crossings.md) ran each block's benches at ss, 1.32 V and -40 C, at ff, 1.08 V and 85 C, and at every MOS corner with bcs and wcs passives at -40 and 85 C. Every row holds there except at ss transistors with bcs passives at 85 C, where the gain is 11.22 dB and NF 4.77 dB, both listed in signoff/pending. The bcs capacitors move both resonances about 5% up while the slow transistors at 1.08 V and 85 C give the least gain. The whole-circuit gain there is 12.32 dB. The worst S11 at a crossing is -9.9 dB (2 dB margin missed by 0.1 dB) and the worst IIP3 -2.49 dBm (ss, wcs, -40 C). The crossings record was taken before the iip3 bench took its gm3 sweeps as dc analyses (design review, row 33), so its IIP3 and code columns come from the earlier search. A rerun of `make crossings` with the present bench was started and stopped unfinished after 53 minutes, so none of its figures are used. The enabled current with bcs resistors at tt and 85 C is 9.50 mA, printed as information because the row holds at typical passives.
+The margins aimed for at every CI corner and every crossing are gain >= 13 dB, NF <= 4.0 dB and S11 <= -10 dB at the worse of codes 0 and 31, IIP3 at the trimmed code >= -6 dBm, the buffer's own IIP3 share >= 0 dBm port-referred, the macro's IIP3 >= +2 dBm at tt and 27 C, and the enabled current <= 9.5 mA at tt and 85 C. `make crossings` (doc/results/crossings.md) ran each block's benches at ss, 1.32 V and -40 C, at ff, 1.08 V and 85 C, and at every MOS corner with bcs and wcs passives at -40 and 85 C, and no row was missed at any of them. The ac, noise and sparam benches were also run at both temperature ends of every crossing (`signoff sim crossings/crossings.toml ac noise sparam --corner NAME`, note "RF stage margins", In the tree).
+
+| figure | aimed for | worst CI corner | worst crossing | before |
+|---|---|---|---|---|
+| gain, port to mixer load | >= 13 dB | 15.95 dB (ss, 85 C) | 15.95 dB (ss, wcs, 85 C) | 11.22 dB (crossing), 12.67 dB (CI) |
+| NF | <= 4.0 dB | 3.93 dB (ss, 85 C) | 3.94 dB (ss, bcs, 85 C) | 4.77 dB (crossing), 4.44 dB (CI) |
+| S11 | <= -10 dB | -13.2 dB (ff, 85 C) | -12.5 dB (ss, bcs, 85 C) | -9.9 dB (crossing) |
+| IIP3 at the trimmed code, code held from 27 C | >= -6 dBm | 0.59 dBm (ff, 85 C) | -0.09 dBm (ss, 1.32 V, -40 C) | -3.03 dBm (CI) |
+| buffer's own IIP3 share, port-referred | >= 0 dBm | 5.05 dBm (ff, -40 C) | not run | -4.15 dBm (ss, -40 C) |
+| macro IIP3 at the trimmed code, tt and 27 C | >= +2 dBm | 3.08 dBm | | 0.50 dBm |
+| enabled current, tt and 85 C, typical passives | <= 9.5 mA | 8.98 mA | | 8.63 mA |
+| K, 0.1 to 20 GHz | > 1 | 2.34 (ff, -40 C) | 2.34 (ff, bcs, -40 C) | 8.8 (CI) |
+
+Every target is met where its bench runs. NF at ss with bcs passives and 85 C meets its aim by 0.06 dB only. The tank is now Ld 1.8 nH with no resistor across it, so the tank capacitor is only about 40% of the capacitance at d and the capacitor corners move the tank less (note "RF stage margins"). The buffer's gate is AC-coupled from d and its source returns to vss through an inductor, so it loses 2.1 to 2.4 dB from d to the mixer load where it lost 3.9 to 4.5 dB (note "sf_buffer gain", doc/results/buffer_ip3.md, port-referred from the ac bench's measured gain to d at each corner). The buffer's two-tone record covers the five CI temperature corners, not the crossings. K fell from 8.8 to 2.34 because the tank is no longer damped by a resistor. A 3.8 pF Cb with a 43 kohm Rg, tried for NF, failed the startup row and was taken back (note "M1's gate at wake-up with a larger input capacitor"). The enabled current with bcs resistors at tt and 85 C is 9.74 mA, printed as information because the row and the 9.5 mA aim are set at typical passives.
 
 ## Using it
 

@@ -4,19 +4,19 @@ Scila is a 5.5 GHz low-noise amplifier hard macro for the 5 GHz ISM receiver of 
 
 ```
                              vdd --+----------+-------------+
-                                   Ld         Ct  Rt (tank) |
- port -+- Lg - Cb -+- g --+- Cex -+| d -------+-- Rsf -- sf_buffer -- Co -- rf_out
+                                   Ld         Ct (tank)     |
+ port -+- Lg - Cb -+- g --+- Cex -+| d -------+-- sf_buffer -- Lo -- Co -- rf_out
  pad + | (off-core)|      |       |M2 -- vcas_a/b (bypassed)          (mixer, 200 ohm || 150 fF)
  ESD  -+      Rg --+     Cc       || x        MA (drain on d, gate ga, source on sa -> vss)
         vb <- MB   |      |      M1
                    |      +- ga --+-------- ga
                    |         Ra   | s --+
                    |         |    Ls    Ltrap - Ctrap (2f trap)
- trim DAC (5 bit) --> MR - va     vss         bias_cgm (en) -> vb, DAC reference, buffer sink
+ trim DAC (5 bit) --> MR - va     vss         bias_cgm (en) -> vb, DAC reference, buffer replica
  wake_seq (clk, en, fuse[4:0]) -> bias_en, trim[4:0], ready
 ```
 
-The specification places the auxiliary device on the main device's drain. In Scila MA's drain is on d, the cascode's drain, and its source returns to vss on a path of its own, because the cancellation did not act from M1's drain x. With MA's drain on x and its source on s, MA's IM3 current came back to the gate through the gate-drain capacitances and Ls, and the two-tone IIP3 moved by 0.3 dB over all 32 codes at tt. With the source on vss and the drain still on x, the front end's IIP3 at d rose 1.7 dB from the worse end code to its peak. With the drain on d the front end's IIP3 at d moves by 4.5 dB over the codes at tt and 27 C on the extracted core. The runs on x are in the design note "RF stage, cancellation at the drain" (sections "Why the cancellation did nothing" and "Attempts", on the schematic core), and the sweep on d is the record "IIP3 against trim code".
+The specification places the auxiliary device on the main device's drain. In Scila MA's drain is on d, the cascode's drain, and its source returns to vss on a path of its own, because the cancellation did not act from M1's drain x. With MA's drain on x and its source on s, MA's IM3 current came back to the gate through the gate-drain capacitances and Ls, and the two-tone IIP3 moved by 0.3 dB over all 32 codes at tt. With the source on vss and the drain still on x, the front end's IIP3 at d rose 1.7 dB from the worse end code to its peak. With the drain on d the front end's IIP3 at d peaks 4.4 dB above the worse end code at tt and 27 C on the extracted core. The runs on x are in the design note "RF stage, cancellation at the drain" (sections "Why the cancellation did nothing" and "Attempts", on the schematic core), and the sweep on d is the record "IIP3 against trim code".
 
 The port node in the diagram is the rf_in pin, and the pad and ESD drawn there belong to the port fixture of the testbenches (see Integration notes). The drawn core (lna_core) holds M1, the cascode M2, MA, its replica MR, the bias replica MB and the DAC. The inductors, resistors and MIM capacitors sit beside it in the macro, and the sequencer is placed and routed in the kit's standard cells by the stock OpenROAD flow.
 
@@ -61,34 +61,34 @@ The corners are tt (tt transistors, 1.2 V, typical passives), ss (ss transistors
 
 | parameter | unit | limit | tt -40 C | tt 27 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C | simulated on |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| Gain, RF port to mixer load, 5.5 GHz | dB | >= 12 | 15.05 |  | 14.54 | 13.36 | 12.67 | 15.66 | 14.85 | extracted core |
-| Noise figure, 5.5 GHz | dB | <= 4.5, <= 3.5 (stretch) | 2.70 | 3.32 | 3.99 | 3.01 | 4.44 | 2.56 | 3.84 | extracted core |
-| IIP3 at the trimmed code | dBm | >= -8, >= -3 (stretch) | 1.56 | 0.501 | 1.54 | -3.03 | -2.06 | 2.81 | 2.14 | extracted core |
-| IIP3 at the trimmed code, mismatch samples | dBm | >= -8 |  | -0.236 to 0.556 (8 samples) |  |  |  |  |  | extracted core |
-| S11, 5.5 GHz | dB | <= -8 | -16.03 |  | -14.73 | -15.37 | -15.21 | -13.11 | -11.76 | extracted core |
-| Stability factor K, least over 0.1 to 20 GHz |  | >= 1 | 9.87 |  | 10.47 | 11.40 | 12.39 | 8.83 | 9.35 | extracted core |
-| Gain 1 us after en, distance from final | dB | <= 1 | 0.0002 |  | 0 | 0.0021 | 0.0003 | 0 | 0 | extracted core |
-| Supply current, enabled | mA | <= 10 | 6.16 | 7.54 | 8.63 |  |  |  |  | extracted core |
-| Supply current, powered down | uA | <= 5 |  |  |  |  |  |  | 2.65 | extracted core |
-| Start-up current ratio, bias after start-up over a forced start |  | 0.9 to 1.1 | 0.997 |  | 1.000 | 0.975 | 0.997 | 1.000 | 1 | extracted core |
-| Gain after ready, whole circuit | dB | >= 12 | 15.26 | 15.41 | 14.99 | 13.29 | 12.77 | 16.30 | 15.83 | extracted core |
-| Model gain, distance from the extracted core | dB | <= 0.5 | 0.0015 |  | 0.0065 | 0.0022 | 0.0003 | 0.0049 | 0.0064 | model |
+| Gain, RF port to mixer load, 5.5 GHz | dB | >= 12 | 18.45 |  | 18.13 | 16.49 | 15.95 | 19.84 | 19.33 | extracted core |
+| Noise figure, 5.5 GHz | dB | <= 4.5, <= 3.5 (stretch) | 2.41 | 2.99 | 3.57 | 2.67 | 3.93 | 2.30 | 3.44 | extracted core |
+| IIP3 at the trimmed code | dBm | >= -8, >= -3 (stretch) | 6.42 | 3.08 | 2.45 | 2.24 | 1.74 | 0.897 | 0.590 | extracted core |
+| IIP3 at the trimmed code, mismatch samples | dBm | >= -8 |  | 2.44 to 3.59 (8 samples) |  |  |  |  |  | extracted core |
+| S11, 5.5 GHz | dB | <= -8 | -17.41 |  | -15.86 | -15.09 | -14.74 | -14.84 | -13.18 | extracted core |
+| Stability factor K, least over 0.1 to 20 GHz |  | >= 1 | 2.63 |  | 2.85 | 2.95 | 3.21 | 2.34 | 2.54 | extracted core |
+| Gain 1 us after en, distance from final | dB | <= 1 | 0.0001 |  | 0.0001 | 0.0035 | 0.0001 | 0 | 0 | extracted core |
+| Supply current, enabled | mA | <= 10 | 6.54 | 7.90 | 8.98 |  |  |  |  | extracted core |
+| Supply current, powered down | uA | <= 5 |  |  |  |  |  |  | 2.56 | extracted core |
+| Start-up current ratio, bias after start-up over a forced start |  | 0.9 to 1.1 | 0.997 |  | 1.000 | 0.976 | 0.997 | 1.000 | 1 | extracted core |
+| Gain after ready, whole circuit | dB | >= 12 | 18.84 | 19.11 | 18.76 | 16.69 | 16.32 | 20.60 | 20.43 | extracted core |
+| Model gain, distance from the extracted core | dB | <= 0.5 | 0.0115 |  | 0.0077 | 0.0089 | 0.0061 | 0.008 | 0.0078 | model |
 | Sequencer bench, failed checks |  | <= 0 |  | 0 |  |  |  |  |  | RTL in Icarus |
 | Sequencer outputs unknown after reset |  | <= 0 |  | 0 |  |  |  |  |  | RTL in Icarus |
 | Routed sequencer, worst setup slack | ns | >= 0 |  | 38.69 |  |  |  |  |  | routed sequencer |
 | Routed sequencer, worst hold slack | ns | >= 0 |  | 0.135 |  |  |  |  |  | routed sequencer |
 | Routed sequencer, routing violations |  | <= 0 |  | 0 |  |  |  |  |  | routed sequencer |
 | MA current at ready, distance from final (trim steps) |  | <= 1 | 0.0102 |  | 0.0004 | 0.136 | 0.0099 | 0.0001 | 0 | extracted core |
-| Bias loop phase margin | degrees | >= 45 | 66.07 |  | 68.11 | 69.28 | 72.66 | 62.38 | 62.96 | extracted core |
+| Bias loop phase margin | degrees | >= 45 | 65.19 |  | 67.24 | 68.44 | 71.62 | 61.49 | 62.24 | extracted core |
 | Beta multiplier loop gain, largest |  | <= 1 | 0.649 |  | 0.632 | 0.677 | 0.625 | 0.635 | 0.632 | extracted core |
-| Gain, lna_core configuration alone | dB | >= 12 | 15.05 |  | 14.54 | 13.36 | 12.67 | 15.66 | 14.85 | extracted core |
+| Gain, lna_core configuration alone | dB | >= 12 | 18.45 |  | 18.13 | 16.49 | 15.95 | 19.84 | 19.33 | extracted core |
 <!-- END GENERATED CHARACTERISTICS -->
 
 The stretch limits (IIP3 of at least -3 dBm and NF of at most 3.5 dB at tt) gate nothing.
 
 ### Frequency response
 
-At tt and 27 C the gain, S11 and NF hold their 5.5 GHz limits from 5.25 to 5.9 GHz at both end codes (read from the 50 MHz steps of the sweep). Code 31 has about 0.8 dB more gain at 5.5 GHz than code 0, and its gain peaks one step lower.
+At tt and 27 C the gain, S11 and NF hold their 5.5 GHz limits from 5.15 to 5.8 GHz at both end codes (read from the 50 MHz steps of the sweep), where S11 sets the band. Code 31 has about 0.96 dB more gain at 5.5 GHz than code 0, and its gain peaks one step lower.
 
 ![Gain, S11 and NF against frequency](plot_sweep.png)
 
@@ -96,7 +96,7 @@ Made by `python3 doc/plots.py sweep build/plots/sweep doc/plot_sweep.png` from `
 
 ### IIP3 against trim code
 
-The front end's IIP3, referred from d, peaks with code. The macro's IIP3 at rf_out moves less, because the buffer adds third-order products after d that MA does not reach. The dots mark the code found at 27 C, held at -40 C for ss and at 85 C for ff.
+The front end's IIP3, referred from d, and the macro's at rf_out both peak with code near the bottom of the DAC's range. At the trimmed code at tt and 27 C the macro is 1.1 dB below the front end. The dots mark the code found at 27 C, held at -40 C for ss and at 85 C for ff.
 
 ![IIP3 against trim code](plot_iip3_code.png)
 
@@ -106,7 +106,7 @@ Made by `python3 doc/plots.py iip3 doc/results/iip3_sweep.md doc/plot_iip3_code.
 
 en is the sequencer's reset, and there is no power-on reset, because an always-on block would spend the powered-down budget. en must therefore be held low while vdd ramps, and raised only once vdd is within its range. The MCU's peripheral enables are held low by its own reset, which meets this rule. With en high during the ramp, the registers start at random, ready can rise at once and the trim register never loads the fuses. While vdd is below the threshold of the output buffers, ready can read a few hundred millivolts (0.21 V at a vdd of 0.30 V in the whole-circuit bench), so the receiver of ready should ignore it until vdd is up.
 
-While en is low the macro is powered down. Every current source is off. The gates of M1 and of the buffer sink are pulled to vss, the DAC units are switched off and the cascode gates stay at vdd. MA's gate is not pulled down and rests at the voltage that MR takes from the units' leakage, 0.16 V at tt and 27 C in the whole-circuit bench, well below MA's threshold. At ff and 85 C it rests at 72 mV, and MA draws about 0.39 uA of the 2.65 uA powered-down current (note "MA while powered down"). The clock gate stops every register after the synchroniser, so clk can keep running. en low clears every register at once, and ready falls without waiting for clk.
+While en is low the macro is powered down. Every current source is off. M1's gate is pulled to vss, the buffer's follower takes its gate bias from a replica diode that bias_cgm no longer feeds, the DAC units are switched off and the cascode gates stay at vdd. MA's gate is not pulled down and rests at the voltage that MR takes from the units' leakage, 0.16 V at tt and 27 C in the whole-circuit bench, well below MA's threshold. At ff and 85 C it rests at 72 mV, and MA drew about 0.39 uA of the 2.65 uA powered-down current with the earlier buffer (note "MA while powered down"). With the present buffer the whole figure is 2.56 uA, and MA's share was not measured again. The clock gate stops every register after the synchroniser, so clk can keep running. en low clears every register at once, and ready falls without waiting for clk.
 
 | clk edge after en rises | event |
 |---|---|
@@ -136,9 +136,9 @@ fuse[4:0] is the 5-bit binary trim code. The DAC gives the replica MR a current 
 
 The unit current follows the constant-gm reference, about +0.5%/K, which keeps the code found at 27 C usable at both temperature ends (design note "Trim DAC").
 
-The code is found once at production, at 27 C and 1.2 V, and held at every temperature because fuses are written once. The search is five steps of successive approximation from fuse[4] down. At each step M1's and MA's DC gm3 are taken by finite differences, and each is weighted by its own drive cubed and the transfer of its drain current to d at 5.5 GHz, with phase (architecture, Trim). A bit is kept while the weighted net gm3 is still below the fixed offset that places the DC null on the RF one. On transistors the search gives code 5 at tt, 4 at ss and 5 at ff (iip3 bench of the sign-off run). At tt the macro's IIP3 at code 5 is 0.19 dB below the best over all 32 codes (record "IIP3 against trim code", from `make iip3-sweep`).
+The code is found once at production, at 27 C and 1.2 V, and held at every temperature because fuses are written once. The search is five steps of successive approximation from fuse[4] down. At each step M1's and MA's DC gm3 are taken by finite differences, and each is weighted by its own drive cubed and the transfer of its drain current to d at 5.5 GHz, with phase (architecture, Trim). A bit is kept while the weighted net gm3 is still below the fixed offset that places the DC null on the RF one. On transistors the search gives code 1 at tt, ss and ff (iip3 bench of the sign-off run). At tt the macro's IIP3 at code 1 is 0.07 dB below the best over all 32 codes, at code 2 (record "IIP3 against trim code", from `make iip3-sweep`). The null sits near the bottom of the range, so with the code held from 27 C the macro is 3.65 dB below its best at ss and -40 C and 1.06 dB at ff and 85 C.
 
-`make trim` runs the same search on the real-number model at tt, ss and ff, with each corner's parameters taken from block simulations at that corner, and records the code and the model's IIP3 at -40, 27 and 85 C beside the transistors' (record "Model trim at each corner"). The model finds the same code as the transistors at every corner. Its IIP3 at that code is within 1 dB of the transistors' except at tt and 85 C, where it reads 1.2 dB low, because the model is memoryless and holds the cubic term of the other contributors at its code-16 value (note "Trim on the model").
+`make trim` runs the same search on the real-number model at tt, ss and ff, with each corner's parameters taken from block simulations at that corner, and records the code and the model's IIP3 at -40, 27 and 85 C beside the transistors' (record "Model trim at each corner"). The model finds the same code as the transistors at every corner. At code 16 its IIP3 is within 0.18 dB of the transistors', but at the trimmed code it reads 0.9 to 4.5 dB low, because the model is memoryless and holds the cubic term of the other contributors at its code-16 value while the null at code 1 is steep against code (note "Trim on the model").
 
 ## Real-number model
 
@@ -163,16 +163,18 @@ The inductors are lumped models with a Q of 10 at 5.5 GHz, kept off the drawn co
 
 | inductor | value | between |
 |---|---|---|
-| Lg | 5.8 nH | rf_in and Cb (input match) |
-| Ls | 0.42 nH | M1's source and vss |
+| Lg | 6.08 nH | rf_in and Cb (input match) |
+| Ls | 0.59 nH | M1's source and vss |
 | Ltrap | 0.5 nH | M1's source and Ctrap (second-harmonic trap near 11 GHz) |
-| Ld | 1.2 nH | vdd and d (tank) |
+| Ld | 1.8 nH | vdd and d (tank) |
+| Ls,buf | 6 nH | the follower's source and vss (its DC path), inside sf_buffer |
+| Lo | 1.5 nH | the follower's source and Co (output coupling), inside sf_buffer |
 
 Every RF figure was simulated with a port fixture at rf_in: the kit's ESD diodes (diodevdd_2kv and diodevss_2kv) and a bond pad estimated as 80 fF to the substrate through 30 ohm. These are estimates, because the kit's bond-pad model is empty. A larger pad or other ESD devices will move S11 and NF, and Lg must then be re-centred. rf_in has no DC path inside the macro except the ESD diodes, so the source must not drive a DC voltage outside the rails.
 
 ### Output load
 
-rf_out is AC-coupled through 2 pF and was simulated into 200 ohm in parallel with 150 fF. No other load was simulated.
+rf_out is AC-coupled through 1.5 nH in series with 2 pF, and was simulated into 200 ohm in parallel with 150 fF. The series inductor is sized for that load. No other load was simulated.
 
 ### Supply decoupling
 
