@@ -18,11 +18,12 @@ def small_table(rows, trimmed=5):
 
 # IIP3 RECORD
 def test_committed_record_parses():
+    # the expected cells are copied from the committed record, and change when make iip3-sweep rewrites it
     sweeps = parse_iip3_sweep(open(RECORD).read())
     assert set(sweeps) == {("tt", 27), ("ss", -40), ("ff", 85)}
-    assert [sweeps[key]["trimmed"] for key in (("tt", 27), ("ss", -40), ("ff", 85))] == [5, 4, 5]
-    assert sweeps[("tt", 27)]["d"][2] == pytest.approx(6.07)
-    assert sweeps[("ff", 85)]["rf_out"][31] == pytest.approx(-0.83)
+    assert [sweeps[key]["trimmed"] for key in (("tt", 27), ("ss", -40), ("ff", 85))] == [1, 1, 1]
+    assert sweeps[("tt", 27)]["d"][2] == pytest.approx(2.96)
+    assert sweeps[("ff", 85)]["rf_out"][31] == pytest.approx(-1.87)
     assert all(len(sweep["d"]) == len(sweep["rf_out"]) == 32 for sweep in sweeps.values())
 
 
