@@ -191,7 +191,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - The top bench held a 50 ps step over 4.02 us, about 117,000 time points, although its tone is on only around the two readings. Seven runs took 43 of the spec check's 134 CPU-minutes.
      - medium
      - The step limit is 1 ns, which acts only between the tone windows, because truncation error holds the step near 3.5 ps while the tone is on. Each window closes with its reading. 369 s became 141 s at tt and 27 C.
-     - known-tone comparison of the old and new decks at tt, 27 C and ss, -40 C (design note "Run time of the transient benches"), every reading within 0.0003 dB; CPU times in the README's Run time section
+     - known-tone comparison of the old and new decks at tt, 27 C and ss, -40 C (design note "Run time of the transient benches"), every reading within 0.0003 dB; CPU times in the README's Run time section; ``.ci/run`` in 838 s on a clean clone
    * - 37
      - On a fresh machine ``make tables`` and ``make check`` stopped at the first Python step, because only CI's script installed NumPy, pytest and matplotlib.
      - medium

@@ -129,7 +129,7 @@ ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, the stock 
 
 ## Run time
 
-`.ci/run` took 22 minutes (1308 s) on a clean clone of 67c39cd on 8 cores, with an empty HOME, both configurations whole and both ending SIGNOFF PASS. `make signoff` took 16.5 minutes (990 s) of wall time on 8 cores with the build done, of which the spec check of signoff/scila.toml took 923 s and its faults 55 s (build/run_full.log). The extracted core is simulated finger by finger, which made the transient benches two to three times slower than on the schematic. The CPU time of one run of each bench was measured at tt and 27 C with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1`, or taken from a three-temperature run divided by three, and includes about a second of loading the kit.
+`.ci/run` took 14.0 minutes (838 s) on a clean clone of c64e282 on 8 otherwise idle cores, with an empty HOME, both configurations whole and both ending SIGNOFF PASS; the spec check of signoff/scila.toml took 732 s of that and its faults 36 s. The 16 minutes aimed for are met there. Before the top bench's longer step and the present tank and buffer, CI took 22 minutes (1308 s, clean clone of 67c39cd), and `make signoff` took 16.5 minutes (990 s) of wall time on 8 cores with the build done, of which the spec check took 923 s and its faults 55 s. The extracted core is simulated finger by finger, which made the transient benches two to three times slower than on the schematic. The CPU time of one run of each bench was measured at tt and 27 C with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1`, or taken from a three-temperature run divided by three, and includes about a second of loading the kit.
 
 | bench | CPU per run | runs in a whole sign-off | plan |
 |---|---|---|---|
@@ -155,6 +155,6 @@ The top bench now limits its step to 1 ns between its two tone windows, where it
 | supply | 314 s | 314 s, unchanged |
 | iip3 | 160 s | 160 s, unchanged |
 
-At ss and -40 C the top bench went from 460 s to 137 s. From these times the spec check of signoff/scila.toml needs about 107 CPU-minutes in place of 134, about 12.5 minutes on 8 cores, so `.ci/run` should take about 19 minutes. This is an estimate, and CI has not been run since. The 16 minutes aimed for would need about 25 more CPU-minutes off the spec check, and the iip3 and supply benches gave none within their tolerances (same note).
+At ss and -40 C the top bench went from 460 s to 137 s. From these times the spec check of signoff/scila.toml needs about 107 CPU-minutes in place of 134, about 12.5 minutes on 8 cores, so `.ci/run` was estimated at about 19 minutes. It took 14.0 minutes (above), below the estimate; the per-bench times in the tables were not measured again on the present circuit, so where the difference comes from was not taken apart. The iip3 and supply benches gave no saving within their tolerances (same note).
 
 `make crossings` runs each bench at each crossing as a job of its own, up to 8 at once, longest first. At the times above it needs about 90 CPU-minutes (about 5.6 minutes a crossing for the six RF benches, and two supply runs), about 12 minutes on 8 otherwise idle cores. Before, each crossing ran its six benches one after another, and the two supply runs waited for every crossing to finish, which made at least 24 minutes at the same times.

@@ -25,3 +25,7 @@ Neither bench changed, because no saving we tried kept its figures.
 - The iip3 bench took 160 s at tt and 27 C, nearly all of it in its two-tone transients (88 s for one 23 ns run at 1 ps, against 3 s for each gm3 sweep and 2.5 s for the weighting). We reran the bench's own two-tone deck at code 5 with longer steps. At 2 ps with the gear method the IIP3 read 0.58 dBm at rf_out and 4.13 dBm at d, against 0.50 and 4.02 dBm at 1 ps, and at 2 ps with the trapezoidal method 0.64 and 4.02 dBm. The rf_out figure moved by more than the 0.05 dB allowed in both cases, so the 1 ps step stays. The gear method's maximum order (3 or 4 in place of 2) changed nothing at 2 ps.
 
 Note that the 1 ps step is not converged to 0.05 dB either. The same deck at 0.5 ps with the gear method (152 s) read 0.61 dBm at rf_out and 3.94 dBm at d. At d the figure falls by about 0.1 dB with each halving of the step (4.13, 4.02 and 3.94 dBm at 2, 1 and 0.5 ps), and at rf_out it moves both ways (0.58, 0.50 and 0.61 dBm). Resampling the waves on 4096 to 65536 points moved none of these by more than 0.004 dB, so the spread is the simulation's and not the FFT's. The iip3 row has about 5 dB of margin, so the spread decides no verdict, but two-tone figures from decks with different steps should not be compared to better than about 0.1 dB.
+
+## CI after the change
+
+`.ci/run` on a clean clone of c64e282 (the present tank and buffer) took 838 s on 8 otherwise idle cores, with 732 s in the spec check of signoff/scila.toml, against the 19 minutes estimated above and the 16 aimed for.

@@ -1,6 +1,6 @@
 # RF stage margins
 
-The tank inductor is now 1.8 nH with a smaller tank capacitor and no resistor across it, and the input was re-centred with a larger source inductor. The study below was run with the buffer of the time (a source follower on a MOS sink, note "sf_buffer linearity"). With that buffer the worst gain over the CI corners and crossings was 14.38 dB, NF 3.98 dB and S11 -11.6 dB, against 11.22 dB, 4.77 dB and -9.9 dB before, while the gain at tt and 27 C rose by 2.4 dB, the macro's IIP3 there fell by 3.6 dB, and K fell from above 11 to above 2. The buffer was then replaced (note "sf_buffer gain"), and with the new buffer the macro's IIP3 at tt and 27 C came back above +2 dBm, because the old buffer's nonlinear load at d had set most of that loss. The section "In the tree" gives the figures of the design as it stands.
+The tank inductor is now 1.8 nH with a smaller tank capacitor and no resistor across it, and the input was re-centred with a larger source inductor. The study below was run with the buffer of the time (a source follower on a MOS sink, note "sf_buffer linearity"). With that buffer the worst gain over the CI corners and crossings was 14.38 dB, NF 3.98 dB and S11 -11.6 dB, against 11.22 dB, 4.77 dB and -9.9 dB before, while the gain at tt and 27 C rose by 2.4 dB, the macro's IIP3 there fell by 3.6 dB, and K fell from above 11 to above 2. The buffer was then replaced (note "sf_buffer gain"), and with the new buffer the macro's IIP3 at tt and 27 C came back above +2 dBm. On the same tank the front end's IIP3 at d at the trimmed code was 0.63 dBm with the earlier buffer and 4.21 dBm with the present one (iip3 bench at tt and 27 C, iip3_d_dbm), so the earlier buffer's load at d had set most of that loss. The section "In the tree" gives the figures of the design as it stands.
 
 | element | before | now | reason |
 |---|---|---|---|
