@@ -11,7 +11,6 @@ from measure.iip3 import tone_amplitudes
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "buffer"
 RESULTS = ROOT / "doc" / "results" / "buffer_ip3.md"
-GDS = ROOT / "build" / "layout" / "lna_core.gds"
 F1, F2, START, STOP = 5.45e9, 5.55e9, 3e-9, 23e-9
 CORES = 2
 
@@ -95,8 +94,6 @@ def port_to_d(corner, temp):
 
 
 def main():
-    if not GDS.is_file():
-        sys.exit(f"buffer_ip3: the ac bench reads {GDS.relative_to(ROOT)}, so run `make layout` first")
     with ThreadPoolExecutor(CORES) as pool:
         rows = list(pool.map(lambda corner: run(*corner), CORNERS))
     lines = [

@@ -5,6 +5,7 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from functools import cache
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,11 +35,13 @@ FIGURES = re.compile(r"^(\w+) (\S+) temp=(\S+): (.*)$", re.M)
 VERDICT = re.compile(r"^row (\w+), (met|missed)\b", re.M)
 
 
+@cache
 def stretch_rows():
     table = tomllib.loads((ROOT / "signoff/scila.limits.toml").read_text())
     return {row["name"] for row in table["spec"] if row.get("stretch")}
 
 
+@cache
 def corners():
     table = tomllib.loads((ROOT / "crossings/corners.toml").read_text())
     return table["corner"]

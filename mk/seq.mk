@@ -36,5 +36,6 @@ build/seq/wake_seq.vvp: rtl/wake_seq.sv build/seq/sg13g2_lgcp_1.v
 	iverilog -g2012 -s wake_seq -o $@ $^
 
 # BUFFER TWO-TONE RECORD
-buffer-ip3: cells/sf_buffer.spice cells/bias_cgm.spice benches/buffer_ip3.sp benches/buffer_ip3.py | check-kit packages
+# The port-referred figure comes from the macro's ac bench, which reads the drawn core.
+buffer-ip3: cells/sf_buffer.spice cells/bias_cgm.spice benches/buffer_ip3.sp benches/buffer_ip3.py | layout check-kit packages
 	PYTHONPATH=$(CURDIR) python3 benches/buffer_ip3.py
