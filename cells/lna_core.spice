@@ -15,26 +15,24 @@ XM2B d vcas_b x vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=12p as=12p pd=76u ps=76u
 * AUXILIARY DEVICE AND ITS REPLICA
 * MA's drain is on d, above the cascode. On x its IM3 current came back to g through the
 * Miller paths of x, and the cancellation moved the IIP3 by under 2 dB.
-* MA = 1.33 x MR, 2 um fingers. At d MA runs near 1.2 V, so DIBL lifts it to 3 to 4 x MR's
-* current, 4 to 51 uA at tt. Its DC gm3 peaks at 3.7 uA/um or more, above code 31 at every corner.
+* MA stays at the kit's shortest length. At 0.2 um its charge lags the gate by tens of degrees at
+* 5.5 GHz, and the front end's peak fell from 5.9 to 1.7 dBm.
 XMA d ga sa vss sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.1p as=6.4p pd=38.1u ps=40.4u
-XMR va va vss vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.6p as=4.8p pd=28.6u ps=30.3u
+* 192 um puts the front end's null near code 15 at tt, about 4 uA in MA. MA's drain sits near
+* vdd and MR's near 0.3 V, so DIBL lifts MA to about half of MR's current, not a sixth.
+XMR va va vss vss sg13_lv_nmos w=192u l=0.13u ng=96 ad=36.8p as=37.0p pd=228.5u ps=230.2u
 
 * MAIN BIAS REPLICA
 * MB sits at its own Vgs and M1 near 0.4 V, so MB is cut to 0.86 um to keep M1 at 20 x I(vb) at tt
 XMB vb vb vss vss sg13_lv_nmos w=0.86u l=0.13u ng=1 ad=0.292p as=0.292p pd=2.4u ps=2.4u
 
 * TRIM DAC
-* 0.5 uA units mirrored from the reference diode at idac (four units, 2 uA sunk by bias_cgm)
-* long units for matching and output resistance
+* 0.5 uA units mirrored from the reference diode at idac (four units, 2 uA sunk by bias_cgm).
+* Long units for matching and output resistance. No unit is always on, so code 0 leaves MA off.
 XPR0 idac idac vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPR1 idac idac vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPR2 idac idac vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPR3 idac idac vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* base current I0, two units always on
-XPZ0 va idac vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPZ1 va idac vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * BIT SWITCHES
 * Each bit switches the gates of its units, between idac and vdd, and the drains stay on va.
