@@ -9,9 +9,9 @@ SIZES = {
     "M1": ("nmos", 10.0, 0.13, 8),
     "M2": ("nmos", 60.0, 0.13, 30),
     "MA": ("nmos", 32.0, 0.13, 16),
-    "MR": ("nmos", 24.0, 0.13, 12),
+    "MR": ("nmos", 192.0, 0.13, 96),
     "MB": ("nmos", 0.86, 0.13, 1),
-    "unit": ("pmos", 1.0, 2.0, 1),  # XPR, XPZ and XPU
+    "unit": ("pmos", 1.0, 2.0, 1),  # XPR and XPU
     "XIN": ("nmos", 0.5, 0.13, 1),
     "XIP": ("pmos", 1.0, 0.13, 1),
     "XNP": ("nmos", 0.5, 0.13, 1),
@@ -19,9 +19,8 @@ SIZES = {
     "XPH": ("pmos", 1.0, 0.13, 1),
 }
 
-# DAC unit counts: reference diode, base current, then bits 0 to 4
+# DAC unit counts: reference diode, then bits 0 to 4
 REFERENCE_UNITS = 4
-BASE_UNITS = 2
 BIT_UNITS = [1, 2, 4, 8, 16]
 
 # LAYERS
@@ -157,13 +156,49 @@ def odd(items):
 
 
 # RF BLOCK
-# Rows from the bottom: the s bus, M1, the x bus with the sa bus beside it, M2A and M2B with the MR-MA-MR group
-# beside them, the d bus. The lower strips of each device run down to the bus below it, the upper strips up to
-# the bus above, so M1's drains and M2's sources meet on the x bus and M2's and MA's drains on d.
+# Rows from the bottom: the s bus, M1 with MR's lower half beside it, the x bus with the sa bus beside it, M2A and
+# M2B with MA beside them, the d bus, MR's upper half. The lower strips of each device run down to the bus below
+# it, the upper strips up to the bus above, so M1's drains and M2's sources meet on the x bus and M2's and MA's
+# drains on d.
 def mirrored_alternate(strips):
     """Every other strip, counted from both ends towards the middle, so the picks mirror about the centre."""
     half = len(strips) // 2
     return strips[:half][::2] + strips[half:][::-1][::2][::-1]
+
+
+def replica_half(device, line_end, bar_below):
+    """MR's half wired in Metal2 over its own active area, with its gate bar joined to va at the right edge.
+
+    No strip leaves the half. The va line runs on the side of the gate bar, the vss line on the other.
+    """
+    quarter, three_quarters = device.y + 0.25 * device.finger_width, device.y + 0.75 * device.finger_width
+    vss_line, va_line = (three_quarters, quarter) if bar_below else (quarter, three_quarters)
+    for x in even(device.strips):
+        via(1, x, vss_line)
+    for x in odd(device.strips):
+        via(1, x, va_line)
+
+    # gate bar, contacted over every inner strip
+    edge, sign = (device.y, -1) if bar_below else (device.top, 1)
+
+    def band(near, far):
+        return edge + sign * near, edge + sign * far
+
+    low, high = band(0.15, 0.55)
+    rect("GatPoly", device.gates[0][0], low, device.gates[-1][1], high)
+    for x in device.strips[1:-1]:
+        low, high = band(0.32, 0.48)
+        rect("Cont", x - CONT / 2, low, x + CONT / 2, high)
+        via(1, x, edge + sign * 0.40)
+        low, high = band(0.255, 0.60)
+        rect("Metal1", x - VIA_PAD / 2, low, x + VIA_PAD / 2, high)
+    low, high = band(0.21, 0.59)
+    rect("Metal2", device.strips[0] - 0.2, low, device.right + 0.445, high)
+    rect("Metal2", device.right + 0.155, va_line - sign * TRACK / 2, device.right + 0.445, high)
+
+    rect("Metal2", device.strips[0] - 0.2, va_line - TRACK / 2, line_end, va_line + TRACK / 2)
+    rect("Metal2", device.strips[0] - 0.2, vss_line - TRACK / 2, line_end, vss_line + TRACK / 2)
+    return va_line, vss_line
 
 
 def rf_block(x0, y0):
@@ -173,6 +208,8 @@ def rf_block(x0, y0):
     _, mr_width, mr_length, mr_fingers = SIZES["MR"]
     if m1_fingers % 2 or m2_fingers % 2 or mr_fingers % 2:
         raise RuntimeError("the RF rows need an even finger count for each M1 and M2 half and for MR")
+    if mr_width / mr_fingers != ma_width / ma_fingers or mr_length != ma_length:
+        raise RuntimeError("MR and MA must have the same finger width and length to match")
 
     bus_height = 1.5
     m2_pitch = m2_length + FINGER_EXTRA
@@ -195,12 +232,26 @@ def rf_block(x0, y0):
     m2a = Device("nmos", m2_width, m2_length, m2_fingers, x0, row_a)
     m2b = Device("nmos", m2_width, m2_length, m2_fingers, x0 + m2_fingers * m2_pitch, row_a)
 
-    # MA between the MR halves, a common centroid in the cascode row
-    mr_left = Device("nmos", mr_width / 2, mr_length, mr_fingers // 2, m2b.right + 0.6, row_a)
-    ma = Device("nmos", ma_width, ma_length, ma_fingers, mr_left.right + 0.6, row_a)
-    mr_right = Device("nmos", mr_width / 2, mr_length, mr_fingers // 2, ma.right + 0.6, row_a)
-    rf_right = mr_right.right + 0.4
-    d_bus = max(m2a.top, ma.top, mr_left.top) + 1.1
+    # MA beside M2B, far enough that the sa bus keeps 0.8 um from the end of the x bus
+    ma = Device("nmos", ma_width, ma_length, ma_fingers, m2b.right + 1.2, row_a)
+    d_bus = max(m2a.top, ma.top) + 1.1
+
+    # MR HALVES ABOVE AND BELOW MA
+    # Both halves are centred on MA and lie equally far from it, so the three share one centroid. The upper half
+    # keeps 1.5 um above the d bus and the lower one 1.4 um below the x bus, and each half's gate bar is on its far
+    # side, so only MR's vss and va strips face d and x.
+    half_fingers = mr_fingers // 2
+    half_span = half_fingers * (mr_length + FINGER_EXTRA)
+    mr_x = (ma.strips[0] + ma.strips[-1] - half_span) / 2 - STRIP_OFFSET
+    ma_centre = row_a + ma.finger_width / 2
+    mr_upper_y = d_bus + bus_height + 1.5
+    mr_lower_y = 2 * ma_centre - mr_upper_y - ma.finger_width
+    if mr_lower_y + ma.finger_width > x_bus - 1.4 + GRID / 2:
+        raise RuntimeError("MR's lower half reaches the x bus")
+    mr_upper = Device("nmos", mr_width / 2, mr_length, half_fingers, mr_x, mr_upper_y)
+    mr_lower = Device("nmos", mr_width / 2, mr_length, half_fingers, mr_x, mr_lower_y)
+    rf_right = mr_upper.right + 0.4
+    line_end = rf_right + 0.6
 
     # S BUS
     bus(m1[0].x - 0.6, y0, m1[-1].right + 0.2, y0 + bus_height)
@@ -242,7 +293,7 @@ def rf_block(x0, y0):
     label("Metal2", "ga", ma_contacts[-1], row_a - 0.35)
 
     # D BUS
-    # MA's drains join it by one Metal1 line over MR's left half. The line stays 0.3 um wide,
+    # MA's drains join it by one Metal1 line across the gap to M2B. The line stays 0.3 um wide,
     # enough for MA's current and less capacitance on the tank node than the bus stack.
     bus(m2a.x - 0.2, d_bus, m2b.right + 0.2, d_bus + bus_height)
     for x in odd(m2_strips):
@@ -252,27 +303,11 @@ def rf_block(x0, y0):
         strip_extension(x, ma.top - 0.1, d_bus + 0.1)
     label("Metal2", "d", (m2a.x + m2b.right) / 2, d_bus + bus_height / 2)
 
-    # MR WIRED IN METAL2 OVER ITS ACTIVE AREA
-    # No strip leaves MR, and each half's gate bar sits above it, joined to va at its right edge.
-    vss_line = row_a + 0.25 * mr_left.finger_width
-    va_line = row_a + 0.75 * mr_left.finger_width
-    for mr in (mr_left, mr_right):
-        for x in even(mr.strips):
-            via(1, x, vss_line)
-        for x in odd(mr.strips):
-            via(1, x, va_line)
-        rect("GatPoly", mr.gates[0][0], mr.top + 0.15, mr.gates[-1][1], mr.top + 0.55)
-        for x in mr.strips[1:-1]:
-            rect("Cont", x - CONT / 2, mr.top + 0.32, x + CONT / 2, mr.top + 0.48)
-            via(1, x, mr.top + 0.40)
-            rect("Metal1", x - VIA_PAD / 2, mr.top + 0.255, x + VIA_PAD / 2, mr.top + 0.60)
-        rect("Metal2", mr.strips[0] - 0.2, mr.top + 0.21, mr.right + 0.445, mr.top + 0.59)
-        rect("Metal2", mr.right + 0.155, va_line - TRACK / 2, mr.right + 0.445, mr.top + 0.59)
-    rect("Metal2", mr_left.strips[0] - 0.2, va_line - TRACK / 2, rf_right + 0.6, va_line + TRACK / 2)
-    rect("Metal2", mr_left.strips[0] - 0.2, vss_line - TRACK / 2, rf_right + 0.6, vss_line + TRACK / 2)
+    # MR
+    upper_va, upper_vss = replica_half(mr_upper, line_end, bar_below=False)
+    lower_va, lower_vss = replica_half(mr_lower, line_end, bar_below=True)
 
-    return {"right": rf_right, "top": d_bus + bus_height, "va_line": va_line, "vss_line": vss_line,
-            "line_end": rf_right + 0.6}
+    return {"right": rf_right, "top": mr_upper.top + 0.6, "va_lines": (lower_va, upper_va), "vss_lines": (lower_vss, upper_vss), "line_end": line_end}
 
 
 # SMALL-DEVICE ROWS
@@ -376,11 +411,11 @@ def tap_ring(x1, y1, x2, y2, width=0.6):
 
 
 # DAC ARRAY PLACEMENT
-# The active units fill a 4 x 10 grid in point-symmetric pairs, smaller groups nearer the centre.
-# A ring of dummies surrounds it.
+# The active units fill a 4 x 10 grid in point-symmetric pairs, smaller groups nearer the centre, and the
+# pairs left over hold dummies. A ring of dummies surrounds the grid.
 def dac_assignment(rows=4, columns=10):
     units = [(f"unitgate{bit}", count) for bit, count in enumerate(BIT_UNITS)]
-    units = sorted(units + [("base", BASE_UNITS), ("ref", REFERENCE_UNITS)], key=lambda unit: unit[1])
+    units = sorted(units + [("ref", REFERENCE_UNITS)], key=lambda unit: unit[1])
     if rows * columns < sum(count + count % 2 for _, count in units):
         raise RuntimeError("the DAC grid is too small for its units")
     slots = [(r, c) for r in range(rows) for c in range(columns)]
@@ -408,7 +443,6 @@ def dac_assignment(rows=4, columns=10):
 
 UNIT_NETS = {  # left strip, gate, right strip
     "ref": ("vdd", "idac", "idac"),
-    "base": ("vdd", "idac", "va"),
     "unitgate0": ("vdd", "unitgate0", "va"),
     "unitgate1": ("vdd", "unitgate1", "va"),
     "unitgate2": ("vdd", "unitgate2", "va"),
@@ -510,21 +544,23 @@ tap_ring(ring_x1, ring_y1, ring_x2, ring_y2)
 tap("ptap", ring_x1, strip_y, ring_x2, strip_y + 0.6)
 column_x = rf["right"] + 2.0
 tap("ptap", column_x - 0.3, ring_y1, column_x + 0.3, strip_y)
-rect("Metal2", rf["line_end"] - 0.3, rf["vss_line"] - TRACK / 2, column_x + VIA_PAD / 2, rf["vss_line"] + TRACK / 2)
-via(1, column_x, rf["vss_line"])
+for vss_line in rf["vss_lines"]:
+    rect("Metal2", rf["line_end"] - 0.3, vss_line - TRACK / 2, column_x + VIA_PAD / 2, vss_line + TRACK / 2)
+    via(1, column_x, vss_line)
 nmos_row = dac["nmos_row"]
 tap("ptap", -1.8, strip_y + 0.6, -1.2, nmos_row.y + 0.5)
 label("Metal1", "vss", ring_x1 - 0.3, ring_y1 - 0.3)
 
 # va FROM MR UP TO THE DAC SPINE
-# Metal4 crosses the spine, which is all Metal3.
+# One Metal4 riser joins the va lines of both MR halves, and Metal4 crosses the spine, which is all Metal3.
 va_x = dac["verticals"]["va"]
 riser_x = rf["line_end"] - 0.15
 route_y = strip_y + 0.3
-via(2, riser_x, rf["va_line"])
-via(3, riser_x, rf["va_line"])
-rect("Metal3", riser_x - VIA_PAD / 2, rf["va_line"] - 0.3, riser_x + VIA_PAD / 2, rf["va_line"] + 0.3)  # M3.d area
-rect("Metal4", riser_x - TRACK / 2, rf["va_line"] - TRACK / 2, riser_x + TRACK / 2, route_y + TRACK / 2)
+for va_line in rf["va_lines"]:
+    via(2, riser_x, va_line)
+    via(3, riser_x, va_line)
+    rect("Metal3", riser_x - VIA_PAD / 2, va_line - 0.3, riser_x + VIA_PAD / 2, va_line + 0.3)  # M3.d area
+rect("Metal4", riser_x - TRACK / 2, min(rf["va_lines"]) - TRACK / 2, riser_x + TRACK / 2, route_y + TRACK / 2)
 rect("Metal4", va_x - TRACK / 2, route_y - TRACK / 2, riser_x + TRACK / 2, route_y + TRACK / 2)
 via(3, va_x, route_y)
 low, high = dac["vertical_ends"]["va"]

@@ -1,6 +1,6 @@
 # lna_core layout
 
-layout/lna_core.py draws the core with klayout.db and the kit's SG13_dev PCells (nmos, pmos). `make layout` writes build/layout/lna_core.gds, which is never committed. The sizes come from one table at the top of the script (SIZES), which must follow cells/lna_core.spice. The drawing is 56.0 x 72.0 um (4033 um2 as signoff reports it).
+layout/lna_core.py draws the core with klayout.db and the kit's SG13_dev PCells (nmos, pmos). `make layout` writes build/layout/lna_core.gds, which is never committed. The sizes come from one table at the top of the script (SIZES), which must follow cells/lna_core.spice. The drawing is 56.9 x 73.1 um, and `signoff run signoff/lna_core.toml` reports 4156 um2 (4033 um2 before MR grew to 192 um).
 
 ![lna_core layout](../lna_core_layout.png)
 
@@ -10,11 +10,12 @@ The picture is drawn by layout/plot.py (`make layout-picture`) from the GDS that
 
 The RF devices sit in the lower part of the core and the trim DAC sits above them, with a substrate tie strip between the two.
 
-- RF block, from the bottom: the s bus, then M1, then the x bus with the sa bus beside it, then the cascode row, then the d bus. The cascode row holds M2A and M2B, then MR's left half, MA and MR's right half. Each multi-finger device has its gate fingers joined by a poly bar below the active area, contacted to a Metal2 gate bus. Its lower strips run down in Metal1 past the bar to the bus below, and its upper strips run up to the bus above. M1's drains and M2's sources meet on the x bus, and M2's and MA's drains meet on d, with no detour.
-- M1 is centred under the x strip that M2A and M2B share, so the x current runs at most half of M2's width sideways. The rest of the lower row is empty.
-- MA and MR sit in the cascode row, because from M1's row MA's drains could not reach d without crossing the x bus. MA's drains join the d bus by one Metal1 line, 0.3 um wide, that runs over MR's left half at the height of the bus. Its sources run down to the sa bus, which lies at the height of the x bus, to the right of its end.
+- RF block, from the bottom: the s bus, then M1 with MR's lower half to its right, then the x bus with the sa bus beside it, then the cascode row, then the d bus, then MR's upper half. The cascode row holds M2A, M2B and MA. Each multi-finger device has its gate fingers joined by a poly bar below the active area, contacted to a Metal2 gate bus. Its lower strips run down in Metal1 past the bar to the bus below, and its upper strips run up to the bus above. M1's drains and M2's sources meet on the x bus, and M2's and MA's drains meet on d, with no detour.
+- M1 is centred under the x strip that M2A and M2B share, so the x current runs at most half of M2's width sideways.
+- MA sits in the cascode row, because from M1's row its drains could not reach d without crossing the x bus. It is placed 1.2 um from M2B, so the sa bus keeps 0.8 um from the end of the x bus. MA's drains join the d bus by one Metal1 line, 0.3 um wide, that crosses the gap to M2B at the height of the bus. Its sources run down to the sa bus, which lies at the height of the x bus, to the right of its end.
+- MR (192 um, 96 fingers) is too wide for the cascode row, so its two 48-finger halves have rows of their own, one above MA and one below it (next section).
 - DAC block, from the bottom: the NMOS switch row (XIN, XNP for each bit, and MB), the PMOS switch row (XIP, XPH, XPP for each bit), then six rows of twelve unit PMOS. Every small device has its gate contact above it and its strips below it. Gate stubs go up and strip stubs go down in Metal1 to Metal2 tracks, and Metal3 verticals join a net's tracks across rows. The verticals of va, vdd, idac and unitgate0 to unitgate4 form a spine at the left edge.
-- va leaves MR on Metal2, climbs to Metal4 at the right edge of the RF block and reaches the spine over the tie strip, because the spine is all Metal3.
+- va leaves each MR half on Metal2. One Metal4 riser at the right edge of the RF block joins the two halves and reaches the spine over the tie strip, because the spine is all Metal3.
 - Resistors, capacitors and inductors are not on the core.
 
 Wide currents stay on wide metal. The s, x and d buses are 1.5 um of Metal1, Metal2 and Metal3 stacked with via arrays, and they carry M1's and M2's 4 mA sideways. MA carries about 60 uA at most, so the sa bus is 0.6 um of Metal1 alone and the line from MA's drains to d is 0.3 um of Metal1. Each strip extension is 0.26 um of Metal1 and carries at most two fingers' current. Electromigration is not checked by signoff and was not checked here either.
@@ -25,12 +26,12 @@ Wide currents stay on wide metal. The s, x and d buses are 1.5 um of Metal1, Met
 |---|---|
 | M1A, M1B | four 4-finger pieces in one diffusion, A B B A, each piece sharing its outer source strips with the next, so the halves are mirrored about the centre source |
 | M2A, M2B | side by side, sharing the x strip between them, with separate gate buses (vcas_a to the left, vcas_b to the right) |
-| MA, MR | MA (16 fingers) between two 6-finger halves of MR, one common centroid in the cascode row |
-| DAC units | 4 x 10 active units in point-symmetric pairs about the array centre, the smaller groups nearer the centre, inside a ring of dummies (6 x 12 in all) |
+| MA, MR | MA (16 fingers) between two 48-finger halves of MR, whose centres lie 6.1 um above and 6.1 um below MA's, so all three share one centroid, every finger 2 um at 0.13 um and all gates vertical |
+| DAC units | 35 active units (4 reference, 31 for the bits) in point-symmetric pairs in a 4 x 10 grid, the smaller groups nearer the centre, inside a ring of dummies (6 x 12 in all) |
 
-MB sits at the end of the NMOS switch row, about 27 um from M1, so the 20 x I(vb) ratio of M1 to MB is not protected by placement. The dummies have gate, source, drain and body on vdd, and LVS drops them. unitgate0 has one unit, so its mirror position holds a dummy. Three N-well tie columns (left, middle and right of the array) keep every unit within 20 um of a tie, and the middle one sits in a gap that keeps the array symmetric.
+MB sits at the end of the NMOS switch row, about 27 um from M1, so the 20 x I(vb) ratio of M1 to MB is not protected by placement. The dummies have gate, source, drain and body on vdd, and LVS drops them. unitgate0 has one unit, so its mirror position holds a dummy. The two always-on base units left the schematic, so the two pairs that end up furthest from the centre, at the corners of the 4 x 10 grid, hold dummies and the array keeps its size. Three N-well tie columns (left, middle and right of the array) keep every unit within 20 um of a tie, and the middle one sits in a gap that keeps the array symmetric.
 
-MR is wired in Metal2 over its own active area, with each half's gate bar above it and joined to va at the half's right edge, so no strip leaves MR. The va and vss lines of the two halves cross MA in Metal2. MR's left half neighbours M2B and its right half the edge of the block, so the halves do not see the same surroundings.
+MR is wired in Metal2 over its own active area, with each half's gate bar joined to va at the half's right edge, so no strip leaves MR. Each half has its gate bar on the side away from MA, so only its vss and va strips face the d bus (1.5 um below the upper half) and the x bus (1.4 um above the lower half). The va and vss lines run right to the riser and to a ptap column and cross nothing else. The wiring of the lower half is the upper half's mirrored in y. Both halves are placed unrotated, like MA, with the same finger width, length and gate direction. No dummy fingers are drawn at the ends of MA or of the MR halves. MA's outer fingers are 2 of 16 and MR's 4 of 96, so edge effects do not cancel exactly, and the trim absorbs what is left.
 
 M1 and MA are contacted on every other upper strip, mirrored about the device centre. MA is now one device with one gate bus, so the Metal3 bridge that joined the gate buses of the two MA halves of the previous drawing is gone. The longer poly runs between contacts raise the gate resistance a little, which the capacitance-only extraction does not carry.
 
@@ -53,48 +54,42 @@ Every port is a label on metal in the top cell.
 
 ## Substrate and well ties
 
-A ptap ring surrounds the core, a ptap strip runs between the RF block and the DAC, and two ptap columns reach the MR source line (right edge of the RF block) and the NMOS switch row (left edge). The DAC's N-well carries its three ntap columns on vdd.
+A ptap ring surrounds the core, a ptap strip runs between the RF block and the DAC, and two ptap columns reach the MR source lines (right edge of the RF block) and the NMOS switch row (left edge). The DAC's N-well carries its three ntap columns on vdd.
 
 ## Results
 
-The drawing follows cells/lna_core.spice with MA's drain on d, MA at 32 um in 16 fingers and MR at 24 um in 12 fingers.
+The drawing follows cells/lna_core.spice with MA's drain on d, MA at 32 um in 16 fingers, MR at 192 um in 96 fingers and no always-on DAC units. The figures below come from `signoff run signoff/lna_core.toml` on this drawing unless a row says otherwise.
 
 | check | command | result |
 |---|---|---|
 | DRC, kit deck | `signoff run signoff/lna_core.toml --only drc` | 0 errors (density and antenna rules not run by signoff) |
-| LVS | `signoff run signoff/lna_core.toml --only lvs` | match, 55 devices after parallel merging |
+| LVS | `signoff run signoff/lna_core.toml --only lvs` | match, 67 devices and 17 ports |
 | LU.b and wide-metal spacing, own script | `make layout-rules` | 0 violations (16 N+ areas outside N-wells, one merged substrate tie) |
-| dac_line fault | `signoff run signoff/lna_core.toml` (faults) | caught by LVS |
-| dac_line fault on a copy of the tree without build/ | `patch -p1 < tests/faults/dac_line.patch`, `make layout`, `signoff run signoff/lna_core.toml --only lvs` | LVS fails: 21 PMOS in the layout against 22 in the schematic, parallel ones counted as one |
-| gain on the extracted core | `signoff run signoff/lna_core.toml` | 10.66 dB at ss and 85 C, missed (SIGNOFF FAIL), before the tank and input were centred on the extracted core; 12.67 dB after it (SIGNOFF PASS) |
+| dac_line fault | `signoff run signoff/lna_core.toml` (faults) | LVS fails: 20 PMOS in the layout against 21 in the schematic, parallel ones counted as one |
+| gain on the extracted core | `signoff run signoff/lna_core.toml` | 15.87 dB at ss and 85 C, the worst of six (SIGNOFF PASS) |
 
-The gain row on the extracted core, from the same run, with lna_stage as it stands (it still carries the wire-load estimates CW_G, CW_D, CW_S and CW_GA). The second table is the same run on a copy of the tree with those four capacitors removed from lna_stage. The schematic figures come from `signoff sim signoff/lna_core.toml ac --corner CORNER --at temp=-40,85 --schematic` on the same trees.
+The gain row, worse of codes 0 and 31. The extracted figures are from `signoff run signoff/lna_core.toml`, the schematic ones from `signoff sim signoff/lna_core.toml ac --corner tt,ss,ff --at temp=-40,85 --schematic`, both on this drawing and tree. The previous drawing (MR 24 um, two base units) gave 15.95 dB at ss and 85 C with the same command on its own tree.
 
 | corner | extracted, -40 C | extracted, 85 C | schematic, -40 C | schematic, 85 C |
 |---|---|---|---|---|
-| tt | 13.83 dB | 13.41 dB | 14.99 dB | 14.46 dB |
-| ss | 11.35 dB | 10.66 dB | 12.95 dB | 12.25 dB |
-| ff | 15.89 dB | 15.40 dB | 15.81 dB | 15.03 dB |
+| tt | 18.29 dB | 17.92 dB | 15.55 dB | 15.11 dB |
+| ss | 16.46 dB | 15.87 dB | 14.76 dB | 14.15 dB |
+| ff | 19.48 dB | 18.95 dB | 15.78 dB | 15.22 dB |
 
-| corner, without the wire-load estimates | extracted, -40 C | extracted, 85 C | schematic, -40 C | schematic, 85 C |
-|---|---|---|---|---|
-| tt | 14.81 dB | 14.33 dB | 14.71 dB | 13.96 dB |
-| ss | 12.31 dB | 11.61 dB | 13.37 dB | 12.53 dB |
-| ff | 16.25 dB | 15.49 dB | 14.47 dB | 13.46 dB |
+The extracted core is above the schematic, as expected with the tank and the input centred on the extracted core.
 
-Without the estimates the row misses by 0.39 dB at ss and 85 C, and every other corner meets it.
+Wiring capacitance on the RF nets, summed from build/extracted/lna_core.spice (`signoff extract signoff/lna_core.toml lna_core`). The previous drawing's row comes from the same command on a copy of the tree before MR grew.
 
-Wiring capacitance on the RF nets, summed from build/extracted/lna_core.spice (`signoff extract signoff/lna_core.toml lna_core`):
-
-| net | d | x | g | s | sa | ga |
+| drawing | d | x | g | s | sa | ga |
 |---|---|---|---|---|---|---|
-| fF | 29.9 | 31.8 | 4.0 | 6.6 | 6.4 | 4.3 |
+| MR 192 um in rows of its own | 28.6 fF | 31.7 fF | 4.0 fF | 6.6 fF | 6.0 fF | 3.8 fF |
+| MR 24 um beside MA | 29.9 fF | 31.8 fF | 4.0 fF | 6.6 fF | 6.4 fF | 4.3 fF |
 
-Of d's 29.9 fF, 13.6 fF is to x, mostly the Metal1 of the strips inside M2. The remaining 16.3 fF goes to nets that are AC ground at 5.5 GHz: 8.0 fF to vss, 3.5 fF to sa inside MA (lna_stage ties sa to vss), 3.1 fF to vcas_a and vcas_b, and about 1.7 fF to va, ga and the DAC nets. Against the previous drawing, with MA's drain on x, d gained about 5.6 fF and x lost about 11.5 fF. ga fell from 8.9 to 4.3 fF, with half of MA's fingers and no bridge.
+Of d's 28.6 fF, 13.6 fF is to x, mostly the Metal1 of the strips inside M2. The remaining 15.1 fF goes to nets that are AC ground at 5.5 GHz: 7.7 fF to vss, 3.5 fF to sa inside MA (lna_stage ties sa to vss), 3.1 fF to vcas_a and vcas_b, and about 0.8 fF to ga and va. With MR out of the cascode row, d lost the va and vss lines that crossed MA and the Metal1 line over MR's left half, and ga lost 0.6 fF to vss. x gained 0.1 fF to va and 0.1 fF to sa and lost 0.2 fF to vss. The junction areas of MR come from the drawing: 36.5 um2 and 228.5 um on va, 37.7 um2 and 237.7 um on vss (the schematic gives ad = 36.8p, pd = 228.5u, as = 37.0p, ps = 230.2u).
 
 ## Gain lost in extraction
 
-Extraction costs 1.59 dB at ss and 85 C with lna_stage as it stands. We split the loss by simulating modified netlists of lna_core in place of the schematic, from scratch configurations under build/ with `signoff sim CONFIG ac --corner ss --at temp=85`:
+This section and the next were measured on the previous drawing (MR 24 um beside MA), before the tank and the input were centred on the extracted core, and were not rerun. Extraction then cost 1.59 dB at ss and 85 C. We split the loss by simulating modified netlists of lna_core in place of the schematic, from scratch configurations under build/ with `signoff sim CONFIG ac --corner ss --at temp=85`:
 
 | netlist of lna_core | gain at ss, 85 C |
 |---|---|
@@ -130,4 +125,4 @@ One layout change was tried against the loss and not kept. Dropping Metal1 from 
 - M2.b and V1.b where MR's source line met the switch row's vss track over the same tie column. MR's line now lands on a tie column of its own at the right edge of the RF block.
 - M3.d on the lone Metal3 pad of the va via stack. The pad was lengthened to 0.17 um2.
 - The own wide-metal check found nothing in its first test cases, because KLayout's separation check with shielding lets the wide part's own edge hide the gap. layout/rules.py runs it without shielding, and tests/test_layout_rules.py covers the gap on either side of the wide line.
-- The gain row is missed at ss and 85 C on the extracted core after MA's drain moved to d: 10.66 dB with lna_stage as it stands, 11.61 dB without its wire-load estimates (above). The cause is the tuning of the tank and the input, which the extracted core moves 150 to 200 MHz down. It is not fixed in the layout. The tank and the input were then centred on the extracted core, and lna_stage keeps estimates only for the wires outside the core (RF stage on the extracted core). The row now holds with 12.67 dB at ss and 85 C, and `signoff run signoff/lna_core.toml` ends SIGNOFF PASS.
+- The gain row is missed at ss and 85 C on the extracted core after MA's drain moved to d: 10.66 dB with lna_stage as it stands, 11.61 dB without its wire-load estimates. The cause is the tuning of the tank and the input, which the extracted core moves 150 to 200 MHz down. It is not fixed in the layout. The tank and the input were then centred on the extracted core, and lna_stage keeps estimates only for the wires outside the core (RF stage on the extracted core). The row then held with 12.67 dB at ss and 85 C, and `signoff run signoff/lna_core.toml` ended SIGNOFF PASS.
