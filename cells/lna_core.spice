@@ -20,7 +20,7 @@ XM2B d vcas_b x vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=12p as=12p pd=76u ps=76u
 XMA d ga sa vss sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.1p as=6.4p pd=38.1u ps=40.4u
 * 192 um puts the front end's null near code 15 at tt, about 4 uA in MA. MA's drain sits near
 * vdd and MR's near 0.3 V, so DIBL lifts MA to about half of MR's current, not a sixth.
-XMR va va vss vss sg13_lv_nmos w=192u l=0.13u ng=96 ad=36.8p as=37.0p pd=228.5u ps=230.2u
+XMR va va vss vss sg13_lv_nmos w=192u l=0.13u ng=96 ad=36.5p as=37.7p pd=228.5u ps=237.7u
 
 * MAIN BIAS REPLICA
 * MB sits at its own Vgs and M1 near 0.4 V, so MB is cut to 0.86 um to keep M1 at 20 x I(vb) at tt
