@@ -42,10 +42,15 @@ signoff: all
 check: test signoff
 
 # BENCHES AT TT
+# The ac rows run at -40 and 85 C only, so a second call prints its gain and S11 at 27 C.
+TABLE_BENCHES := ac noise sparam iip3 supply startup top bias_loop model logic flow
+TABLE_FILTER := grep -v "^row \|^Not a sign-off"
+
 tables: all
-	@for bench in ac noise sparam iip3 supply startup top bias_loop model logic flow; do \
-	  signoff sim signoff/scila.toml $$bench --corner tt | grep -v '^row \|^Not a sign-off' ; \
-	done
+	@bash -o pipefail -c 'status=0; \
+	  signoff sim signoff/scila.toml $(TABLE_BENCHES) --corner tt -j 8 --out build/tables/tt | $(TABLE_FILTER) || status=1; \
+	  signoff sim signoff/scila.toml ac --corner tt --at temp=27 -j 1 --out build/tables/ac_27 | $(TABLE_FILTER) || status=1; \
+	  exit $$status'
 
 # RECORDS OUTSIDE CI
 iip3-sweep: all

@@ -1,9 +1,11 @@
-"""Two-tone IIP3 at every trim code, at rf_out and referred from d, written to doc/results/iip3_sweep.md."""
+"""Two-tone IIP3 at every trim code at the sign-off corners, and the trim of mismatch samples, written to doc/results/iip3_sweep.md."""
+import argparse
 import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from collections import namedtuple
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,117 +15,352 @@ import iip3  # noqa: E402
 
 SWEEP = ROOT / "build/iip3_sweep"
 RESULT = ROOT / "doc/results/iip3_sweep.md"
-WORKERS = int(os.environ.get("SWEEP_JOBS", 4))
-CODES = range(32)
+WORKERS = int(os.environ.get("SWEEP_JOBS", 8))
+CODES = 32
+COARSE_STEP = 4
+NEIGHBOURS = 3  # codes each side of a coarse peak that are swept as well
+SAMPLES = 16
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
-# CORNERS
-# tt at room temperature, where the trim must land on the peak, and the two CI extremes with the code held
-CORNERS = [("tt", 27), ("ss", -40), ("ff", 85)]
+# CONDITIONS
+# The corners at both temperatures of the rows and at their own supply, with tt at 27 C where the
+# code is trimmed. ss and ff are swept again at 1.2 V, which leaves the supply's share of the loss.
+SUPPLIES = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
+TEMPS = (-40, 85)
 
-
-def bench_command(corner, temp):
-    return ["signoff", "sim", "signoff/scila.toml", "iip3", "--corner", corner, "--samples", "0",
-            "--at", f"temp={temp}", "-j", "1", "--out", str(SWEEP / corner / "bench")]
-
-
-def run_bench(corner, temp):
-    """The bench's own run: the code trimmed at 1.2 V and 27 C, and the corner's header and netlist."""
-    result = subprocess.run(bench_command(corner, temp), cwd=ROOT, capture_output=True, text=True)
-    found = re.search(rf"^iip3 {corner}\b.*\bcode=(\d+),.*\biip3_dbm=(\S+?),", result.stdout, re.M)
-    folders = sorted((SWEEP / corner / "bench/spec/iip3").glob("*/header.spice"))
-    if result.returncode != 0 or not found or len(folders) != 1:
-        return corner, None, result.stdout + result.stderr
-    return corner, (int(found.group(1)), float(found.group(2)), folders[0].parent), ""
+Condition = namedtuple("Condition", "corner temp vdd")
 
 
-def one_code(corner, run, code):
-    folder = SWEEP / corner / f"code{code}"
-    folder.mkdir(parents=True, exist_ok=True)
-    os.environ.update(SPICE_USERINIT_DIR=str(SWEEP / corner / "bench/spice"), SIGNOFF_DIR=str(folder),
-                      SIGNOFF_HEADER=str(run / "header.spice"), SIGNOFF_NETLIST=str(run / "cells.spice"))
-    with open(folder / "iip3.log", "w") as log:
-        output, front = iip3.two_tone(code, log)
-    return corner, code, output, front
+class SweepError(Exception):
+    pass
 
 
-def peak(figures):
-    return max(figures, key=figures.get)
+def label(condition):
+    return f"{condition.corner} {condition.temp} C {condition.vdd:g} V"
 
 
-def main():
-    os.chdir(ROOT)
+def slug(condition):
+    return f"{condition.corner}_{condition.temp}C_{condition.vdd:g}V"
 
-    # TRIM AT EACH CORNER
-    with ProcessPoolExecutor(max_workers=min(WORKERS, len(CORNERS))) as pool:
-        benches = list(pool.map(run_bench, *zip(*CORNERS)))
-    trims = {}
-    for corner, found, text in benches:
-        if found is None:
-            print(text, file=sys.stderr)
-            print(f"iip3-sweep: the iip3 bench did not run at {corner}", file=sys.stderr)
-            return 1
-        trims[corner] = found
 
-    # TWO TONES AT EVERY CODE
-    jobs = [(corner, trims[corner][2], code) for corner, _ in CORNERS for code in CODES]
-    front = {corner: {} for corner, _ in CORNERS}
-    output = {corner: {} for corner, _ in CORNERS}
+def all_conditions():
+    """Conditions at their corner's own supply, and the same corners and temperatures at the trim supply."""
+    own = [Condition("tt", iip3.TRIM_TEMP, iip3.TRIM_VDD)]
+    at_trim_supply = []
+    for corner, supply in SUPPLIES.items():
+        for temp in TEMPS:
+            own.append(Condition(corner, temp, supply))
+            if supply != iip3.TRIM_VDD:
+                at_trim_supply.append(Condition(corner, temp, iip3.TRIM_VDD))
+    return own, at_trim_supply
+
+
+def reference(condition):
+    """The sweep at the same corner and temperature at 1.2 V."""
+    return Condition(condition.corner, condition.temp, iip3.TRIM_VDD)
+
+
+# BENCH RUNS
+def signoff_iip3(corner, out, schematic, jobs, temp=None, vdd=None, samples=0):
+    command = ["signoff", "sim", "signoff/scila.toml", "iip3", "--corner", corner, "--samples", str(samples)]
+    if temp is not None:
+        command += ["--at", f"temp={temp}"]
+    if vdd is not None:
+        command += ["--at", f"vdd={vdd:g}"]
+    command += ["-j", str(jobs), "--out", str(out)]
+    if schematic:
+        command.append("--schematic")
+    return command
+
+
+def figures(folder):
+    """The bench's figures from one run folder, which it prints only after every simulation passed."""
+    found = {name: float(value) for name, value in FIGURE.findall((folder / "command.log").read_text())}
+    missing = {"code", "iip3_dbm", "iip3_d_dbm", "iip3_mid_dbm"} - set(found)
+    if missing:
+        raise SweepError(f"{folder}: the iip3 bench printed no {', '.join(sorted(missing))}")
+    found["code"] = int(found["code"])
+    return found
+
+
+def run_signoff(command, log):
+    # A missed row makes signoff exit non-zero with every figure printed, so the run folders decide.
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    return result.returncode
+
+
+def run_bench(condition, sweep, schematic):
+    """The bench's own trim and two tones at one condition; its figures and run folder."""
+    out = sweep / slug(condition) / "bench"
+    command = signoff_iip3(condition.corner, out, schematic, 1, condition.temp, condition.vdd)
+    status = run_signoff(command, sweep / slug(condition) / "bench.log")
+    runs = sorted((out / "spec/iip3").glob("*/header.spice"))
+    if len(runs) != 1:
+        raise SweepError(f"{label(condition)}: {len(runs)} iip3 runs under {out} (exit {status}, see bench.log)")
     try:
-        with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-            for corner, code, at_output, at_front in pool.map(one_code, *zip(*jobs)):
-                output[corner][code] = at_output
-                front[corner][code] = at_front
-    except iip3.BenchError as error:
-        print(f"iip3-sweep: {error}", file=sys.stderr)
-        return 1
+        return figures(runs[0].parent), runs[0].parent
+    except SweepError as error:
+        raise SweepError(f"{error} (exit {status}, see bench.log)")
 
-    # SUMMARY
-    summary = []
-    for corner, temp in CORNERS:
-        code = trims[corner][0]
-        best_front, best_output = peak(front[corner]), peak(output[corner])
-        ends = min(front[corner][0], front[corner][31])
-        summary.append((corner, temp, code, best_front, front[corner][best_front] - ends,
-                        best_output, output[corner][best_output] - output[corner][code]))
 
+def one_code(run, code):
+    """Two tones at one code, on the header and netlist of the condition's bench run."""
+    condition_folder = run.parents[3]
+    folder = condition_folder / f"code{code}"
+    folder.mkdir(parents=True, exist_ok=True)
+    saved = dict(os.environ)
+    os.environ.update(SPICE_USERINIT_DIR=str(condition_folder / "bench/spice"), SIGNOFF_DIR=str(folder),
+                      SIGNOFF_HEADER=str(run / "header.spice"), SIGNOFF_NETLIST=str(run / "cells.spice"))
+    try:
+        with open(folder / "iip3.log", "w") as log:
+            output, front = iip3.two_tone(code, log)
+    finally:
+        os.environ.clear()
+        os.environ.update(saved)
+    return code, output, front
+
+
+def mismatch(sweep, samples, schematic, jobs):
+    """Trimmed code and IIP3 of each mismatch sample at tt and 27 C."""
+    out = sweep / "mismatch"
+    command = signoff_iip3("tt", out, schematic, jobs, iip3.TRIM_TEMP, samples=samples)
+    status = run_signoff(command, sweep / "mismatch.log")
+    found = {}
+    for folder in (out / "spec/iip3").glob("*_sample_*"):
+        found[int(folder.name.rsplit("_", 1)[1])] = (figures(folder), folder)
+    if sorted(found) != list(range(1, samples + 1)):
+        raise SweepError(f"mismatch: samples {sorted(found)} under {out}, 1 to {samples} expected (exit {status}, see mismatch.log)")
+    return dict(sorted(found.items()))
+
+
+# SWEEP
+def codes_to_sweep(step, held):
+    return sorted(set(range(0, CODES, step)) | {CODES - 1, held})
+
+
+def around_peak(output):
+    peak = max(output, key=output.get)
+    return sorted(set(range(max(0, peak - NEIGHBOURS), min(CODES, peak + NEIGHBOURS + 1))) - set(output))
+
+
+def sweep_all(steps, sweep, schematic, workers):
+    """Every condition's bench run, then its codes, as jobs on one pool of WORKERS."""
+    benches, output, front = {}, {condition: {} for condition in steps}, {condition: {} for condition in steps}
+    refined = set()
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        pending = {pool.submit(run_bench, condition, sweep, schematic): ("bench", condition) for condition in steps}
+        try:
+            while pending:
+                done, _ = wait(pending, return_when=FIRST_COMPLETED)
+                for future in done:
+                    kind, condition = pending.pop(future)
+                    todo = []
+                    if kind == "bench":
+                        found, run = future.result()
+                        benches[condition] = (found, run)
+                        held = {benches[other][0]["code"] for other in benches if other.corner == condition.corner}
+                        if len(held) != 1:
+                            raise SweepError(f"{condition.corner}: the search at 1.2 V and 27 C gave codes "
+                                             f"{sorted(held)} in the runs of different conditions")
+                        todo = codes_to_sweep(steps[condition], found["code"])
+                    else:
+                        code, output[condition][code], front[condition][code] = future.result()
+                        left = any(other == condition for _, other in pending.values())
+                        if steps[condition] > 1 and not left and condition not in refined:
+                            refined.add(condition)
+                            todo = around_peak(output[condition])
+                    for code in todo:
+                        pending[pool.submit(one_code, benches[condition][1], code)] = ("code", condition)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    return benches, output, front
+
+
+# RECORD
+def best(values):
+    return max(values, key=values.get)
+
+
+def summary_rows(conditions, benches, output, front):
+    rows = []
+    for condition in conditions:
+        held = benches[condition][0]["code"]
+        peak = best(output[condition])
+        loss = output[condition][peak] - output[condition][held]
+        row = [condition.corner, f"{condition.temp} C", f"{condition.vdd:g} V", str(held),
+               f"{decibels(front[condition][best(front[condition])])} dBm ({best(front[condition])})",
+               f"{decibels(output[condition][peak])} dBm ({peak})", f"{decibels(output[condition][held])} dBm",
+               f"{decibels(loss)} dB"]
+        at_trim = reference(condition)
+        if at_trim == condition:
+            row += [f"{decibels(loss)} dB", "0.00 dB"]
+        elif at_trim in output:
+            trim_loss = output[at_trim][best(output[at_trim])] - output[at_trim][held]
+            row += [f"{decibels(trim_loss)} dB", f"{decibels(loss - trim_loss)} dB"]
+        else:
+            row += ["", ""]
+        rows.append(row)
+    return rows
+
+
+def decibels(value):
+    return f"{value:.2f}".replace("-0.00", "0.00")
+
+
+def cell(values, code, marks):
+    if code not in values:
+        return ""
+    named = [name for name, at in marks if at == code]
+    return decibels(values[code]) + (f" ({', '.join(named)})" if named else "")
+
+
+def table(head, rows):
+    return ["| " + " | ".join(head) + " |", "|---|" + "---:|" * (len(head) - 1)] + \
+           ["| " + " | ".join(row) + " |" for row in rows]
+
+
+def code_table(conditions, benches, output, front):
+    head = ["code"]
+    for condition in conditions:
+        head += [f"{label(condition)}, d", f"{label(condition)}, rf_out"]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---:|" * len(head)]
+    for code in range(CODES):
+        cells = [str(code)]
+        for condition in conditions:
+            cells.append(cell(front[condition], code, [("best", best(front[condition]))]))
+            cells.append(cell(output[condition], code, [("held", benches[condition][0]["code"]),
+                                                        ("best", best(output[condition]))]))
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def relative(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def swept_words(step):
+    if step == 1:
+        return "every code"
+    return f"one code in {step}, code 31 and the held code, then every code within {NEIGHBOURS} of the peak at rf_out"
+
+
+def record(own, at_trim_supply, steps, benches, output, front, samples, schematic):
+    netlist = "lna_core's schematic" if schematic else "the drawn and extracted lna_core"
     lines = [
         "# IIP3 against trim code",
         "",
-        "Generated by `make iip3-sweep` (benches/iip3_sweep.py) from two-tone transients on the drawn and extracted lna_core with the other blocks as schematics, "
-        "two tones of -30 dBm available power at 5.45 and 5.55 GHz. Do not edit by hand.",
+        "Generated by `make iip3-sweep` (benches/iip3_sweep.py). Do not edit by hand.",
         "",
-        "At each corner the code comes from the five-step search of "
-        "`signoff sim signoff/scila.toml iip3 --corner C --samples 0 --at temp=T`, which trims at 1.2 V and 27 C "
-        "and holds the code at the corner's own supply and temperature. "
-        "The front end's IIP3 is referred from v(d) in the same run as the macro's at rf_out, "
+        f"Two-tone transients on {netlist} with the other blocks as schematics, two tones of -30 dBm available "
+        "power at 5.45 and 5.55 GHz. The front end's IIP3 is referred from v(d) in the same run as the macro's at rf_out, "
         "and both are referred to available power at the port.",
         "",
-        "| corner | temperature | trimmed code | front-end peak (code) | peak above the worse end code | "
-        "macro best (code) | macro at trimmed code, below its best |",
-        "|---|---:|---:|---:|---:|---:|---:|",
-    ]
-    for corner, temp, code, best_front, rise, best_output, shortfall in summary:
-        lines.append(f"| {corner} | {temp} C | {code} | {front[corner][best_front]:.2f} dBm ({best_front}) | {rise:.2f} dB | "
-                     f"{output[corner][best_output]:.2f} dBm ({best_output}) | {shortfall:.2f} dB |")
-    lines += [
+        "The held code comes from the five-step search of the iip3 bench "
+        "(`signoff sim signoff/scila.toml iip3 --corner C --samples 0 --at temp=T --at vdd=V`), which trims at 1.2 V "
+        "and 27 C on the corner's devices and holds the code at the condition's own supply and temperature. "
+        "The loss is the macro's IIP3 at the held code below the best over the codes swept at that condition. "
+        "The loss at 1.2 V is taken the same way from the sweep at the same corner and temperature with the supply "
+        "at 1.2 V, and the supply's share is the loss less the loss at 1.2 V.",
         "",
-        "| code | " + " | ".join(f"{corner} {temp} C, d | {corner} {temp} C, rf_out" for corner, temp in CORNERS) + " |",
-        "|---:|" + "---:|---:|" * len(CORNERS),
     ]
-    for code in CODES:
-        cells = []
-        for corner, _ in CORNERS:
-            mark = " (trimmed)" if code == trims[corner][0] else ""
-            cells.append(f"{front[corner][code]:.2f}{mark} | {output[corner][code]:.2f}")
-        lines.append(f"| {code} | " + " | ".join(cells) + " |")
-    RESULT.parent.mkdir(parents=True, exist_ok=True)
-    RESULT.write_text("\n".join(lines) + "\n")
+    own_steps = sorted({steps[condition] for condition in own})
+    trim_steps = sorted({steps[condition] for condition in at_trim_supply})
+    lines.append(f"At each corner's own supply the sweep takes {' or '.join(swept_words(step) for step in own_steps)}.")
+    if trim_steps:
+        lines.append(f"The sweeps at 1.2 V of ss and ff take {' or '.join(swept_words(step) for step in trim_steps)}, "
+                     "so their blank cells were not simulated.")
+    lines.append("")
 
-    for corner, temp, code, best_front, rise, best_output, shortfall in summary:
-        print(f"{corner} {temp} C: trimmed code {code}, front-end peak at code {best_front} "
-              f"({abs(code - best_front)} codes away), {rise:.2f} dB above the worse end; "
-              f"macro best at code {best_output}, trimmed code {shortfall:.2f} dB below it")
-    print(f"written to {RESULT.relative_to(ROOT)}")
+    lines += ["## Summary", ""]
+    lines += table(["corner", "temperature", "supply", "held code", "front end best (code)", "macro best (code)",
+                    "macro at held code", "loss at held code", "loss at 1.2 V", "supply's share"],
+                   summary_rows(own, benches, output, front))
+    lines += ["", "## Front end and macro at every code", "",
+              "IIP3 in dBm. Marks: the code held from 27 C (held) and the best code of each column (best).", ""]
+    # each temperature's sweep at 1.2 V stands beside the one at the corner's own supply
+    for corner in dict.fromkeys(condition.corner for condition in own):
+        chosen = sorted((condition for condition in own + at_trim_supply if condition.corner == corner),
+                        key=lambda condition: [other.temp for other in own].index(condition.temp))
+        lines += [f"### {corner}", ""] + code_table(chosen, benches, output, front) + [""]
+
+    if samples:
+        codes = [found["code"] for found, _ in samples.values()]
+        figures_at_code = [found["iip3_dbm"] for found, _ in samples.values()]
+        lines += [
+            "## Mismatch samples at tt and 27 C", "",
+            f"Each of the {len(samples)} mismatch samples is trimmed on its own by the iip3 bench "
+            f"(`signoff sim signoff/scila.toml iip3 --corner tt --samples {len(samples)} --at temp=27`). "
+            f"The trimmed code runs from {min(codes)} to {max(codes)} and the macro's IIP3 at it "
+            f"from {decibels(min(figures_at_code))} to {decibels(max(figures_at_code))} dBm.", "",
+        ]
+        rows = [[str(sample), str(found["code"]), f"{decibels(found['iip3_dbm'])} dBm",
+                 f"{decibels(found['iip3_d_dbm'])} dBm", f"{decibels(found['iip3_mid_dbm'])} dBm"]
+                for sample, (found, _) in samples.items()]
+        lines += table(["sample", "trimmed code", "macro at trimmed code", "front end at trimmed code",
+                        "macro at code 16"], rows)
+        lines.append("")
+
+    lines += ["## Runs", "", "The two-tone runs of each condition include the header and netlist of its bench run.", ""]
+    for condition in own + at_trim_supply:
+        run = benches[condition][1]
+        lines.append(f"- {label(condition)}: bench in {relative(run)}, two tones in {relative(run.parents[3])}/codeN")
+    if samples:
+        folders = sorted({relative(folder.parent) for _, folder in samples.values()})
+        lines.append(f"- mismatch samples: {', '.join(folders)}/tt_temp_27.0_sample_N")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--step", type=int, default=1, help="code step at the corners' own supplies")
+    parser.add_argument("--coarse-step", type=int, default=COARSE_STEP, help="code step at 1.2 V for ss and ff")
+    parser.add_argument("--only", action="append", default=[], metavar="CORNER:TEMP",
+                        help="these corners and temperatures alone, at both supplies (repeatable)")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples at tt and 27 C, 0 for none")
+    parser.add_argument("--schematic", action="store_true", help="lna_core's schematic in place of its extraction")
+    parser.add_argument("--folder", type=Path, default=SWEEP, help="run folders")
+    parser.add_argument("--record", type=Path, default=RESULT, help="record to write")
+    arguments = parser.parse_args(argv)
+    os.chdir(ROOT)
+
+    own, at_trim_supply = all_conditions()
+    if arguments.only:
+        chosen = {tuple(item.split(":")) for item in arguments.only}
+        own = [condition for condition in own if (condition.corner, str(condition.temp)) in chosen]
+        at_trim_supply = [condition for condition in at_trim_supply if (condition.corner, str(condition.temp)) in chosen]
+        if not own:
+            print(f"iip3-sweep: no condition matches {', '.join(arguments.only)}", file=sys.stderr)
+            return 1
+    steps = {condition: arguments.step for condition in own}
+    steps.update({condition: arguments.coarse_step for condition in at_trim_supply})
+    folder = arguments.folder.resolve()
+
+    # SWEEP
+    try:
+        benches, output, front = sweep_all(steps, folder, arguments.schematic, WORKERS)
+        for condition, (found, run) in benches.items():
+            # the bench's own two tones at the held code are the sweep's, so they must agree
+            held = found["code"]
+            if abs(found["iip3_dbm"] - output[condition][held]) > 0.01:
+                raise SweepError(f"{label(condition)}: the bench has {found['iip3_dbm']} dBm at code {held}, "
+                                 f"the sweep {output[condition][held]:.3f} dBm")
+        samples = mismatch(folder, arguments.samples, arguments.schematic, WORKERS) if arguments.samples else {}
+    except (SweepError, iip3.BenchError) as error:
+        print(f"iip3-sweep: {error}", file=sys.stderr)
+        return 1
+
+    # RECORD
+    text = record(own, at_trim_supply, steps, benches, output, front, samples, arguments.schematic)
+    arguments.record.parent.mkdir(parents=True, exist_ok=True)
+    arguments.record.write_text(text)
+    for row in summary_rows(own, benches, output, front):
+        print(" ".join(row[:3]) + f": held code {row[3]}, macro best {row[5]}, loss {row[7]}, "
+              f"at 1.2 V {row[8] or 'not swept'}")
+    print(f"written to {relative(arguments.record)}")
     return 0
 
 

@@ -75,8 +75,11 @@ def plot_sweep(run, output):
 
 
 # IIP3 AGAINST CODE
-CELL = re.compile(r"^(-?\d+\.\d+)( \(trimmed\))?$")
-COLUMN = re.compile(r"^(tt|ss|ff) (-?\d+) C, (d|rf_out)$")
+CODE_COUNT = 32
+TRIM_VDD = 1.2  # fuses are written at this supply, so ss and ff are swept there as well
+CELL = re.compile(r"^(-?\d+\.\d+)(?: \(((?:held|best)(?:, (?:held|best))?)\))?$")
+COLUMN = re.compile(r"^(tt|ss|ff) (-?\d+) C (\d+(?:\.\d+)?) V, (d|rf_out)$")
+TEMP_COLOURS = {-40: "tab:blue", 27: "black", 85: "tab:red"}
 
 
 def table_rows(line):
@@ -85,29 +88,28 @@ def table_rows(line):
     return [cell.strip() for cell in line[1:-1].split("|")]
 
 
-def parse_iip3_sweep(text):
-    """{(corner, temp): {"d": [...], "rf_out": [...], "trimmed": code}} from the IIP3 sweep record."""
-    lines = [line.strip() for line in text.splitlines()]
-    headers = [index for index, line in enumerate(lines) if (table_rows(line) or [""])[0] == "code"]
-    if len(headers) != 1:
-        raise PlotError(f"expected one table headed 'code', found {len(headers)}")
-    start = headers[0]
-    header = table_rows(lines[start])
+def code_columns(header):
     columns = []
     for name in header[1:]:
         match = COLUMN.match(name)
         if not match:
-            raise PlotError(f"column {name!r} is not 'CORNER TEMP C, d' or '..., rf_out'")
-        columns.append((match[1], int(match[2]), match[3]))
-    if len(set(columns)) != len(columns):
-        raise PlotError("a column is repeated")
+            raise PlotError(f"column {name!r} is not 'CORNER TEMP C VDD V, d' or '..., rf_out'")
+        columns.append(((match[1], int(match[2]), float(match[3])), match[4]))
+    return columns
+
+
+def read_code_table(lines, start, sweeps):
+    """One table headed 'code' from line START into SWEEPS; the index of the line after it."""
+    header = table_rows(lines[start])
+    columns = code_columns(header)
     rule = table_rows(lines[start + 1]) if start + 1 < len(lines) else None
     if not rule or len(rule) != len(header) or not all(re.fullmatch(r":?-+:?", cell) for cell in rule):
-        raise PlotError("the code table has no rule line under its header")
+        raise PlotError(f"line {start + 1}: the code table has no rule line under its header")
+    for position, (key, node) in enumerate(columns):
+        sweep = sweeps.setdefault(key, {"d": [], "rf_out": [], "marks": {"d": {}, "rf_out": {}}})
+        if sweep[node] or (key, node) in columns[:position]:
+            raise PlotError(f"{key[0]} {key[1]} C {key[2]:g} V, {node} is repeated")
 
-    sweeps = {}
-    for corner, temp, node in columns:
-        sweeps.setdefault((corner, temp), {"d": [], "rf_out": [], "trimmed": []})
     index = start + 2
     while index < len(lines) and lines[index].startswith("|"):
         cells = table_rows(lines[index])
@@ -120,23 +122,58 @@ def parse_iip3_sweep(text):
         expected = index - start - 2
         if code != expected:
             raise PlotError(f"line {index + 1}: code {code} where {expected} was expected")
-        for (corner, temp, node), cell in zip(columns, cells[1:]):
-            match = CELL.match(cell)
+        for (key, node), text in zip(columns, cells[1:]):
+            if not text:
+                sweeps[key][node].append(None)
+                continue
+            match = CELL.match(text)
             if not match:
-                raise PlotError(f"line {index + 1}: {cell!r} is not an IIP3 in dBm")
-            sweeps[(corner, temp)][node].append(float(match[1]))
-            if match[2]:
-                sweeps[(corner, temp)]["trimmed"].append(code)
+                raise PlotError(f"line {index + 1}: {text!r} is not an IIP3 in dBm")
+            sweeps[key][node].append(float(match[1]))
+            for mark in (match[2] or "").split(", "):
+                if mark:
+                    sweeps[key]["marks"][node].setdefault(mark, []).append(code)
         index += 1
+    if index - start - 2 != CODE_COUNT:
+        raise PlotError(f"line {start + 1}: the code table holds {index - start - 2} codes, {CODE_COUNT} expected")
+    return index
 
-    if index - start - 2 != 32:
-        raise PlotError(f"the code table holds {index - start - 2} codes, 32 expected")
+
+def one_mark(sweep, node, mark, name):
+    codes = sweep["marks"][node].get(mark, [])
+    if len(codes) != 1:
+        raise PlotError(f"{name} marks {len(codes)} {mark} codes at {node}, one expected")
+    return codes[0]
+
+
+def parse_iip3_sweep(text):
+    """{(corner, temp, vdd): {"d": [...], "rf_out": [...], "held": code, "best": code, "best_d": code}}
+    from the code tables of the IIP3 sweep record; None stands for a code not swept."""
+    lines = [line.strip() for line in text.splitlines()]
+    sweeps = {}
+    index, tables = 0, 0
+    while index < len(lines):
+        if (table_rows(lines[index]) or [""])[0] == "code":
+            index = read_code_table(lines, index, sweeps)
+            tables += 1
+        else:
+            index += 1
+    if not tables:
+        raise PlotError("no table headed 'code'")
+
     for key, sweep in sweeps.items():
-        if len(sweep["d"]) != 32 or len(sweep["rf_out"]) != 32:
-            raise PlotError(f"{key[0]} {key[1]} C lacks its d or rf_out column")
-        if len(sweep["trimmed"]) != 1:
-            raise PlotError(f"{key[0]} {key[1]} C marks {len(sweep['trimmed'])} trimmed codes, one expected")
-        sweep["trimmed"] = sweep["trimmed"][0]
+        name = f"{key[0]} {key[1]} C {key[2]:g} V"
+        if len(sweep["d"]) != CODE_COUNT or len(sweep["rf_out"]) != CODE_COUNT:
+            raise PlotError(f"{name} lacks its d or rf_out column")
+        if sweep["marks"]["d"].get("held"):
+            raise PlotError(f"{name} marks a held code at d, where only rf_out carries it")
+        sweep["held"] = one_mark(sweep, "rf_out", "held", name)
+        sweep["best"] = one_mark(sweep, "rf_out", "best", name)
+        sweep["best_d"] = one_mark(sweep, "d", "best", name)
+        for node, code in (("rf_out", sweep["best"]), ("d", sweep["best_d"])):
+            if sweep[node][code] < max(value for value in sweep[node] if value is not None):
+                raise PlotError(f"{name}: code {code} is marked best at {node}, but another code is higher")
+        del sweep["marks"]
     return sweeps
 
 
@@ -144,22 +181,34 @@ def plot_iip3(record, output):
     import matplotlib.pyplot as plt
 
     sweeps = parse_iip3_sweep(Path(record).read_text())
-    codes = np.arange(32)
-    figure, axis = plt.subplots(figsize=(WIDTH, HEIGHT), dpi=DPI)
-    colours = {"tt": "black", "ss": "tab:blue", "ff": "tab:red"}
-    for (corner, temp), sweep in sweeps.items():
-        colour = colours.get(corner, "grey")
-        axis.plot(codes, sweep["rf_out"], "-", color=colour, label=f"{corner} {temp} C, macro (rf_out)")
-        axis.plot(codes, sweep["d"], ":", color=colour, label=f"{corner} {temp} C, front end (d)")
-        trimmed = sweep["trimmed"]
-        axis.plot(trimmed, sweep["rf_out"][trimmed], "o", color=colour, markersize=5)
-    axis.axhline(LIMITS["iip3"], color="tab:red", linewidth=0.8, linestyle=":")
-    axis.set_xlabel("trim code (dots: code held from the search at 27 C)")
-    axis.set_ylabel("IIP3, port referred (dBm)")
-    axis.set_xlim(0, 31)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, ncol=2, loc="lower center")
-    axis.set_title("Two-tone IIP3 against trim code, extracted core", fontsize=10)
+    corners = list(dict.fromkeys(corner for corner, _, _ in sweeps))
+    figure, axes = plt.subplots(len(corners), 1, sharex=True, sharey=True, squeeze=False,
+                                figsize=(WIDTH, 2.6 * len(corners) + 0.8), dpi=DPI)
+    for axis, corner in zip(axes[:, 0], corners):
+        keys = [key for key in sweeps if key[0] == corner]
+        supplies = {vdd for _, _, vdd in keys}
+        for key in keys:
+            _, temp, vdd = key
+            sweep = sweeps[key]
+            colour = TEMP_COLOURS.get(temp, "grey")
+            # the 1.2 V reference sweeps of ss and ff are drawn light, beside the corner's own supply
+            light = len(supplies) > 1 and vdd == TRIM_VDD
+            style = {"color": colour, "linewidth": 0.8 if light else 1.4, "alpha": 0.55 if light else 1.0,
+                     "marker": "." if light else None, "markersize": 4}
+            for node, line in (("rf_out", "-"), ("d", ":")):
+                codes = [code for code, value in enumerate(sweep[node]) if value is not None]
+                label = f"{temp} C {vdd:g} V" if node == "rf_out" else None
+                axis.plot(codes, [sweep[node][code] for code in codes], line, label=label, **style)
+            held = sweep["held"]
+            axis.plot(held, sweep["rf_out"][held], "o", color=colour, markersize=5, alpha=style["alpha"])
+        axis.axhline(LIMITS["iip3"], color="tab:red", linewidth=0.8, linestyle=":")
+        axis.set_ylabel(f"{corner}: IIP3 (dBm)")
+        axis.set_xlim(0, CODE_COUNT - 1)
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=7, ncol=2, loc="lower center")
+    axes[-1, 0].set_xlabel("trim code")
+    axes[0, 0].set_title("Two-tone IIP3 against trim code, port referred\n"
+                         "solid: macro (rf_out), dotted: front end (d), dots: code held from 27 C", fontsize=10)
     source_note(figure, f"doc/plots.py iip3, from {record} (make iip3-sweep)")
     save(figure, output)
 

@@ -6,46 +6,71 @@ import pytest
 from doc.plots import PlotError, envelope, main, parse_iip3_sweep, read_sweep
 from measure.common import MeasureError
 
-RECORD = "doc/results/iip3_sweep.md"
-HEADER = "| code | tt 27 C, d | tt 27 C, rf_out |\n|---:|---:|---:|\n"
+RECORD = "tests/cases/iip3_sweep_small.md"
+HEADER = "| code | tt 27 C 1.2 V, d | tt 27 C 1.2 V, rf_out |\n|---:|---:|---:|\n"
 
 
-def small_table(rows, trimmed=5):
-    lines = [f"| {code} | {1.0 + code / 10:.2f}{' (trimmed)' if code == trimmed else ''} | {-code / 10:.2f} |"
-             for code in rows]
+def small_table(rows, held=5):
+    lines = []
+    for code in rows:
+        front = f"{1.0 + code / 10:.2f}" + (" (best)" if code == 31 else "")
+        marks = [name for name, at in (("held", held), ("best", 0)) if at == code]
+        output = f"{2.0 - code / 10:.2f}" + (f" ({', '.join(marks)})" if marks else "")
+        lines.append(f"| {code} | {front} | {output} |")
     return "# IIP3 against trim code\n\n" + HEADER + "\n".join(lines) + "\n"
 
 
 # IIP3 RECORD
-def test_committed_record_parses():
-    # the expected cells are copied from the committed record, and change when make iip3-sweep rewrites it
+def test_case_record_parses():
     sweeps = parse_iip3_sweep(open(RECORD).read())
-    assert set(sweeps) == {("tt", 27), ("ss", -40), ("ff", 85)}
-    assert [sweeps[key]["trimmed"] for key in (("tt", 27), ("ss", -40), ("ff", 85))] == [1, 1, 1]
-    assert sweeps[("tt", 27)]["d"][2] == pytest.approx(2.96)
-    assert sweeps[("ff", 85)]["rf_out"][31] == pytest.approx(-1.87)
+    assert list(sweeps) == [("tt", 27, 1.2), ("ss", -40, 1.08), ("ss", -40, 1.2)]
+    assert [sweeps[key]["held"] for key in sweeps] == [13, 13, 13]
+    assert [sweeps[key]["best"] for key in sweeps] == [18, 21, 19]
+    assert [sweeps[key]["best_d"] for key in sweeps] == [14, 16, 16]
+    assert sweeps[("tt", 27, 1.2)]["d"][2] == pytest.approx(0.22)
+    assert sweeps[("ss", -40, 1.08)]["rf_out"][13] == pytest.approx(4.83)
     assert all(len(sweep["d"]) == len(sweep["rf_out"]) == 32 for sweep in sweeps.values())
 
 
+def test_codes_not_swept_are_blank():
+    coarse = parse_iip3_sweep(open(RECORD).read())[("ss", -40, 1.2)]
+    swept = [code for code, value in enumerate(coarse["rf_out"]) if value is not None]
+    assert swept == [0, 4, 8, 12, 13, 16, 17, 18, 19, 20, 21, 22, 24, 28, 31]
+    assert [code for code, value in enumerate(coarse["d"]) if value is not None] == swept
+    assert coarse["rf_out"][19] == pytest.approx(5.10)
+
+
 def test_columns_keep_their_own_values():
-    sweeps = parse_iip3_sweep(small_table(range(32), trimmed=9))
-    sweep = sweeps[("tt", 27)]
-    assert sweep["trimmed"] == 9
+    sweeps = parse_iip3_sweep(small_table(range(32), held=9))
+    sweep = sweeps[("tt", 27, 1.2)]
+    assert (sweep["held"], sweep["best"], sweep["best_d"]) == (9, 0, 31)
     assert sweep["d"][9] == pytest.approx(1.9)
-    assert sweep["rf_out"][9] == pytest.approx(-0.9)
+    assert sweep["rf_out"][9] == pytest.approx(1.1)
+
+
+def test_held_and_best_on_one_code():
+    sweep = parse_iip3_sweep(small_table(range(32), held=0))[("tt", 27, 1.2)]
+    assert sweep["held"] == sweep["best"] == 0
 
 
 @pytest.mark.parametrize("text, message", [
     (small_table(range(31)), "31 codes"),
     (small_table([0, 2, 1] + list(range(3, 32))), "code 2 where 1"),
     (small_table(range(32)).replace("| 7 | 1.70 |", "| 7 | 1.7O |"), "not an IIP3"),
-    (small_table(range(32)).replace("| 7 | 1.70 | -0.70 |", "| 7 | 1.70 |"), "2 cells, 3 expected"),
-    (small_table(range(32)).replace("| 7 | 1.70 |", "| 7 | 1.70 (trimmed) |"), "2 trimmed codes"),
-    (small_table(range(32), trimmed=40), "0 trimmed codes"),
-    (small_table(range(32)).replace("tt 27 C, rf_out", "tt 27 C, out"), "is not"),
+    (small_table(range(32)).replace("| 7 | 1.70 | 1.30 |", "| 7 | 1.70 |"), "2 cells, 3 expected"),
+    (small_table(range(32)).replace("| 7 | 1.70 | 1.30 |", "| 7 | 1.70 | 1.30 (held) |"), "2 held codes"),
+    (small_table(range(32), held=40), "0 held codes"),
+    (small_table(range(32)).replace("| 7 | 1.70 | 1.30 |", "| 7 | 1.70 | 1.30 (trimmed) |"), "not an IIP3"),
+    (small_table(range(32)).replace("| 7 | 1.70 |", "| 7 | 1.70 (held) |"), "held code at d"),
+    (small_table(range(32)).replace("| 7 | 1.70 | 1.30 |", "| 7 | 1.70 | 1.30 (best) |"), "2 best codes"),
+    (small_table(range(32)).replace("| 0 | 1.00 | 2.00 (best) |", "| 0 | 1.00 | 2.00 |")
+                           .replace("| 7 | 1.70 | 1.30 |", "| 7 | 1.70 | 1.30 (best) |"), "another code is higher"),
+    (small_table(range(32)).replace("| 5 | 1.50 | 1.50 (held) |", "| 5 | 1.50 |  |"), "0 held codes"),
+    (small_table(range(32)).replace("tt 27 C 1.2 V, rf_out", "tt 27 C 1.2 V, out"), "is not"),
+    (small_table(range(32)).replace("tt 27 C 1.2 V, rf_out", "tt 27 C, rf_out"), "is not"),
     (small_table(range(32)).replace("|---:|---:|---:|\n", ""), "no rule line"),
-    (small_table(range(32)) + "\n" + small_table(range(32)), "found 2"),
-    ("no table here\n", "found 0"),
+    (small_table(range(32)) + "\n" + small_table(range(32)), "is repeated"),
+    ("no table here\n", "no table headed 'code'"),
 ])
 def test_garbled_record_fails(text, message):
     with pytest.raises(PlotError, match=message):
@@ -58,6 +83,11 @@ def test_garbled_record_stops_the_plot(tmp_path, capsys):
     assert main(["iip3", str(path), str(tmp_path / "out.png")]) == 1
     assert "30 codes" in capsys.readouterr().err
     assert not (tmp_path / "out.png").exists()
+
+
+def test_case_record_is_drawn(tmp_path):
+    assert main(["iip3", RECORD, str(tmp_path / "out.png")]) == 0
+    assert (tmp_path / "out.png").stat().st_size > 0
 
 
 # FREQUENCY SWEEP
