@@ -5,7 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from benches.bench import BenchError, env, printed, simulate  # noqa: E402
 from measure.common import MeasureError, read_columns  # noqa: E402
@@ -40,38 +41,8 @@ MAIN_NODES = ("xdut.xstage.xcore.x", "xdut.xstage.g", "xdut.s")
 AUXILIARY_NODES = ("xdut.d", "xdut.xstage.ga", "vss")
 OUTPUT_NODE = "xdut.d"
 
-CIRCUIT = """
-* PORT, FIXTURE AND DUT
-vtone1 src1 0 dc 0 {tone1}
-vtone2 src src1 dc 0 {tone2}
-rsource src rf_in 50
-xfixture rf_in vdd vss port_fixture
-xdut rf_in rf_out bias_en t0 t1 t2 t3 t4 vdd vss scila_lna
-rload rf_out vss 200
-cload rf_out vss 150f
-
-* SUPPLY AND CONTROLS
-vsupply vdd 0 dc {vdd}
-vground vss 0 dc 0
-ven bias_en 0 dc {vdd}
-{bits}
-
-* TRIM FORCING, OPEN UNTIL THE SEARCH CLOSES IT
-{forcing}
-"""
-
-FORCING = """
-vforce_vb fvb 0 dc 0
-vforce_g fg 0 dc 0
-vforce_va fva 0 dc 0
-vforce_ga fga 0 dc 0
-rforce_vb fvb xdut.vb 1e15
-rforce_g fg xdut.xstage.g 1e15
-rforce_va fva xdut.xstage.va 1e15
-rforce_ga fga xdut.xstage.ga 1e15
-iinject_main {main_drain} {main_source} dc 0 ac 0
-iinject_auxiliary {auxiliary_drain} {auxiliary_source} dc 0 ac 0
-"""
+# the port, scila_lna, the mixer load and the forcing and injection sources, with the trim code as parameter code
+CHAIN = ("benches/port_fixture.spice", "cells/lna_stage.spice", "cells/scila_lna.spice", "benches/iip3_chain.spice")
 
 
 def header(vdd=None, temp=None):
@@ -88,26 +59,17 @@ def header(vdd=None, temp=None):
     return text
 
 
-def bit_sources(code):
-    return "\n".join(f"vbit{bit} t{bit} 0 dc {{vdd * {code >> bit & 1}}}" for bit in range(5))
-
-
 def deck(title, code, control, tones=False, vdd=None, temp=None, precise=False):
-    tone1 = f"sin(0 {TONE_EMF:.6g} {F1:g})" if tones else ""
-    tone2 = f"sin(0 {TONE_EMF:.6g} {F2:g})" if tones else ""
-    forcing = FORCING.format(main_drain=MAIN_NODES[0], main_source=MAIN_NODES[2],
-                             auxiliary_drain=AUXILIARY_NODES[0], auxiliary_source=AUXILIARY_NODES[2])
-    circuit = CIRCUIT.format(tone1=tone1, tone2=tone2, vdd="{vdd}", bits=bit_sources(code), forcing=forcing)
+    """The chain of benches/iip3_chain.spice at this code, with the control lines given."""
     return "\n".join([
         f"* {title}",
         header(vdd, temp),
         f".include {env('SIGNOFF_NETLIST')}",
-        ".include benches/port_fixture.spice",
-        ".include cells/lna_stage.spice",
-        ".include cells/scila_lna.spice",
+        f".param code={code} tone_emf={TONE_EMF if tones else 0:.6g}",
+        *(f".include {ROOT / name}" for name in CHAIN),
+        "ven bias_en 0 dc {vdd}",
         # finite differences need the operating point far below their third-order term
         ".option reltol=1e-7 abstol=1e-14 vntol=1e-10" if precise else ".option method=gear reltol=1e-4",
-        circuit,
         ".control",
         "set num_threads=1",
         "set noaskquit",

@@ -140,6 +140,26 @@ def mixed_third_differences(currents, gate_step, drain_step):
             (drain_second[2:] - drain_second[:-2]) / (2 * gate_step * drain_step ** 2))
 
 
+def polar_interpolation(fitted, point):
+    """A complex value between the points where it is known, its size and phase each linear in the point.
+
+    Linear interpolation of the complex value itself would shrink it between points of different phase.
+    """
+    if not fitted:
+        raise MeasureError("no fitted points")
+    known = sorted(fitted)
+    if not known[0] <= point <= known[-1]:
+        raise MeasureError(f"{point} lies outside the fitted points {known[0]} to {known[-1]}")
+    below = max(key for key in known if key <= point)
+    above = min(key for key in known if key >= point)
+    if below == above:
+        return complex(fitted[below])
+    share = (point - below) / (above - below)
+    low, high = fitted[below], fitted[above]
+    turn = math.remainder(cmath.phase(high) - cmath.phase(low), 2 * math.pi)
+    return cmath.rect((1 - share) * abs(low) + share * abs(high), cmath.phase(low) + share * turn)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("wave", help="three columns: time, input and output voltage")

@@ -6,7 +6,7 @@ import pytest
 
 from measure.common import MeasureError
 from measure.cubic import (cubic_from_phasors, cubic_from_wave, drive_weights, main, mixed_third_differences,
-                           phasors, quasi_static_cubic)
+                           phasors, polar_interpolation, quasi_static_cubic)
 
 F1, F2 = 5.45e9, 5.55e9
 START, STOP = 3e-9, 23e-9
@@ -193,3 +193,23 @@ def test_file_round_trip(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["a3_abs"]) == pytest.approx(abs(-30 + 10j), rel=2e-3)
     assert float(printed["a3_phase_deg"]) == pytest.approx(math.degrees(cmath.phase(-30 + 10j)), abs=0.2)
+
+
+# POLAR INTERPOLATION
+def test_polar_interpolation_keeps_size_between_turned_points():
+    fitted = {0: cmath.rect(100, math.radians(-80)), 16: cmath.rect(120, math.radians(-40)), 31: 140j}
+    assert polar_interpolation(fitted, 16) == fitted[16]
+    middle = polar_interpolation(fitted, 8)
+    assert abs(middle) == pytest.approx(110)
+    assert math.degrees(cmath.phase(middle)) == pytest.approx(-60)
+    assert abs(polar_interpolation(fitted, 23.5)) == pytest.approx(130)
+
+
+def test_polar_interpolation_turns_the_short_way_across_180_degrees():
+    fitted = {0: cmath.rect(1, math.radians(170)), 10: cmath.rect(1, math.radians(-170))}
+    assert abs(math.degrees(cmath.phase(polar_interpolation(fitted, 5)))) == pytest.approx(180)
+
+
+def test_polar_interpolation_refuses_points_outside():
+    with pytest.raises(MeasureError, match="outside"):
+        polar_interpolation({0: 1, 16: 2}, 17)

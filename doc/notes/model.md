@@ -34,18 +34,28 @@ model/scila_lna_tt.params is the bench's output at tt and 27 C, copied by `make 
 
 ## Bench
 
-`signoff sim signoff/scila.toml model` runs benches/model.py once per corner and temperature. It builds its decks from the iip3 bench's chain (port source, fixture, scila_lna, mixer load, forcing sources) and adds a 1 F capacitor from d to a 0 V source through a resistor that is switched between 1 uohm and 1e15 ohm, so that d can be held at AC ground without moving its DC level.
+`signoff sim signoff/scila.toml model` runs benches/model.py once per corner and temperature. The script is a short driver around plain ngspice decks in benches/. Each deck receives the corner's header, the run's netlist and a `.param` line ahead of its body, and the chain decks include benches/iip3_chain.spice, the iip3 bench's own chain (port source, fixture, scila_lna, mixer load, forcing and injection sources) with the trim code as parameter `code`. model_blocks.sp adds a 1 F capacitor from d to a 0 V source through a resistor that is switched between 1 uohm and 1e15 ohm, so that d can be held at AC ground without moving its DC level.
+
+| deck | parameters | what it gives |
+|---|---|---|
+| model_blocks.sp | code | operating point, y_sc and z_d at every code, chain gain, drives and transfers at codes 0, 16 and 31 |
+| model_buffer.sp | level_low, level_high | a_buf at five levels of d across the codes |
+| model_gm3.sp | ga_low, ga_high, drain_sweeps | M1's and MA's DC sweeps, and MA's with d forced |
+| model_trim.sp | code | MA's gate level at every code, drives and transfers at code 16, at 1.2 V and 27 C |
+| model_settling.sp | | supply current as bias_en rises |
+| model_tones.sp | code, tone_emf | two-tone transient, v(rf_in) and v(rf_out) |
 
 - **y_sc**: i(vshort)/v(rf_in) with the short closed and 1 V ac EMF at the port, at every code.
 - **z_d**: -v(d) for 1 A drawn out of d, with the port at AC ground (the 50 ohm source altered to 1 uohm), at every code.
-- **a_buf**: v(rf_out)/v(d) of sf_buffer alone with its own bias_cgm, the mixer load, and MB's and the DAC's reference loads, driven at the DC level of d of each code.
+- **a_buf**: v(rf_out)/v(d) of sf_buffer alone with its own bias_cgm, the mixer load, and MB's and the DAC's reference loads. It is run at five DC levels of d spread evenly from the lowest code's level to the highest's and interpolated linearly at each code's level. The levels of all 32 codes lie within 90 uV of each other (30 uV at tt and -40 C), because d sits on Ld.
 - **Chain gain**: v(rf_out)/v(rf_in) as in the ac bench, at codes 0, 16 and 31. gain_error_db is the largest distance from the model's gain over those codes, and the model's gain is read from its own simulated output for a 1 mV tone.
 - **a3 from DC**: M1's gm3 with MA at code 0, and MA's gm3 at every code, from DC sweeps in 5 mV steps with vb, g, va and ga forced as in the iip3 bench. With ga forced, MA's current depends on ga alone, so one sweep across the gate levels of all 32 codes replaces 32 sweeps, and MA's gm3 at each code is the five-point third difference at the grid points around its level, interpolated linearly.
 - **MA's drain terms**: the same ga sweep is repeated with d forced 5 mV below, at and 5 mV above its level, reading the current into vss. Only MA depends on ga, so the mixed differences d3I/dvg^2 dvd and d3I/dvg dvd^2 belong to MA alone. d's own third derivative is left to the residual, because the cascode and the buffer share it.
 - **Weighting**: each term is read at the IM3 sideband that the residual is fitted on. For a sideband whose doubled tone has gate and drain swings G and V per volt at rf_in, and whose conjugated tone has G' and V', the terms give a3 per unit of gm3 G^2 conj(G') / 6, of d3I/dvg^2 dvd (G^2 conj(V') + 2 G conj(G') V) / 6, and of d3I/dvg dvd^2 (V^2 conj(G') + 2 V conj(V') G) / 6 (measure/cubic.py, tested against a two-tone run of the expansion). Each is multiplied by the transfer of the device's drain current to rf_out at the sideband's frequency (5.35 or 5.65 GHz). That transfer turns by about 20 degrees from 5.35 to 5.65 GHz at tt and 27 C, so a weight taken at 5.5 GHz misplaces every term's phase at either sideband. The swings and transfers come from ac runs at codes 0, 16 and 31 and are interpolated linearly in code between them.
 - **MA's gate term at the test level**: MA's gate swings about 37 mV per tone at -30 dBm, 1.4 thermal voltages, so its fifth and higher orders are not small. Its gate term is therefore taken from its DC curve rather than from gm3. The ga sweep reaches 120 mV beyond the lowest and highest code's level, a polynomial of degree 9 is fitted within 120 mV of each code's level, and the current for the two test tones at ga is evaluated on it (measure/cubic.py, quasi_static_cubic). At tt and 27 C this gives 0.85 of the gm3 figure at code 16 and 1.12 at code 0. M1's term stays the DC gm3 figure, and its higher orders fall into the residual.
-- **Residual**: a two-tone transient of the chain at code 16 gives a3 from the complex DFT of v(rf_in) and v(rf_out) at f1, f2 and both IM3 sidebands (measure/cubic.py). At 2f2-f1 the output phasor is 3/4 a3 X2^2 conj(X1). The difference between the worse sideband's a3 and the DC estimate at code 16 is added at every code of that corner and temperature, so the memoryless model's IIP3 follows the figure that the iip3 row reads. The worse side was 2f2-f1 at every corner and temperature.
-- **Trim quantity**: M1's and MA's gm3 from the same sweeps, taken again at 1.2 V where the corner's supply differs, combined as the iip3 bench does. MA's gm3 is weighted against M1's by the ratio of abs(D)^2 D T of the two devices at code 16, and the real part of that ratio multiplies MA's gm3. The model bench runs no search of its own and no two-tone at the trimmed code. The transistors' figure at the trimmed code comes from the sign-off run (record "Model trim at each corner").
+- **Residual**: two-tone transients of the chain at codes 0, 16 and 31 give a3 from the complex DFT of v(rf_in) and v(rf_out) at f1, f2 and both IM3 sidebands (measure/cubic.py). At 2f2-f1 the output phasor is 3/4 a3 X2^2 conj(X1). The difference between the two-tone a3 and the DC estimate at each of those codes is the residual, read on the sideband that is worse at code 16. Between them its size and its phase are each interpolated linearly in code (polar_interpolation in measure/cubic.py), so the memoryless model's IIP3 follows the figure that the iip3 row reads. The worse side was 2f2-f1 at every corner and temperature.
+- **Trim quantity**: M1's and MA's gm3 from a second set of the same sweeps at 1.2 V and 27 C, where fuses are written, combined as the iip3 bench does. MA's gm3 is weighted against M1's by the ratio of abs(D)^2 D T of the two devices at code 16, and the real part of that ratio multiplies MA's gm3. These decks run at every corner and temperature, even where the run's own conditions match, so every run of a corner gives the same net_gm3 and the same code.
+- **Trimmed code**: the bench runs benches/trim_search.sv on its own parameter file, the five-step search of the iip3 bench on net_gm3 against the offset of 0.10 A/V^3, and prints the code and the trials. At that code it runs the iip3 bench's two-tone transient (iip3.py, two_tone: 1 ps gear steps, the worse sideband at rf_out, referred to -30 dBm available at the port) and simulates the model for the same tones. transistor_iip3_dbm, model_iip3_dbm and model_iip3_error_db (their absolute difference) are printed with the code.
 
 The two-tone run uses trapezoidal steps of 3 ps. At tt, 27 C and code 16 it gave -0.219 dBm against -0.242 dBm with the iip3 bench's 1 ps gear steps, in 29 s instead of 68 s. Over 0.5 to 3 ps and both methods the figure spread over 0.12 dB.
 
