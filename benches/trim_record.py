@@ -134,8 +134,8 @@ def write_result(benches, sweeps, signoff, values):
         lines.append(f"- {corner}: " + "; ".join(benches[(corner, TEMPS[0])]["trials"]))
     lines += [
         "",
-        "At code 16 the model bench fits the residual of a3 to the transistors' two-tone run, so the model "
-        "follows the transistors there by construction. The iip3 row's code is the one that the iip3 bench found "
+        "The model bench fits the residual of a3 to the transistors' two-tone runs at codes 0, 16 and 31, so at code 16 "
+        "the model follows the transistors by construction, apart from its a1 and port ratio. The iip3 row's code is the one that the iip3 bench found "
         f"in the sign-off run given to make trim ({values_name(values)}), which has ss and ff at -40 and 85 C only.",
         "",
         "| corner | temperature | transistors at code 16 | model at code 16 | iip3 row's code |",

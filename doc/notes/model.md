@@ -26,7 +26,7 @@ The model reads every figure from the file named by `+scila_params=FILE` and sto
 | `a1 CODE VALUE` | V/V | abs(y_sc z_d a_buf) at 5.5 GHz |
 | `a3 CODE VALUE` | 1/V^2 | abs(a3), signed by the projection of a3 on a1 |
 | `idd CODE VALUE` | A | supply current at the operating point of that code |
-| `net_gm3 CODE VALUE` | A/V^3 | weighted net DC gm3 of that code at 1.2 V and the run's temperature, as the iip3 bench's search computes it |
+| `net_gm3 CODE VALUE` | A/V^3 | weighted net DC gm3 of that code at 1.2 V and 27 C, where fuses are written, as the iip3 bench's search computes it |
 
 a1 and a3 are complex in the bench, and the model keeps their magnitudes. A positive a3 is expansive against a1 and a negative one compressive. The two-tone IIP3 of the model depends on abs(a3) only. net_gm3 takes no part in the transfer. It is the quantity that the trim search on the model reads (note "Trim on the model").
 
@@ -61,7 +61,7 @@ The two-tone run uses trapezoidal steps of 3 ps. At tt, 27 C and code 16 it gave
 
 ## Results
 
-All figures are from `make trim`, which runs `signoff sim signoff/scila.toml model --corner tt,ss,ff --at temp=-40,27,85 --out build/trim`. The tt and 27 C run of `make model-params` gave the same figures. The transistors' IIP3 at code 16 is the worse sideband of the bench's own two-tone run, and the model's is simulated in Icarus for the same tones.
+The figures in this section come from `make trim` on the drawn core with MR of 24 um, before the residual was fitted at more than one code, and were not repeated since. That target runs `signoff sim signoff/scila.toml model --corner tt,ss,ff --at temp=-40,27,85 --out build/trim`. The tt and 27 C run of `make model-params` gave the same figures. The transistors' IIP3 at code 16 is the worse sideband of the bench's own two-tone run, and the model's is simulated in Icarus for the same tones.
 
 | corner | temperature | gain error | zd_ohm | model, chain at code 16 | settle_tau | model gain 0.8 us after bias_en, below final | IIP3 at code 16, transistors, model |
 |---|---:|---:|---:|---:|---:|---:|---:|
@@ -85,6 +85,6 @@ With the tank capacitor at twice its area in a scratch copy of lna_stage, zd_ohm
 
 M1's own gm3 is negative at every corner and temperature (m1_gm3 from -0.059 A/V^3 at ff and 85 C to -0.127 A/V^3 at ss and -40 C), as the design review asks in its row 3.
 
-One run at tt and 27 C takes 59 s of CPU time (`/usr/bin/time make model-params`, one core). The six runs that CI makes (tt, ss and ff at -40 and 85 C) took 413 s together (`/usr/bin/time signoff sim signoff/scila.toml model --corner tt,ss,ff -j 2`), 69 s a run. The two-tone transient at code 16 (about 23 s) and the block ac runs (about 20 s) take most of it. At ss and ff the trim quantity adds a deck of operating points and a second set of sweeps at 1.2 V.
+One run at tt and 27 C takes 59 s of CPU time (`/usr/bin/time make model-params`, one core). The six runs that CI makes (tt, ss and ff at -40 and 85 C) took 413 s together (`/usr/bin/time signoff sim signoff/scila.toml model --corner tt,ss,ff -j 2`), 69 s a run. The two-tone transient at code 16 (about 23 s) and the block ac runs (about 20 s) take most of it. At ss and ff the trim quantity adds a deck of operating points and a second set of sweeps at 1.2 V. With the residual fitted at three codes and the transistors' two-tone at the trimmed code, a run on the schematic core took 3 to 3.5 minutes of wall time, two runs at once on the shared machine (note "Trim on the model").
 
-The model's IIP3 against the transistors' at the trimmed code, and the trim on the model, are in the record "Model trim at each corner" and the note "Trim on the model".
+The bench prints the model's IIP3 against the transistors' at the trimmed code itself. The runs with MR of 192 um, and the trim on the model, are in the note "Trim on the model" and the record "Model trim at each corner".

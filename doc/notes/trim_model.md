@@ -1,8 +1,8 @@
 # Trim on the model
 
-`make trim` runs the model bench at tt, ss and ff at -40, 27 and 85 C, searches the code in Icarus on each corner's 27 C parameters (benches/trim_search.sv), holds it at -40 and 85 C and writes the record "Model trim at each corner". The search is the production search of the architecture (Trim), the same as the iip3 bench's. Each of the five steps applies a trial code to the model and reads that code's weighted net DC gm3 (net_gm3 in the parameter file). A bit is kept while the net is below the iip3 bench's fixed offset TRIM_OFFSET (0.10 A/V^3), which make trim passes to the search as +offset.
+`make trim` runs the model bench at tt, ss and ff at -40, 27 and 85 C and writes the record "Model trim at each corner". Every run of the bench searches the code in Icarus on its own parameter file (benches/trim_search.sv). The search is the production search of the architecture (Trim), the same as the iip3 bench's. Each of the five steps applies a trial code to the model and reads that code's weighted net DC gm3 (net_gm3 in the parameter file). A bit is kept while the net is below the iip3 bench's fixed offset TRIM_OFFSET (0.10 A/V^3), which the bench passes to the search as +offset.
 
-The model bench takes net_gm3 at 1.2 V and the run's temperature, because fuses are written at nominal supply. At tt the corner's own sweeps serve, and at ss and ff a deck of operating points and a second set of DC sweeps at 1.2 V are added (note "Real-number model", Bench).
+The model bench takes net_gm3 at 1.2 V and 27 C, because fuses are written at nominal supply and room temperature. A deck of operating points and a second set of DC sweeps at those conditions run at every corner and temperature, so the runs of one corner share their code and make trim checks that they do. At that code the bench runs the iip3 bench's two-tone transient on the transistors and simulates the model for the same tones (note "Real-number model", Bench).
 
 ## What it gives
 
@@ -18,7 +18,7 @@ At ss the two differ because the iip3 bench's code 8 comes from a DC point that 
 
 ## Model IIP3 against the transistors
 
-The record "Model trim at each corner" sets the model's IIP3 at the sign-off run's code beside the transistors'. At code 16 the model is within 0.28 dB of the transistors' worse sideband everywhere, because its residual is fitted there. At the trimmed code it is lower at tt and ff:
+Before MR grew to 192 um, the record "Model trim at each corner" set the model's IIP3 at the sign-off run's code beside the transistors'. At code 16 the model is within 0.28 dB of the transistors' worse sideband everywhere, because its residual is fitted there. At the trimmed code it is lower at tt and ff:
 
 | corner | code | -40 C | 27 C | 85 C |
 |---|---:|---:|---:|---:|
@@ -57,12 +57,37 @@ The first cut's figures were simulated by its bench. Step 1 was computed with th
 
 **Weights at the sideband, and MA's gate term at the test level.** Two changes were made together, because each alone left the residual's phase or size moving with code. The drives are taken at the two tones and the transfers to rf_out at the sideband's own frequency, where they are turned by about 10 degrees from their value at 5.5 GHz. MA's gate swings 37 mV per tone at -30 dBm, so its gate term is taken from its DC curve for the test tones (note "Real-number model", Bench), 1.12 times the gm3 figure at code 0 and 0.85 at code 16. With the weights alone the model's equation gave -4.06, -1.49, -0.04 and -1.99 dBm, and with both -2.96, -0.34, -0.05 and -1.54 dBm. CPU time is unchanged (59 s at tt and 27 C).
 
-**Residual at codes 0, 16 and 31.** With step 2's weights and the worse-side residuals of the scratch runs interpolated linearly in code, the model's equation gave 1.28 dBm at code 5 but 2.23 dBm at code 9, 1.6 dB above the transistors, because linear interpolation of a complex residual deepens the cancellation between the fitted codes. It is not in the bench, because the residual is meant to be independent of code and two more transients would add about 46 s of CPU time to every run.
+**Residual at codes 0, 16 and 31.** With step 2's weights and the worse-side residuals of the scratch runs interpolated linearly in code, the model's equation gave 1.28 dBm at code 5 but 2.23 dBm at code 9, 1.6 dB above the transistors, because linear interpolation of a complex residual deepens the cancellation between the fitted codes. It was left out of the bench then. The bench now fits the residual at these three codes and interpolates its size and phase separately, which does not deepen the cancellation (section "With MR of 192 um and no always-on DAC units").
 
 ## With the tank of Ld 1.8 nH and the AC-coupled buffer
 
 After the tank and buffer changes (notes "RF stage margins" and "sf_buffer gain"), `make trim` on the sign-off run of that tree lands on code 1 at every corner, as the iip3 bench does (record "Model trim at each corner"). At code 16 the model is within 0.18 dB of the transistors' worse sideband everywhere. At the trimmed code it reads 0.90 dB (ff, -40 C) to 4.49 dB (tt, -40 C) below the transistors. The null now sits at code 1, where the transistors' IIP3 is steepest against code (record "IIP3 against trim code": at tt and 27 C the front end at d moves 1.25 dB from code 1 to 2), and a likely cause, not tested, is that the residual fitted at code 16 sets a larger part of the model's a3 there than it did at code 5 before. No fix was tried. The model's error near the null stands as an open item of this note, and no row reads the model's IIP3.
 
+## With MR of 192 um and no always-on DAC units
+
+MR grew from 24 to 192 um and the two always-on DAC units were removed, so code 0 leaves MA off and the null moved to mid-range. The layout has not been redrawn yet, so every run below is on the schematic core (`signoff sim signoff/scila.toml model --corner tt,ss,ff --schematic -j 2 --out /tmp/model_decks/six1`, at -40 and 85 C as the model row runs). The search lands on code 27 at tt, 23 at ss and 26 at ff.
+
+With the residual fitted at code 16 alone, as before, the model read 2.25 dB above the transistors at ss and -40 C and 1.11 dB above at ss and 85 C (runs /tmp/model_decks/ss_m40 and ss_85). The residual grows with code. At ss and -40 C it is 75, 116, 129 and 140 1/V^2 at codes 0, 16, 23 and 31, all within 5 degrees of -34 degrees (code 23 from a scratch two-tone run with the bench's deck). Held at its code-16 value it leaves the model's a3 at code 23 about 40% smaller than the transistors', because the DC part and the residual nearly cancel there.
+
+The residual is now fitted at codes 0, 16 and 31, and its size and phase are each interpolated linearly in code. That brings the model within 0.4 dB of the transistors at the trimmed code at all six corners:
+
+| corner | temperature | code | transistors | model | difference | with the residual of code 16 alone |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | -40 C | 27 | 2.36 dBm | 2.26 dBm | 0.09 dB | 0.17 dB |
+| tt | 85 C | 27 | 2.29 dBm | 2.05 dBm | 0.25 dB | 0.03 dB |
+| ss | -40 C | 23 | 3.46 dBm | 3.83 dBm | 0.37 dB | 2.25 dB |
+| ss | 85 C | 23 | 4.17 dBm | 4.20 dBm | 0.03 dB | 1.11 dB |
+| ff | -40 C | 26 | -0.41 dBm | -0.68 dBm | 0.27 dB | 0.31 dB |
+| ff | 85 C | 26 | 0.15 dBm | -0.24 dBm | 0.39 dB | 0.28 dB |
+
+Part of what is left comes from the two transients. The residual is fitted on the bench's 3 ps trapezoidal run, and the transistors' figure is the iip3 bench's 1 ps gear run. At ss, -40 C and code 23 the first reads 3.76 dBm and the second 3.46 dBm.
+
+In the tt and -40 C run the two further transients took 38 s, the transistors' two-tone at the trimmed code 76 s and the decks at 1.2 V and 27 C 13 s, out of 206 s in all (wall time, two runs at once on the shared machine). The gain error stays below 0.035 dB.
+
+Note that the trimmed code is not the best code at every corner. At ff the transistors read 2.16 dBm (-40 C) and 2.27 dBm (85 C) at code 16 against -0.41 and 0.15 dBm at code 26, and at tt 6.76 and 4.69 dBm at code 16 against 2.36 and 2.29 dBm at code 27. The offset of 0.10 A/V^3 was set for the earlier null and now stops the search several codes past the peak.
+
 ## Next steps
 
 - Find what sets the residual's size against code. The three checks above rule out MA's second-order products and its charge, and the swing at d explains only part of it.
+- Set the search's offset again for the present null, in the iip3 bench and the model alike.
+- Repeat the six corners on the extracted core once the layout carries MR of 192 um, then regenerate the record "Model trim at each corner" and model/scila_lna_tt.params.
