@@ -25,8 +25,10 @@ SETTLE, WINDOW = 3e-9, 20e-9
 MAX_STEP = 1e-12
 
 # The 5.5 GHz null lies where MA's weighted DC gm3 is about twice M1's, because M1's IM3 at RF exceeds
-# what its DC gm3 predicts and the buffer's input adds IM3 at d. The search compares with this fixed offset.
-TRIM_OFFSET = 0.10  # A/V^3
+# what its DC gm3 predicts and the buffer's input adds IM3 at d. The search compares with this fixed offset:
+# the weighted net gm3 at the macro's two-tone best on the drawn core at 27 C and 1.2 V was 0.086 (tt),
+# 0.083 (ss) and 0.068 A/V^3 (ff), and the offset is their mean (datasheet, Trim).
+TRIM_OFFSET = 0.08  # A/V^3
 
 # The extracted core's devices are renumbered finger by finger, so no probe can name M1 or MA.
 # Their currents are read as the supply current instead: with vb, g, va and ga forced, only the

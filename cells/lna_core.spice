@@ -18,9 +18,10 @@ XM2B d vcas_b x vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=12p as=12p pd=76u ps=76u
 * MA stays at the kit's shortest length. At 0.2 um its charge lags the gate by tens of degrees at
 * 5.5 GHz, and the front end's peak fell from 5.9 to 1.7 dBm.
 XMA d ga sa vss sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.1p as=6.4p pd=38.1u ps=40.4u
-* 192 um puts the front end's null near code 15 at tt, about 4 uA in MA. MA's drain sits near
-* vdd and MR's near 0.3 V, so DIBL lifts MA to about half of MR's current, not a sixth.
-XMR va va vss vss sg13_lv_nmos w=192u l=0.13u ng=96 ad=36.5p as=37.7p pd=228.5u ps=237.7u
+* 128 um puts the drawn core's front-end null near code 14 at tt and 27 C and the macro's near 19.
+* At 192 um they sat at codes 21 and 28 in the extraction (15 and 18 in the schematic). MA's drain
+* sits near vdd and MR's near 0.3 V, so DIBL lifts MA to about half of MR's current density.
+XMR va va vss vss sg13_lv_nmos w=128u l=0.13u ng=64 ad=24.3p as=25.6p pd=152.3u ps=161.6u
 
 * MAIN BIAS REPLICA
 * MB sits at its own Vgs and M1 near 0.4 V, so MB is cut to 0.86 um to keep M1 at 20 x I(vb) at tt
