@@ -20,8 +20,9 @@ XM2B d vcas_b x vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=12p as=12p pd=76u ps=76u
 XMA d ga sa vss sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.1p as=6.4p pd=38.1u ps=40.4u
 * 128 um puts the drawn core's front-end null near code 14 at tt and 27 C and the macro's near 19.
 * At 192 um they sat at codes 21 and 28 in the extraction (15 and 18 in the schematic). MA's drain
-* sits near vdd and MR's near 0.3 V, so DIBL lifts MA to about half of MR's current density.
-XMR va va vss vss sg13_lv_nmos w=128u l=0.13u ng=64 ad=24.3p as=25.6p pd=152.3u ps=161.6u
+* sits near vdd and MR's near 0.3 V, so DIBL lifts MA's current density to about 2.8 times MR's
+* (5.7 uA in MA for 8.2 uA in MR at code 16, tt and 27 C).
+XMR va va vss vss sg13_lv_nmos w=128u l=0.13u ng=64 ad=24.3p as=25.5p pd=152.3u ps=161.5u
 
 * MAIN BIAS REPLICA
 * MB sits at its own Vgs and M1 near 0.4 V, so MB is cut to 0.86 um to keep M1 at 20 x I(vb) at tt

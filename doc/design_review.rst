@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan, and a second reading of the plan against the specification followed. Each row below is a failing case that the reading showed, with the fix that the design carries and the test or run that covers it. Rows 1 to 12 come from the first review and rows 13 to 16 from the second. Rows 17 to 21 come from the review of the first circuit, rows 22 to 26 from the reading of the revised plan, and rows 27 to 34 from the work that followed. Rows 35 to 42 come from the review of the drawn core and the reading of the plan beyond the specification, and from the work on the benches, records, tank, input and buffer that followed, and row 43 from a failure met in that work.
+The plan was reviewed before design work by readers who had only the requirements and the plan, and a second reading of the plan against the specification followed. Each row below is a failing case that the reading showed, with the fix that the design carries and the test or run that covers it. Rows 1 to 12 come from the first review and rows 13 to 16 from the second. Rows 17 to 21 come from the review of the first circuit, rows 22 to 26 from the reading of the revised plan, and rows 27 to 34 from the work that followed. Rows 35 to 42 come from the review of the drawn core and the reading of the plan beyond the specification, and from the work on the benches, records, tank, input and buffer that followed, and row 43 from a failure met in that work. Rows 44 to 48 come from the reading of the plan to re-centre the trim range (findings T1 to T4 and the model's error where the trim lands).
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,28 @@ The plan was reviewed before design work by readers who had only the requirement
      - high
      - Cb is 2 pF and Rg 22 kohm again, with Lg re-centred to 6.08 nH. The startup ratio is 0.976 at ss and -40 C, at a cost of 0.11 dB on the worst NF.
      - rows startup and ma_settle at every CI corner; design note "M1's gate at wake-up with a larger input capacitor"
+   * - 44
+     - A search on the sign of the weighted net gm3 alone stops far below the null: M1's own weighted gm3 is about -0.10 A/V^3 at tt and 27 C, and the macro's null lies near +0.09 A/V^3, so the search would stop at about 40% of the null's current and lose about 2.4 dB (T1).
+     - high
+     - The search keeps its fixed offset, measured again on the drawn core with MR at 128 um as the weighted net gm3 at the macro's two-tone best at 27 C and 1.2 V: 0.086 (tt), 0.083 (ss) and 0.068 A/V^3 (ff). TRIM_OFFSET is their mean, 0.08 A/V^3, and the datasheet's Trim section states it. The search lands on codes 17, 15 and 16, and at tt and 27 C the macro is 0.05 dB below the sweep's best.
+     - two-tone and DC gm3 runs of the iip3 bench at codes 10 to 24 at tt, ss and ff, 27 C and 1.2 V (design note "Trim range re-centred", The search's offset); ``make iip3-sweep`` (record "IIP3 against trim code"); rows iip3 and iip3_mismatch
+   * - 45
+     - MA's drain is at vdd on d and MR's at its own Vgs, so DIBL moves MA's current with the supply, about 1 to 1.6% per 10 mV, and a code written at 1.2 V gives MA too little current at ss, 1.08 V and -40 C (T2).
+     - high
+     - Not fixed. Lengthening MA and MR was tried and lost the cancellation: at tt and 27 C on the schematic core the macro's peak fell from 5.34 dBm at 0.13 um to 3.17 dBm at 0.16 um and 0.90 dBm at 0.2 um, and at 0.3 um no peak remained, because MA's charge lags its gate in weak inversion at 5.5 GHz. MA and MR stay at 0.13 um and Cc is unchanged. The supply's share of the held-code loss is shown: 1.80 dB at ss, 1.08 V and -40 C and 4.89 dB at ff, 1.32 V and -40 C. About half of it comes from the cascode gates at vdd. The held-code target stands in signoff/pending (iip3-held-code).
+     - ``make iip3-sweep`` (record "IIP3 against trim code", the summary's supply's share); design note "Trim range re-centred" (MA and MR keep the kit's shortest length, The supply's share)
+   * - 46
+     - A narrower MA would take about 40 fF out of the input loop, need about 2 nH more Lg and cost NF, and leave MA above the density where its gm3 follows its current (T3).
+     - medium
+     - The ratio is scaled in MR, which sits behind Ra and moves no RF node. MR is 128 um against MA's 32 um, with no always-on DAC units. The drawing's RF nets moved by less than 0.02 fF, so Ct and Lg stay, and the gain, NF and S11 held their margins at every CI corner and crossing.
+     - ``signoff run signoff/lna_core.toml`` (DRC, LVS, dac_line fault, gain); net capacitances in design note "lna_core layout"; ``make crossings``
+   * - 47
+     - A span of 2.5 times the null in 31 steps puts the tt peak near code 12, and at ff and 85 C no under-cancelled point existed in the records (T4).
+     - low
+     - Code 0 leaves MA off, and the span was fixed on the drawn core: MR at 192 um, set from the schematic, put the extracted front end's null at code 21 and the macro's at 28, so MR is 128 um. The front end now peaks at code 14 at tt and 27 C and at codes 5 to 22 over the CI corners, with code 0 under-cancelled at every one of them (ff and 85 C included).
+     - ``make iip3-sweep`` (record "IIP3 against trim code"); design note "Trim range re-centred" (The span is set in MR's width)
+   * - 48
+     - At the trimmed code the model read 0.90 to 4.49 dB below the transistors, so the production trim recorded an IIP3 that the part does not have (E2).
+     - medium
+     - The model bench fits the residual of a3 at codes 0, 16 and 31 and interpolates its size and phase, runs the transistors' two-tone at the code that its search finds, and prints both. They agree within 0.53 dB at every CI corner, and the difference is the project's row model_iip3 (at most 1 dB).
+     - row model_iip3 at every CI corner; ``make trim`` (record "Model trim at each corner"); note "Trim on the model"

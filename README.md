@@ -24,32 +24,33 @@ lna_core is drawn (layout/lna_core.py), clean in DRC and LVS, and extracted for 
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| gain, port to mixer load | >= 12 dB | 18.45 dB (-40 C), 18.13 dB (85 C) | 15.95 dB | ss, 85 C | met |
-| NF | <= 4.5 dB | 2.41 dB (-40 C), 3.57 dB (85 C), 2.99 dB (27 C) | 3.93 dB | ss, 85 C | met |
-| IIP3 at the trimmed code | >= -8 dBm | 6.42 dBm (-40 C), 2.45 dBm (85 C), 3.08 dBm (27 C) at code 1 | 0.59 dBm | ff, 85 C, code 1 | met |
-| IIP3 under mismatch, 8 samples | >= -8 dBm | 2.44 to 3.59 dBm | 2.44 dBm | tt, sample 1, code 0 | met |
-| S11 | <= -8 dB | -17.4 dB (-40 C), -15.9 dB (85 C) | -13.2 dB | ff, 85 C | met |
-| stability factor K, 0.1 to 20 GHz | > 1 | 2.63 (-40 C) | 2.34 | ff, -40 C | met |
-| gain 1 us after en, distance from final | <= 1 dB | 0.0001 dB (-40 C) | 0.0035 dB | ss, -40 C | met |
-| supply current, enabled | <= 10 mA at tt | 6.54, 7.90, 8.98 mA (-40, 27, 85 C) | 8.98 mA | tt, 85 C | met |
-| supply current, powered down, routed sequencer | <= 5 uA at ff, 85 C | | 2.56 uA | ff, 85 C | met |
-| start-up current ratio | 0.9 to 1.1 | 0.997 (-40 C) | 0.976 | ss, -40 C | met |
-| whole circuit gain after ready, tt | >= 12 dB | 19.11 dB (27 C) | | | met |
-| whole circuit gain after ready | >= 12 dB | 18.84 dB (-40 C) | 16.32 dB | ss, 85 C | met |
-| gain, analog configuration (signoff/lna_core.toml) | >= 12 dB | 18.45 dB (-40 C), 18.13 dB (85 C) | 15.95 dB | ss, 85 C | met |
+| gain, port to mixer load | >= 12 dB | 18.29 dB (-40 C), 17.92 dB (85 C) | 15.87 dB | ss, 85 C | met |
+| NF | <= 4.5 dB | 2.42 dB (-40 C), 3.59 dB (85 C), 3.00 dB (27 C) | 3.95 dB | ss, 85 C | met |
+| IIP3 at the trimmed code | >= -8 dBm | 5.82 dBm (-40 C), 2.50 dBm (85 C), 3.30 dBm (27 C) at code 17 | 0.57 dBm | ff, 85 C, code 16 | met |
+| IIP3 under mismatch, 8 samples | >= -8 dBm | 2.75 to 3.48 dBm | 2.75 dBm | tt, sample 2, code 17 | met |
+| S11 | <= -8 dB | -19.9 dB (-40 C), -18.3 dB (85 C) | -14.0 dB | ff, 85 C | met |
+| stability factor K, 0.1 to 20 GHz | > 1 | 2.63 (-40 C) | 2.35 | ff, -40 C | met |
+| gain 1 us after en, distance from final | <= 1 dB | 0 dB (-40 C) | 0.0041 dB | ss, -40 C | met |
+| supply current, enabled | <= 10 mA at tt | 6.52, 7.88, 8.95 mA (-40, 27, 85 C) | 8.95 mA | tt, 85 C | met |
+| supply current, powered down, routed sequencer | <= 5 uA at ff, 85 C | | 2.30 uA | ff, 85 C | met |
+| start-up current ratio | 0.9 to 1.1 | 0.997 (-40 C) | 0.975 | ss, -40 C | met |
+| whole circuit gain after ready, tt | >= 12 dB | 18.59 dB (27 C) | | | met |
+| whole circuit gain after ready | >= 12 dB | 18.42 dB (-40 C) | 15.88 dB | ss, 85 C | met |
+| gain, analog configuration (signoff/lna_core.toml) | >= 12 dB | 18.29 dB (-40 C), 17.92 dB (85 C) | 15.87 dB | ss, 85 C | met |
 | MA at ready, distance from final (own row) | <= 1 trim step | 0.010 steps (-40 C) | 0.14 steps | ss, -40 C | met |
 | bias loop phase margin (own row) | >= 45 degrees | 65.2 degrees (-40 C) | 61.5 degrees | ff, -40 C | met |
 | beta multiplier loop gain (own row) | <= 1 | 0.65 (-40 C) | 0.68 | ss, -40 C | met |
-| model gain against the extracted core (model) | <= 0.5 dB | 0.0115 dB (-40 C), 0.0077 dB (85 C) | 0.0115 dB | tt, -40 C | met |
+| model gain against the extracted core (model) | <= 0.5 dB | 0.0095 dB (-40 C), 0.0187 dB (85 C) | 0.0249 dB | ff, 85 C | met |
+| model IIP3 against the transistors at the model's trimmed code (own row) | <= 1 dB | 0.53 dB (-40 C), 0.11 dB (85 C) | 0.53 dB | tt, -40 C | met |
 | sequencer bench, failed checks (RTL and model in Icarus) | 0 | 0 of 223 | | | met |
 | sequencer outputs unknown after reset (RTL in Icarus) | 0 | 0 of 7 | | | met |
 | routed sequencer, setup slack at slow and fast, 5% derate | >= 0 ns | 38.69 ns | | | met |
 | routed sequencer, hold slack at slow and fast, 5% derate | >= 0 ns | 0.135 ns | | | met |
 | routed sequencer, routing violations | 0 | 0 | | | met |
-| IIP3, stretch | >= -3 dBm at tt | 3.08 dBm | | | met (gates nothing) |
-| NF, stretch | <= 3.5 dB at tt | 2.99 dB | | | met (gates nothing) |
+| IIP3, stretch | >= -3 dBm at tt | 3.30 dBm | | | met (gates nothing) |
+| NF, stretch | <= 3.5 dB at tt | 3.00 dB | | | met (gates nothing) |
 
-`signoff run signoff/lna_core.toml` ends SIGNOFF PASS: DRC and LVS are clean, the core is extracted (4033 um2), the DAC wiring fault is caught by LVS, and its gain row holds on the extracted core. `signoff run signoff/scila.toml` ends SIGNOFF PASS. Its three planted faults are caught: the start-up gate fault by the startup row, the tank capacitor at twice its value by the gain row (11.77 dB at ss and 85 C, the one corner of six below 12 dB; 11.8 to 17.3 dB over the six, because Ct is now only about 40% of the capacitance at d), and the settle count compared against 8 by the sequencer bench. signoff/pending still lists the 6 dB cancellation rise aimed for, which is judged outside these two configurations, and the parts not built yet (the drawn bias and buffer, the low-gain mode and its fault).
+`signoff run signoff/lna_core.toml` ends SIGNOFF PASS: DRC and LVS are clean, the core is extracted (4001 um2), the DAC wiring fault is caught by LVS, and its gain row holds on the extracted core. `signoff run signoff/scila.toml` ends SIGNOFF PASS. Its three planted faults are caught: the start-up gate fault by the startup row, the tank capacitor at twice its value by the gain row (11.84 dB at ss and 85 C, the one corner of six below 12 dB; 11.8 to 17.4 dB over the six, because Ct is now only about 40% of the capacitance at d), and the settle count compared against 8 by the sequencer bench. signoff/pending still lists three IIP3 targets that are judged outside these two configurations (the 6 dB cancellation rise, the macro within 1 dB of its best at the code held from 27 C, and at least +1 dBm at the trimmed code at every CI corner and crossing), and the parts not built yet (the drawn bias and buffer, the low-gain mode and its fault).
 
 The signoff command labels these runs "schematic" in its tables because three of the four leaf cells are schematics. The netlist of every RF run begins with "lna_core, extracted by Magic" (build/signoff/scila/spec/ac/*/cells.spice).
 
@@ -57,11 +58,11 @@ MA's current at ready is taken from its gate voltage with a weak-inversion slope
 
 ### The cancellation
 
-`make iip3-sweep` (doc/results/iip3_sweep.md) records the two-tone IIP3 at all 32 codes, at rf_out and referred from d, at tt and 27 C and at ss -40 C and ff 85 C with the code held from 27 C. On the extracted core the front end's IIP3 at d peaks 4.38 dB above the worse of codes 0 and 31 at tt and 27 C (6.36 dB at ss and -40 C, 3.00 dB at ff and 85 C), against the 6 dB aimed for at tt, which stands in signoff/pending after three recorded attempts. The cancellation shows at rf_out: at tt and 27 C the macro's IIP3 runs from 1.79 dBm at code 0 to 3.15 dBm at code 2 and -0.66 dBm at code 31. The trim search lands on code 1 at every corner, 0.07 dB below the sweep's best (code 2) at tt and 27 C, within the 0.5 dB aimed for. The null sits near the bottom of the DAC's range: with the code held from 27 C the macro is 3.65 dB below its best at ss and -40 C (code 1 against 3) and 1.06 dB below it at ff and 85 C, where the front end peaks at code 0 (note "RF stage margins", Open items).
+`make iip3-sweep` (doc/results/iip3_sweep.md) records the two-tone IIP3 at all 32 codes, at rf_out and referred from d, at tt and 27 C and at every CI corner at -40 and 85 C with the code held from 27 C, ss and ff again at 1.2 V, and the trimmed code of 16 mismatch samples at tt and 27 C. No DAC unit is always on, so code 0 leaves MA off, and MR is 128 um, which puts the drawn core's front-end null at code 14 at tt and 27 C (note "Trim range re-centred"). Over the CI corners the front end peaks at codes 5 (ff, -40 C) to 22 (ss). At tt and 27 C its IIP3 at d peaks 5.56 dB above the worse of codes 0 and 31, against the 6 dB aimed for, which stands in signoff/pending. The trim search, with its offset of 0.08 A/V^3 measured on this core, lands on code 17 at tt (3.30 dBm, 0.05 dB below the sweep's best at code 18), 15 at ss and 16 at ff, on codes 16 to 20 in the mismatch samples and on 13 to 18 at the crossings. With the code held, the macro loses 0.99 dB or less at tt, but 1.46 to 6.06 dB at ss and ff at their own supplies, of which the supply's share is 1.13 to 4.89 dB (signoff/pending, iip3-held-code).
 
 ### Model and sequencer
 
-model/scila_lna_model.sv is a real-number model, rf_out = a1 rf_in + a3 rf_in^3 at each trim code, with the bias's settling after bias_en, the supply current and power-down. The model bench (benches/model.py) builds a1 from three block runs at the run's corner (the short-circuit transadmittance from rf_in to d, the impedance at d, and the buffer's gain into the mixer load) and a3 from DC sweeps of M1 and MA plus one term fitted to a two-tone run at code 16, then runs the model in Icarus. Its gain is within 0.012 dB of the extracted chain at codes 0, 16 and 31 at every corner. `make trim` runs the production search on the model and finds the transistors' code at every corner (1 at tt, ss and ff). At code 16 the model's IIP3 is within 0.18 dB of the transistors', but at the trimmed code it reads 0.90 to 4.49 dB low, because the null now sits at code 1 where the IIP3 is steepest against code (doc/results/trim.md, note "Trim on the model"). No row reads the model's IIP3.
+model/scila_lna_model.sv is a real-number model, rf_out = a1 rf_in + a3 rf_in^3 at each trim code, with the bias's settling after bias_en, the supply current and power-down. The model bench (benches/model.py, a short driver around the plain decks benches/model_*.sp) builds a1 from three block runs at the run's corner (the short-circuit transadmittance from rf_in to d, the impedance at d, and the buffer's gain into the mixer load) and a3 from DC sweeps of M1 and MA plus a residual fitted to two-tone runs at codes 0, 16 and 31, then runs the model in Icarus. Its gain is within 0.025 dB of the extracted chain at codes 0, 16 and 31 at every corner. The bench runs the production search on the model, which finds the transistors' code at every CI corner (17 at tt, 15 at ss, 16 at ff), runs the transistors' two-tone at that code and prints both IIP3 figures. They agree within 0.53 dB (tt, -40 C), and the difference is the row model_iip3. `make trim` records the same at -40, 27 and 85 C (doc/results/trim.md, note "Trim on the model").
 
 The sequencer's testbench (benches/logic_tb.sv) runs wake_seq with the model through ten wake-ups, four of them cut short by en, and checks the synchroniser, the 16-clock count, the trim register, the clear and the model's gain at ready. The reset test starts every register unknown. flow/run.py takes wake_seq through the stock OpenROAD flow at the slow and fast corners with a 5% derate. The flow's default clock tree put buffers on the free-running clk, which drew 8.1 uA with en low. The tree is now built on the gated clock alone, and the supply bench runs the routed netlist (note "wake_seq through the stock OpenROAD flow").
 
@@ -71,16 +72,17 @@ The margins aimed for at every CI corner and every crossing are gain >= 13 dB, N
 
 | figure | aimed for | worst CI corner | worst crossing | before |
 |---|---|---|---|---|
-| gain, port to mixer load | >= 13 dB | 15.95 dB (ss, 85 C) | 15.95 dB (ss, wcs, 85 C) | 11.22 dB (crossing), 12.67 dB (CI) |
-| NF | <= 4.0 dB | 3.93 dB (ss, 85 C) | 3.94 dB (ss, bcs, 85 C) | 4.77 dB (crossing), 4.44 dB (CI) |
-| S11 | <= -10 dB | -13.2 dB (ff, 85 C) | -12.5 dB (ss, bcs, 85 C) | -9.9 dB (crossing) |
-| IIP3 at the trimmed code, code held from 27 C | >= -6 dBm | 0.59 dBm (ff, 85 C) | -0.09 dBm (ss, 1.32 V, -40 C) | -3.03 dBm (CI) |
+| gain, port to mixer load | >= 13 dB | 15.87 dB (ss, 85 C) | 15.87 dB (ss, wcs, 85 C) | 11.22 dB (crossing), 12.67 dB (CI) |
+| NF | <= 4.0 dB | 3.95 dB (ss, 85 C) | 3.97 dB (ss, bcs, 85 C) | 4.77 dB (crossing), 4.44 dB (CI) |
+| S11 | <= -10 dB | -14.0 dB (ff, 85 C) | -13.0 dB (ss, bcs, 85 C) | -9.9 dB (crossing) |
+| IIP3 at the trimmed code, code held from 27 C | >= -6 dBm | 0.57 dBm (ff, 85 C) | 0.18 dBm (ff, 1.08 V, 85 C) | -0.09 dBm (crossing) |
+| the same, aimed higher when the range was re-centred | >= +1 dBm | 0.57 dBm (ff, 85 C) | 0.18 dBm (ff, 1.08 V, 85 C) | missed, in signoff/pending |
 | buffer's own IIP3 share, port-referred | >= 0 dBm | 5.05 dBm (ff, -40 C) | not run | -4.15 dBm (ss, -40 C) |
-| macro IIP3 at the trimmed code, tt and 27 C | >= +2 dBm | 3.08 dBm | | 0.50 dBm |
-| enabled current, tt and 85 C, typical passives | <= 9.5 mA | 8.98 mA | | 8.63 mA |
-| K, 0.1 to 20 GHz | > 1 | 2.34 (ff, -40 C) | 2.34 (ff, bcs, -40 C) | 8.8 (CI) |
+| macro IIP3 at the trimmed code, tt and 27 C | >= +3 dBm, within 0.3 dB of the sweep's best | 3.30 dBm, 0.05 dB below | | 3.08 dBm |
+| enabled current, tt and 85 C, typical passives | <= 9.5 mA | 8.95 mA | | 8.98 mA |
+| K, 0.1 to 20 GHz | > 1 | 2.35 (ff, -40 C) | 2.4 (bcs passives, -40 C) | 2.34 (CI) |
 
-Every target is met where its bench runs. NF at ss with bcs passives and 85 C meets its aim by 0.06 dB only. The tank is now Ld 1.8 nH with no resistor across it, so the tank capacitor is only about 40% of the capacitance at d and the capacitor corners move the tank less (note "RF stage margins"). The buffer's gate is AC-coupled from d and its source returns to vss through an inductor, so it loses 2.1 to 2.4 dB from d to the mixer load where it lost 3.9 to 4.5 dB (note "sf_buffer gain", doc/results/buffer_ip3.md, port-referred from the ac bench's measured gain to d at each corner). The buffer's two-tone record covers the five CI temperature corners, not the crossings. K fell from 8.8 to 2.34 because the tank is no longer damped by a resistor. A 3.8 pF Cb with a 43 kohm Rg, tried for NF, failed the startup row and was taken back (note "M1's gate at wake-up with a larger input capacitor"). The enabled current with bcs resistors at tt and 85 C is 9.74 mA, printed as information because the row and the 9.5 mA aim are set at typical passives.
+Every target but the +1 dBm IIP3 is met where its bench runs. NF at ss with bcs passives and 85 C meets its aim by 0.03 dB only. The crossings record was taken again with MR at 128 um, and the figures in this table are from it and from the sign-off run on the same tree. The tank is now Ld 1.8 nH with no resistor across it, so the tank capacitor is only about 40% of the capacitance at d and the capacitor corners move the tank less (note "RF stage margins"). The buffer's gate is AC-coupled from d and its source returns to vss through an inductor, so it loses 2.1 to 2.4 dB from d to the mixer load where it lost 3.9 to 4.5 dB (note "sf_buffer gain", doc/results/buffer_ip3.md, port-referred from the ac bench's measured gain to d at each corner). The buffer's two-tone record covers the five CI temperature corners, not the crossings. K fell from 8.8 to 2.34 because the tank is no longer damped by a resistor. A 3.8 pF Cb with a 43 kohm Rg, tried for NF, failed the startup row and was taken back (note "M1's gate at wake-up with a larger input capacitor"). The enabled current with bcs resistors at tt and 85 C is 9.74 mA, printed as information because the row and the 9.5 mA aim are set at typical passives.
 
 ## Using it
 

@@ -48,7 +48,7 @@ The layout picture is made by `make layout-picture` (layout/plot.py on build/lay
 | load at rf_out | 200 ohm in parallel with 150 fF |
 | fuse[4:0] | the code found at production (see Trim), held |
 
-The characteristics are simulated at three corners, each at -40 and 85 C, and at tt and 27 C where a row asks for it. Passives follow their MOS corner (ss with wcs, ff with bcs). The corners where the passives are at the other end from the transistors are recorded in the record "Corner crossings" (`make crossings`). Every row holds there except at ss transistors with bcs passives at 85 C, where the gain is 11.22 dB and NF 4.77 dB.
+The characteristics are simulated at three corners, each at -40 and 85 C, and at tt and 27 C where a row asks for it. Passives follow their MOS corner (ss with wcs, ff with bcs). The corners where the passives are at the other end from the transistors are recorded in the record "Corner crossings" (`make crossings`). Every row of the specification holds at every crossing; the worst are a gain of 15.87 dB (ss, wcs passives, 85 C), NF of 3.97 dB and S11 of -13.0 dB (ss, bcs passives, 85 C), and an IIP3 at the trimmed code of 0.18 dBm (ff, 1.08 V, 85 C).
 
 ## Electrical characteristics
 
@@ -96,7 +96,7 @@ Made by `python3 doc/plots.py sweep build/plots/sweep doc/plot_sweep.png` from `
 
 ### IIP3 against trim code
 
-The front end's IIP3, referred from d, and the macro's at rf_out both peak with code near the bottom of the DAC's range. At the trimmed code at tt and 27 C the macro is 1.1 dB below the front end. The dots mark the code found at 27 C, held at -40 C for ss and at 85 C for ff.
+The front end's IIP3, referred from d, and the macro's at rf_out at every code, at each CI corner and temperature at its own supply. At tt and 27 C the front end peaks at code 14 and the macro at code 18, and at the trimmed code 17 the macro is 0.7 dB below the front end. The dots mark the code found at 27 C and held.
 
 ![IIP3 against trim code](plot_iip3_code.png)
 
@@ -123,22 +123,42 @@ Made by `python3 doc/plots.py wake build/plots/top doc/plot_wake.png` from `sign
 
 ## Trim
 
-fuse[4:0] is the 5-bit binary trim code. The DAC gives the replica MR a current of I0 + code x Iu, and the voltage that MR sets at va biases MA's gate through Ra, so MA's current rises monotonically with the code. The currents below are DC operating points of the lna_core schematic at tt and 27 C, taken before the core was drawn (design note "Trim DAC", Results).
+fuse[4:0] is the 5-bit binary trim code. The DAC gives the replica MR a current of code x Iu, and the voltage that MR sets at va biases MA's gate through Ra, so MA's current rises monotonically with the code from zero at code 0. No DAC unit is always on, so code 0 leaves MA off. The currents below are DC operating points of the lna_core schematic inside the macro at tt, 27 C and 1.2 V, with bias_cgm driving the DAC (ngspice op of benches/iip3_chain.spice with lna_core's schematic at each code, a run outside the tree).
 
 | fuse | DAC units | current into MR |
 |---|---|---|
-| always on | 2 | I0 = 1.02 uA |
 | fuse[0] | 1 | 0.51 uA |
-| fuse[1] | 2 | 1.02 uA |
-| fuse[2] | 4 | 2.04 uA |
-| fuse[3] | 8 | 4.07 uA |
-| fuse[4] | 16 | 8.14 uA |
+| fuse[1] | 2 | 1.03 uA |
+| fuse[2] | 4 | 2.05 uA |
+| fuse[3] | 8 | 4.10 uA |
+| fuse[4] | 16 | 8.19 uA |
 
-The unit current follows the constant-gm reference, about +0.5%/K, which keeps the code found at 27 C usable at both temperature ends (design note "Trim DAC").
+| code | current into MR | MA's current |
+|---:|---:|---:|
+| 0 | 0.0001 uA | 0.001 uA |
+| 16 | 8.19 uA | 5.67 uA |
+| 31 | 15.85 uA | 10.47 uA |
 
-The code is found once at production, at 27 C and 1.2 V, and held at every temperature because fuses are written once. The search is five steps of successive approximation from fuse[4] down. At each step M1's and MA's DC gm3 are taken by finite differences, and each is weighted by its own drive cubed and the transfer of its drain current to d at 5.5 GHz, with phase (architecture, Trim). A bit is kept while the weighted net gm3 is still below the fixed offset that places the DC null on the RF one. On transistors the search gives code 1 at tt, ss and ff (iip3 bench of the sign-off run). At tt the macro's IIP3 at code 1 is 0.07 dB below the best over all 32 codes, at code 2 (record "IIP3 against trim code", from `make iip3-sweep`). The null sits near the bottom of the range, so with the code held from 27 C the macro is 3.65 dB below its best at ss and -40 C and 1.06 dB at ff and 85 C.
+MR is 128 um against MA's 32 um at the same finger and length, but MA's drain sits near vdd and MR's near 0.3 V, so the kit's DIBL lifts MA to about 0.7 of MR's current. The unit current follows the constant-gm reference, about +0.5%/K, which keeps the code found at 27 C near each temperature's null at 1.2 V (design notes "Trim DAC" and "Trim range re-centred").
 
-`make trim` runs the same search on the real-number model at tt, ss and ff, with each corner's parameters taken from block simulations at that corner, and records the code and the model's IIP3 at -40, 27 and 85 C beside the transistors' (record "Model trim at each corner"). The model finds the same code as the transistors at every corner. At code 16 its IIP3 is within 0.18 dB of the transistors', but at the trimmed code it reads 0.9 to 4.5 dB low, because the model is memoryless and holds the cubic term of the other contributors at its code-16 value while the null at code 1 is steep against code (note "Trim on the model").
+The code is found once at production, at 27 C and 1.2 V, and held at every temperature and supply because fuses are written once. The search is five steps of successive approximation from fuse[4] down. At each step M1's and MA's DC gm3 are taken by finite differences, and each is weighted by its own drive cubed and the transfer of its drain current to d at 5.5 GHz, with phase (architecture, Trim). A bit is kept while the weighted net gm3 is still below a fixed offset of 0.08 A/V^3, which places the DC null on the macro's RF one. The offset is the mean of the weighted net gm3 at the macro's two-tone best on the drawn core at 27 C and 1.2 V: 0.086 A/V^3 at tt (best near code 18.4), 0.083 at ss (16.3) and 0.068 at ff (15.1), from `signoff sim signoff/scila.toml iip3 --corner tt,ss,ff --at temp=27 --at vdd=1.2 --samples 0` and two-tone and DC gm3 runs of the same bench at codes 10 to 24 on those run folders (design note "Trim range re-centred", The search's offset).
+
+On transistors the search gives code 17 at tt, 15 at ss and 16 at ff (iip3 bench of the sign-off run), and codes 16 to 20 in 16 mismatch samples at tt and 27 C and 13 to 18 at the crossings. At tt and 27 C the macro's IIP3 at code 17 is 3.30 dBm, 0.05 dB below the best over all 32 codes (3.35 dBm at code 18), and the front end at d peaks at code 14 (record "IIP3 against trim code", from `make iip3-sweep`).
+
+Because the code is held, the macro at the corners' own supplies sits below each condition's own best:
+
+| corner | temperature | supply | held code | best code | below the best | below the best at 1.2 V |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | -40 C | 1.2 V | 17 | 14 | 0.99 dB | 0.99 dB |
+| tt | 85 C | 1.2 V | 17 | 16 | 0.02 dB | 0.02 dB |
+| ss | -40 C | 1.08 V | 15 | 28 | 4.09 dB | 2.29 dB |
+| ss | 85 C | 1.08 V | 15 | 28 | 1.88 dB | 0.00 dB |
+| ff | -40 C | 1.32 V | 16 | 7 | 6.06 dB | 1.17 dB |
+| ff | 85 C | 1.32 V | 16 | 8 | 1.46 dB | 0.33 dB |
+
+Most of the loss is the supply's: the cascode gates follow vdd, and MA's drain at vdd moves its current through DIBL, while MR's does not. The macro stays above the specification's -8 dBm everywhere, with 0.57 dBm at ff and 85 C the least in CI (design note "Trim range re-centred").
+
+`make trim` runs the same search on the real-number model at tt, ss and ff and records the code and the model's IIP3 at -40, 27 and 85 C beside the transistors' (record "Model trim at each corner"). The model bench itself runs the transistors' two-tone at the code that it finds, and their difference is the row model_iip3 (at most 1 dB), 0.53 dB at worst (tt, -40 C) in the sign-off run (note "Trim on the model").
 
 ## Real-number model
 

@@ -1,6 +1,6 @@
 # Trim DAC
 
-The DAC in lna_core mirrors the 2 uA that bias_cgm sinks from idac. The reference diode is four PMOS units of 1 um by 2 um, and each unit source carries 0.5 uA. Two units always feed va, and bits 0 to 4 switch 1, 2, 4, 8 and 16 units. MR is the load at va, so the current into MR is I0 + code x Iu.
+The DAC in lna_core mirrors the 2 uA that bias_cgm sinks from idac. The reference diode is four PMOS units of 1 um by 2 um, and each unit source carries 0.5 uA. Bits 0 to 4 switch 1, 2, 4, 8 and 16 units, and no unit is always on, so the current into MR is code x Iu and code 0 leaves MA off. Until the range was re-centred two more units always fed va, and the current was I0 + code x Iu (note "Trim range re-centred"). The results below were taken with those two units and MR at 24 um, and were not rerun. The wider MR lowers va, and how much that moves Iu through the units' output resistance was not measured.
 
 Each bit switches the gates of its units. A transmission gate joins the unit gates to idac when the bit is high, and a PMOS pulls them to vdd when it is low. The unit drains stay on va. A local inverter per bit drives the PMOS of the transmission gate, and the bits stay active high.
 

@@ -1,6 +1,6 @@
 # lna_core layout
 
-layout/lna_core.py draws the core with klayout.db and the kit's SG13_dev PCells (nmos, pmos). `make layout` writes build/layout/lna_core.gds, which is never committed. The sizes come from one table at the top of the script (SIZES), which must follow cells/lna_core.spice. The drawing is 56.9 x 73.1 um, and `signoff run signoff/lna_core.toml` reports 4156 um2 (4033 um2 before MR grew to 192 um).
+layout/lna_core.py draws the core with klayout.db and the kit's SG13_dev PCells (nmos, pmos). `make layout` writes build/layout/lna_core.gds, which is never committed. The sizes come from one table at the top of the script (SIZES), which must follow cells/lna_core.spice. The drawing is 54.8 x 73.1 um, and `signoff run signoff/lna_core.toml` reports 4001 um2 (4156 um2 with MR at 192 um, 4033 um2 with MR at 24 um).
 
 ![lna_core layout](../lna_core_layout.png)
 
@@ -13,12 +13,12 @@ The RF devices sit in the lower part of the core and the trim DAC sits above the
 - RF block, from the bottom: the s bus, then M1 with MR's lower half to its right, then the x bus with the sa bus beside it, then the cascode row, then the d bus, then MR's upper half. The cascode row holds M2A, M2B and MA. Each multi-finger device has its gate fingers joined by a poly bar below the active area, contacted to a Metal2 gate bus. Its lower strips run down in Metal1 past the bar to the bus below, and its upper strips run up to the bus above. M1's drains and M2's sources meet on the x bus, and M2's and MA's drains meet on d, with no detour.
 - M1 is centred under the x strip that M2A and M2B share, so the x current runs at most half of M2's width sideways.
 - MA sits in the cascode row, because from M1's row its drains could not reach d without crossing the x bus. It is placed 1.2 um from M2B, so the sa bus keeps 0.8 um from the end of the x bus. MA's drains join the d bus by one Metal1 line, 0.3 um wide, that crosses the gap to M2B at the height of the bus. Its sources run down to the sa bus, which lies at the height of the x bus, to the right of its end.
-- MR (192 um, 96 fingers) is too wide for the cascode row, so its two 48-finger halves have rows of their own, one above MA and one below it (next section).
+- MR (128 um, 64 fingers) is too wide for the cascode row, so its two 32-finger halves have rows of their own, one above MA and one below it (next section).
 - DAC block, from the bottom: the NMOS switch row (XIN, XNP for each bit, and MB), the PMOS switch row (XIP, XPH, XPP for each bit), then six rows of twelve unit PMOS. Every small device has its gate contact above it and its strips below it. Gate stubs go up and strip stubs go down in Metal1 to Metal2 tracks, and Metal3 verticals join a net's tracks across rows. The verticals of va, vdd, idac and unitgate0 to unitgate4 form a spine at the left edge.
 - va leaves each MR half on Metal2. One Metal4 riser at the right edge of the RF block joins the two halves and reaches the spine over the tie strip, because the spine is all Metal3.
 - Resistors, capacitors and inductors are not on the core.
 
-Wide currents stay on wide metal. The s, x and d buses are 1.5 um of Metal1, Metal2 and Metal3 stacked with via arrays, and they carry M1's and M2's 4 mA sideways. MA carries about 60 uA at most, so the sa bus is 0.6 um of Metal1 alone and the line from MA's drains to d is 0.3 um of Metal1. Each strip extension is 0.26 um of Metal1 and carries at most two fingers' current. Electromigration is not checked by signoff and was not checked here either.
+Wide currents stay on wide metal. The s, x and d buses are 1.5 um of Metal1, Metal2 and Metal3 stacked with via arrays, and they carry M1's and M2's 4 mA sideways. MA carries 10.5 uA at code 31 (operating point of the schematic core at tt and 27 C), so the sa bus is 0.6 um of Metal1 alone and the line from MA's drains to d is 0.3 um of Metal1. Each strip extension is 0.26 um of Metal1 and carries at most two fingers' current. Electromigration is not checked by signoff and was not checked here either.
 
 ## Matching
 
@@ -26,7 +26,7 @@ Wide currents stay on wide metal. The s, x and d buses are 1.5 um of Metal1, Met
 |---|---|
 | M1A, M1B | four 4-finger pieces in one diffusion, A B B A, each piece sharing its outer source strips with the next, so the halves are mirrored about the centre source |
 | M2A, M2B | side by side, sharing the x strip between them, with separate gate buses (vcas_a to the left, vcas_b to the right) |
-| MA, MR | MA (16 fingers) between two 48-finger halves of MR, whose centres lie 6.1 um above and 6.1 um below MA's, so all three share one centroid, every finger 2 um at 0.13 um and all gates vertical |
+| MA, MR | MA (16 fingers) between two 32-finger halves of MR, whose centres lie 6.1 um above and 6.1 um below MA's, so all three share one centroid, every finger 2 um at 0.13 um and all gates vertical |
 | DAC units | 35 active units (4 reference, 31 for the bits) in point-symmetric pairs in a 4 x 10 grid, the smaller groups nearer the centre, inside a ring of dummies (6 x 12 in all) |
 
 MB sits at the end of the NMOS switch row, about 27 um from M1, so the 20 x I(vb) ratio of M1 to MB is not protected by placement. The dummies have gate, source, drain and body on vdd, and LVS drops them. unitgate0 has one unit, so its mirror position holds a dummy. The two always-on base units left the schematic, so the two pairs that end up furthest from the centre, at the corners of the 4 x 10 grid, hold dummies and the array keeps its size. Three N-well tie columns (left, middle and right of the array) keep every unit within 20 um of a tie, and the middle one sits in a gap that keeps the array symmetric.
@@ -58,7 +58,7 @@ A ptap ring surrounds the core, a ptap strip runs between the RF block and the D
 
 ## Results
 
-The drawing follows cells/lna_core.spice with MA's drain on d, MA at 32 um in 16 fingers, MR at 192 um in 96 fingers and no always-on DAC units. The figures below come from `signoff run signoff/lna_core.toml` on this drawing unless a row says otherwise.
+The drawing follows cells/lna_core.spice with MA's drain on d, MA at 32 um in 16 fingers, MR at 128 um in 64 fingers and no always-on DAC units. The figures below come from `signoff run signoff/lna_core.toml` on this drawing unless a row says otherwise.
 
 | check | command | result |
 |---|---|---|
@@ -68,7 +68,7 @@ The drawing follows cells/lna_core.spice with MA's drain on d, MA at 32 um in 16
 | dac_line fault | `signoff run signoff/lna_core.toml` (faults) | LVS fails: 20 PMOS in the layout against 21 in the schematic, parallel ones counted as one |
 | gain on the extracted core | `signoff run signoff/lna_core.toml` | 15.87 dB at ss and 85 C, the worst of six (SIGNOFF PASS) |
 
-The gain row, worse of codes 0 and 31. The extracted figures are from `signoff run signoff/lna_core.toml`, the schematic ones from `signoff sim signoff/lna_core.toml ac --corner tt,ss,ff --at temp=-40,85 --schematic`, both on this drawing and tree. The previous drawing (MR 24 um, two base units) gave 15.95 dB at ss and 85 C with the same command on its own tree.
+The gain row, worse of codes 0 and 31. The extracted figures are from `signoff run signoff/lna_core.toml`, the schematic ones from `signoff sim signoff/lna_core.toml ac --corner tt,ss,ff --at temp=-40,85 --schematic`. The drawing with MR at 192 um gave the same 15.87 dB, and the one with MR at 24 um and two base units 15.95 dB, each with the same command on its own tree. The schematic columns were taken with MR at 192 um and were not rerun.
 
 | corner | extracted, -40 C | extracted, 85 C | schematic, -40 C | schematic, 85 C |
 |---|---|---|---|---|
@@ -78,14 +78,15 @@ The gain row, worse of codes 0 and 31. The extracted figures are from `signoff r
 
 The extracted core is above the schematic, as expected with the tank and the input centred on the extracted core.
 
-Wiring capacitance on the RF nets, summed from build/extracted/lna_core.spice (`signoff extract signoff/lna_core.toml lna_core`). The previous drawing's row comes from the same command on a copy of the tree before MR grew.
+Wiring capacitance on the RF nets, summed from build/extracted/lna_core.spice (`signoff extract signoff/lna_core.toml lna_core`); the 128 um row is summed from the netlist of `signoff run signoff/lna_core.toml` (build/signoff/lna_core/netlists/lna_core.spice). The earlier drawings' rows come from the same command on copies of the tree before each change of MR. Narrowing MR to 128 um moved no RF net by more than 0.02 fF, so Ct and Lg stay.
 
 | drawing | d | x | g | s | sa | ga |
 |---|---|---|---|---|---|---|
+| MR 128 um in rows of its own | 28.6 fF | 31.7 fF | 4.0 fF | 6.6 fF | 6.0 fF | 3.8 fF |
 | MR 192 um in rows of its own | 28.6 fF | 31.7 fF | 4.0 fF | 6.6 fF | 6.0 fF | 3.8 fF |
 | MR 24 um beside MA | 29.9 fF | 31.8 fF | 4.0 fF | 6.6 fF | 6.4 fF | 4.3 fF |
 
-Of d's 28.6 fF, 13.6 fF is to x, mostly the Metal1 of the strips inside M2. The remaining 15.1 fF goes to nets that are AC ground at 5.5 GHz: 7.7 fF to vss, 3.5 fF to sa inside MA (lna_stage ties sa to vss), 3.1 fF to vcas_a and vcas_b, and about 0.8 fF to ga and va. With MR out of the cascode row, d lost the va and vss lines that crossed MA and the Metal1 line over MR's left half, and ga lost 0.6 fF to vss. x gained 0.1 fF to va and 0.1 fF to sa and lost 0.2 fF to vss. The junction areas of MR come from the drawing: 36.5 um2 and 228.5 um on va, 37.7 um2 and 237.7 um on vss (the schematic gives ad = 36.8p, pd = 228.5u, as = 37.0p, ps = 230.2u).
+Of d's 28.6 fF, 13.6 fF is to x, mostly the Metal1 of the strips inside M2. The remaining 15.1 fF goes to nets that are AC ground at 5.5 GHz: 7.7 fF to vss, 3.5 fF to sa inside MA (lna_stage ties sa to vss), 3.1 fF to vcas_a and vcas_b, and about 0.8 fF to ga and va. With MR out of the cascode row, d lost the va and vss lines that crossed MA and the Metal1 line over MR's left half, and ga lost 0.6 fF to vss. x gained 0.1 fF to va and 0.1 fF to sa and lost 0.2 fF to vss. The junction areas of MR come from the drawing: 24.3 um2 and 152.3 um on va, 25.5 um2 and 161.5 um on vss at 128 um (36.5 um2, 228.5 um, 37.7 um2 and 237.7 um at 192 um).
 
 ## Gain lost in extraction
 

@@ -55,7 +55,7 @@ model/scila_lna_tt.params is the bench's output at tt and 27 C, copied by `make 
 - **MA's gate term at the test level**: MA's gate swings about 37 mV per tone at -30 dBm, 1.4 thermal voltages, so its fifth and higher orders are not small. Its gate term is therefore taken from its DC curve rather than from gm3. The ga sweep reaches 120 mV beyond the lowest and highest code's level, a polynomial of degree 9 is fitted within 120 mV of each code's level, and the current for the two test tones at ga is evaluated on it (measure/cubic.py, quasi_static_cubic). At tt and 27 C this gives 0.85 of the gm3 figure at code 16 and 1.12 at code 0. M1's term stays the DC gm3 figure, and its higher orders fall into the residual.
 - **Residual**: two-tone transients of the chain at codes 0, 16 and 31 give a3 from the complex DFT of v(rf_in) and v(rf_out) at f1, f2 and both IM3 sidebands (measure/cubic.py). At 2f2-f1 the output phasor is 3/4 a3 X2^2 conj(X1). The difference between the two-tone a3 and the DC estimate at each of those codes is the residual, read on the sideband that is worse at code 16. Between them its size and its phase are each interpolated linearly in code (polar_interpolation in measure/cubic.py), so the memoryless model's IIP3 follows the figure that the iip3 row reads. The worse side was 2f2-f1 at every corner and temperature.
 - **Trim quantity**: M1's and MA's gm3 from a second set of the same sweeps at 1.2 V and 27 C, where fuses are written, combined as the iip3 bench does. MA's gm3 is weighted against M1's by the ratio of abs(D)^2 D T of the two devices at code 16, and the real part of that ratio multiplies MA's gm3. These decks run at every corner and temperature, even where the run's own conditions match, so every run of a corner gives the same net_gm3 and the same code.
-- **Trimmed code**: the bench runs benches/trim_search.sv on its own parameter file, the five-step search of the iip3 bench on net_gm3 against the offset of 0.10 A/V^3, and prints the code and the trials. At that code it runs the iip3 bench's two-tone transient (iip3.py, two_tone: 1 ps gear steps, the worse sideband at rf_out, referred to -30 dBm available at the port) and simulates the model for the same tones. transistor_iip3_dbm, model_iip3_dbm and model_iip3_error_db (their absolute difference) are printed with the code.
+- **Trimmed code**: the bench runs benches/trim_search.sv on its own parameter file, the five-step search of the iip3 bench on net_gm3 against the offset of TRIM_OFFSET (0.08 A/V^3), and prints the code and the trials. At that code it runs the iip3 bench's two-tone transient (iip3.py, two_tone: 1 ps gear steps, the worse sideband at rf_out, referred to -30 dBm available at the port) and simulates the model for the same tones. transistor_iip3_dbm, model_iip3_dbm and model_iip3_error_db (their absolute difference) are printed with the code.
 
 The two-tone run uses trapezoidal steps of 3 ps. At tt, 27 C and code 16 it gave -0.219 dBm against -0.242 dBm with the iip3 bench's 1 ps gear steps, in 29 s instead of 68 s. Over 0.5 to 3 ps and both methods the figure spread over 0.12 dB.
 
@@ -87,4 +87,4 @@ M1's own gm3 is negative at every corner and temperature (m1_gm3 from -0.059 A/V
 
 One run at tt and 27 C takes 59 s of CPU time (`/usr/bin/time make model-params`, one core). The six runs that CI makes (tt, ss and ff at -40 and 85 C) took 413 s together (`/usr/bin/time signoff sim signoff/scila.toml model --corner tt,ss,ff -j 2`), 69 s a run. The two-tone transient at code 16 (about 23 s) and the block ac runs (about 20 s) take most of it. At ss and ff the trim quantity adds a deck of operating points and a second set of sweeps at 1.2 V. With the residual fitted at three codes and the transistors' two-tone at the trimmed code, a run on the schematic core took 3 to 3.5 minutes of wall time, two runs at once on the shared machine (note "Trim on the model").
 
-The bench prints the model's IIP3 against the transistors' at the trimmed code itself. The runs with MR of 192 um, and the trim on the model, are in the note "Trim on the model" and the record "Model trim at each corner".
+The bench prints the model's IIP3 against the transistors' at the trimmed code itself. Its difference is the row model_iip3 (at most 1 dB). The runs with MR of 192 um and of 128 um, and the trim on the model, are in the note "Trim on the model" and the record "Model trim at each corner".

@@ -1,6 +1,6 @@
 # Trim on the model
 
-`make trim` runs the model bench at tt, ss and ff at -40, 27 and 85 C and writes the record "Model trim at each corner". Every run of the bench searches the code in Icarus on its own parameter file (benches/trim_search.sv). The search is the production search of the architecture (Trim), the same as the iip3 bench's. Each of the five steps applies a trial code to the model and reads that code's weighted net DC gm3 (net_gm3 in the parameter file). A bit is kept while the net is below the iip3 bench's fixed offset TRIM_OFFSET (0.10 A/V^3), which the bench passes to the search as +offset.
+`make trim` runs the model bench at tt, ss and ff at -40, 27 and 85 C and writes the record "Model trim at each corner". Every run of the bench searches the code in Icarus on its own parameter file (benches/trim_search.sv). The search is the production search of the architecture (Trim), the same as the iip3 bench's. Each of the five steps applies a trial code to the model and reads that code's weighted net DC gm3 (net_gm3 in the parameter file). A bit is kept while the net is below the iip3 bench's fixed offset TRIM_OFFSET (0.08 A/V^3 since MR is 128 um, 0.10 A/V^3 before), which the bench passes to the search as +offset.
 
 The model bench takes net_gm3 at 1.2 V and 27 C, because fuses are written at nominal supply and room temperature. A deck of operating points and a second set of DC sweeps at those conditions run at every corner and temperature, so the runs of one corner share their code and make trim checks that they do. At that code the bench runs the iip3 bench's two-tone transient on the transistors and simulates the model for the same tones (note "Real-number model", Bench).
 
@@ -86,8 +86,10 @@ In the tt and -40 C run the two further transients took 38 s, the transistors' t
 
 Note that the trimmed code is not the best code at every corner. At ff the transistors read 2.16 dBm (-40 C) and 2.27 dBm (85 C) at code 16 against -0.41 and 0.15 dBm at code 26, and at tt 6.76 and 4.69 dBm at code 16 against 2.36 and 2.29 dBm at code 27. The offset of 0.10 A/V^3 was set for the earlier null and now stops the search several codes past the peak.
 
+## On the drawn core with MR of 128 um
+
+MR is now 128 um on the drawn core and the offset 0.08 A/V^3 (note "Trim range re-centred"). `make trim` on that tree (record "Model trim at each corner") lands on code 17 at tt, 15 at ss and 16 at ff, the iip3 bench's codes in the sign-off run at every CI corner. At that code the model is within 0.52 dB of the transistors at all nine corners and temperatures: from +0.52 dB (tt, -40 C) to -0.14 dB (ff, 85 C). The sign-off run gives the same at its six corners (0.001 to 0.53 dB), so the difference is now the project's row model_iip3, at most 1 dB, at every CI corner at -40 and 85 C. The model's own best code lies far from the trimmed one at ss and ff at their own supplies (27 to 30 at ss, 7 to 9 at ff), as the transistors' does in the record "IIP3 against trim code"; that is the supply's share of the held-code loss, not a model error.
+
 ## Next steps
 
 - Find what sets the residual's size against code. The three checks above rule out MA's second-order products and its charge, and the swing at d explains only part of it.
-- Set the search's offset again for the present null, in the iip3 bench and the model alike.
-- Repeat the six corners on the extracted core once the layout carries MR of 192 um, then regenerate the record "Model trim at each corner" and model/scila_lna_tt.params.
