@@ -25,6 +25,7 @@ LABELS = {
     "startup": "Start-up current ratio, bias after start-up over a forced start",
     "function_tt": "Gain after ready, whole circuit",
     "model_gain": "Model gain, distance from the extracted core",
+    "model_iip3": "Model IIP3 at its trimmed code, distance from the transistors",
     "logic_bench": "Sequencer bench, failed checks",
     "logic_reset": "Sequencer outputs unknown after reset",
     "flow_setup": "Routed sequencer, worst setup slack",

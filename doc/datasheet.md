@@ -16,7 +16,7 @@ Scila is a 5.5 GHz low-noise amplifier hard macro for the 5 GHz ISM receiver of 
  wake_seq (clk, en, fuse[4:0]) -> bias_en, trim[4:0], ready
 ```
 
-The specification places the auxiliary device on the main device's drain. In Scila MA's drain is on d, the cascode's drain, and its source returns to vss on a path of its own, because the cancellation did not act from M1's drain x. With MA's drain on x and its source on s, MA's IM3 current came back to the gate through the gate-drain capacitances and Ls, and the two-tone IIP3 moved by 0.3 dB over all 32 codes at tt. With the source on vss and the drain still on x, the front end's IIP3 at d rose 1.7 dB from the worse end code to its peak. With the drain on d the front end's IIP3 at d peaks 4.4 dB above the worse end code at tt and 27 C on the extracted core. The runs on x are in the design note "RF stage, cancellation at the drain" (sections "Why the cancellation did nothing" and "Attempts", on the schematic core), and the sweep on d is the record "IIP3 against trim code".
+The specification places the auxiliary device on the main device's drain. In Scila MA's drain is on d, the cascode's drain, and its source returns to vss on a path of its own, because the cancellation did not act from M1's drain x. With MA's drain on x and its source on s, MA's IM3 current came back to the gate through the gate-drain capacitances and Ls, and the two-tone IIP3 moved by 0.3 dB over all 32 codes at tt. With the source on vss and the drain still on x, the front end's IIP3 at d rose 1.7 dB from the worse end code to its peak. With the drain on d the front end's IIP3 at d peaks 5.6 dB above the worse end code (code 0, MA off) at tt and 27 C on the extracted core. The runs on x are in the design note "RF stage, cancellation at the drain" (sections "Why the cancellation did nothing" and "Attempts", on the schematic core), and the sweep on d is the record "IIP3 against trim code".
 
 The port node in the diagram is the rf_in pin, and the pad and ESD drawn there belong to the port fixture of the testbenches (see Integration notes). The drawn core (lna_core) holds M1, the cascode M2, MA, its replica MR, the bias replica MB and the DAC. The inductors, resistors and MIM capacitors sit beside it in the macro, and the sequencer is placed and routed in the kit's standard cells by the stock OpenROAD flow.
 
@@ -61,27 +61,28 @@ The corners are tt (tt transistors, 1.2 V, typical passives), ss (ss transistors
 
 | parameter | unit | limit | tt -40 C | tt 27 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C | simulated on |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---|
-| Gain, RF port to mixer load, 5.5 GHz | dB | >= 12 | 18.45 |  | 18.13 | 16.49 | 15.95 | 19.84 | 19.33 | extracted core |
-| Noise figure, 5.5 GHz | dB | <= 4.5, <= 3.5 (stretch) | 2.41 | 2.99 | 3.57 | 2.67 | 3.93 | 2.30 | 3.44 | extracted core |
-| IIP3 at the trimmed code | dBm | >= -8, >= -3 (stretch) | 6.42 | 3.08 | 2.45 | 2.24 | 1.74 | 0.897 | 0.590 | extracted core |
-| IIP3 at the trimmed code, mismatch samples | dBm | >= -8 |  | 2.44 to 3.59 (8 samples) |  |  |  |  |  | extracted core |
-| S11, 5.5 GHz | dB | <= -8 | -17.41 |  | -15.86 | -15.09 | -14.74 | -14.84 | -13.18 | extracted core |
-| Stability factor K, least over 0.1 to 20 GHz |  | >= 1 | 2.63 |  | 2.85 | 2.95 | 3.21 | 2.34 | 2.54 | extracted core |
-| Gain 1 us after en, distance from final | dB | <= 1 | 0.0001 |  | 0.0001 | 0.0035 | 0.0001 | 0 | 0 | extracted core |
-| Supply current, enabled | mA | <= 10 | 6.54 | 7.90 | 8.98 |  |  |  |  | extracted core |
-| Supply current, powered down | uA | <= 5 |  |  |  |  |  |  | 2.56 | extracted core |
-| Start-up current ratio, bias after start-up over a forced start |  | 0.9 to 1.1 | 0.997 |  | 1.000 | 0.976 | 0.997 | 1.000 | 1 | extracted core |
-| Gain after ready, whole circuit | dB | >= 12 | 18.84 | 19.11 | 18.76 | 16.69 | 16.32 | 20.60 | 20.43 | extracted core |
-| Model gain, distance from the extracted core | dB | <= 0.5 | 0.0115 |  | 0.0077 | 0.0089 | 0.0061 | 0.008 | 0.0078 | model |
+| Gain, RF port to mixer load, 5.5 GHz | dB | >= 12 | 18.29 |  | 17.92 | 16.46 | 15.87 | 19.48 | 18.95 | extracted core |
+| Noise figure, 5.5 GHz | dB | <= 4.5, <= 3.5 (stretch) | 2.42 | 3.00 | 3.59 | 2.67 | 3.95 | 2.31 | 3.46 | extracted core |
+| IIP3 at the trimmed code | dBm | >= -8, >= -3 (stretch) | 5.82 | 3.30 | 2.50 | 1.99 | 1.59 | 0.773 | 0.567 | extracted core |
+| IIP3 at the trimmed code, mismatch samples | dBm | >= -8 |  | 2.75 to 3.48 (8 samples) |  |  |  |  |  | extracted core |
+| S11, 5.5 GHz | dB | <= -8 | -19.87 |  | -18.34 | -16.86 | -17.04 | -15.35 | -14.00 | extracted core |
+| Stability factor K, least over 0.1 to 20 GHz |  | >= 1 | 2.63 |  | 2.87 | 2.95 | 3.23 | 2.35 | 2.58 | extracted core |
+| Gain 1 us after en, distance from final | dB | <= 1 | 0 |  | 0 | 0.0041 | 0.0001 | 0 | 0 | extracted core |
+| Supply current, enabled | mA | <= 10 | 6.52 | 7.88 | 8.95 |  |  |  |  | extracted core |
+| Supply current, powered down | uA | <= 5 |  |  |  |  |  |  | 2.30 | extracted core |
+| Start-up current ratio, bias after start-up over a forced start |  | 0.9 to 1.1 | 0.997 |  | 1.000 | 0.975 | 0.997 | 1.000 | 1 | extracted core |
+| Gain after ready, whole circuit | dB | >= 12 | 18.42 | 18.59 | 18.12 | 16.41 | 15.88 | 19.91 | 19.45 | extracted core |
+| Model gain, distance from the extracted core | dB | <= 0.5 | 0.0095 |  | 0.0187 | 0.0086 | 0.0026 | 0.0199 | 0.0249 | model |
 | Sequencer bench, failed checks |  | <= 0 |  | 0 |  |  |  |  |  | RTL in Icarus |
 | Sequencer outputs unknown after reset |  | <= 0 |  | 0 |  |  |  |  |  | RTL in Icarus |
 | Routed sequencer, worst setup slack | ns | >= 0 |  | 38.69 |  |  |  |  |  | routed sequencer |
 | Routed sequencer, worst hold slack | ns | >= 0 |  | 0.135 |  |  |  |  |  | routed sequencer |
 | Routed sequencer, routing violations |  | <= 0 |  | 0 |  |  |  |  |  | routed sequencer |
-| MA current at ready, distance from final (trim steps) |  | <= 1 | 0.0102 |  | 0.0004 | 0.136 | 0.0099 | 0.0001 | 0 | extracted core |
+| MA current at ready, distance from final (trim steps) |  | <= 1 | 0.0105 |  | 0.0004 | 0.141 | 0.0102 | 0.0001 | 0 | extracted core |
 | Bias loop phase margin | degrees | >= 45 | 65.19 |  | 67.24 | 68.44 | 71.62 | 61.49 | 62.24 | extracted core |
 | Beta multiplier loop gain, largest |  | <= 1 | 0.649 |  | 0.632 | 0.677 | 0.625 | 0.635 | 0.632 | extracted core |
-| Gain, lna_core configuration alone | dB | >= 12 | 18.45 |  | 18.13 | 16.49 | 15.95 | 19.84 | 19.33 | extracted core |
+| Model IIP3 at its trimmed code, distance from the transistors | dB | <= 1 | 0.525 |  | 0.108 | 0.114 | 0.264 | 0.001 | 0.137 | model |
+| Gain, lna_core configuration alone | dB | >= 12 | 18.29 |  | 17.92 | 16.46 | 15.87 | 19.48 | 18.95 | extracted core |
 <!-- END GENERATED CHARACTERISTICS -->
 
 The stretch limits (IIP3 of at least -3 dBm and NF of at most 3.5 dB at tt) gate nothing.
@@ -106,7 +107,7 @@ Made by `python3 doc/plots.py iip3 doc/results/iip3_sweep.md doc/plot_iip3_code.
 
 en is the sequencer's reset, and there is no power-on reset, because an always-on block would spend the powered-down budget. en must therefore be held low while vdd ramps, and raised only once vdd is within its range. The MCU's peripheral enables are held low by its own reset, which meets this rule. With en high during the ramp, the registers start at random, ready can rise at once and the trim register never loads the fuses. While vdd is below the threshold of the output buffers, ready can read a few hundred millivolts (0.21 V at a vdd of 0.30 V in the whole-circuit bench), so the receiver of ready should ignore it until vdd is up.
 
-While en is low the macro is powered down. Every current source is off. M1's gate is pulled to vss, the buffer's follower takes its gate bias from a replica diode that bias_cgm no longer feeds, the DAC units are switched off and the cascode gates stay at vdd. MA's gate is not pulled down and rests at the voltage that MR takes from the units' leakage, 0.16 V at tt and 27 C in the whole-circuit bench, well below MA's threshold. At ff and 85 C it rests at 72 mV, and MA drew about 0.39 uA of the 2.65 uA powered-down current with the earlier buffer (note "MA while powered down"). With the present buffer the whole figure is 2.56 uA, and MA's share was not measured again. The clock gate stops every register after the synchroniser, so clk can keep running. en low clears every register at once, and ready falls without waiting for clk.
+While en is low the macro is powered down. Every current source is off. M1's gate is pulled to vss, the buffer's follower takes its gate bias from a replica diode that bias_cgm no longer feeds, the DAC units are switched off and the cascode gates stay at vdd. MA's gate is not pulled down and rests at the voltage that MR takes from the units' leakage, 0.16 V at tt and 27 C in the whole-circuit bench, well below MA's threshold. At ff and 85 C it rests at 72 mV, and MA drew about 0.39 uA of the 2.65 uA powered-down current with the earlier buffer (note "MA while powered down"). With the present buffer and MR at 128 um the whole figure is 2.30 uA, and MA's share was not measured again. The clock gate stops every register after the synchroniser, so clk can keep running. en low clears every register at once, and ready falls without waiting for clk.
 
 | clk edge after en rises | event |
 |---|---|

@@ -137,5 +137,5 @@ The enabled current at tt and 85 C is 8.55 mA (`signoff sim signoff/scila.toml s
 ## Open items
 
 - NF at ss with bcs passives and 85 C meets 4.0 dB by 0.06 dB only. Rg at 43 kohm would give back 0.06 dB but fails the startup row (note "M1's gate at wake-up with a larger input capacitor").
-- The trimmed code is 1 at every CI corner and 0 or 1 at every crossing, so the DAC has one code below the null at tt, and at ff and 85 C the front end peaks at code 0, the bottom of the range. With the code held from 27 C the macro is 3.65 dB below its best at ss and -40 C (code 1 against 3) and 1.06 dB at ff and 85 C (doc/results/iip3_sweep.md).
+- The trimmed code is 1 at every CI corner and 0 or 1 at every crossing, so the DAC has one code below the null at tt, and at ff and 85 C the front end peaks at code 0, the bottom of the range. With the code held from 27 C the macro is 3.65 dB below its best at ss and -40 C (code 1 against 3) and 1.06 dB at ff and 85 C (doc/results/iip3_sweep.md). The range has since been re-centred (note "Trim range re-centred"): the trimmed code is 15 to 17 in CI and 13 to 18 at the crossings.
 - K is 2.34 or more, against 11 or more before, because the tank is no longer damped by Rt.

@@ -8,7 +8,7 @@ With MR at 24 um and two DAC units always on, code 0 already put about 1 uA into
 
 **Code 0 leaves MA off.** The two always-on units are gone (their places in the DAC's grid hold dummies), so the current into MR is code x 0.5 uA at tt and 27 C, and code 0 leaves MA without current.
 
-**The span is set in MR's width, not MA's.** A narrower MA would take capacitance out of the input loop and need more Lg (architecture, Trim, and design review T3). MR is a diode-connected replica behind Ra and moves no RF node, so the ratio is scaled in it. MR was first set to 192 um from a code sweep on the schematic core, which put the front end's null at code 15 and the macro's at code 18 at tt and 27 C. On the drawn core the same MR put them at codes 21 and 28, and the macro at ss and -40 C at 1.08 V would have needed a code above 31. The drawn core's nulls are the ones that are signed off, so MR is 128 um (64 fingers of 2 um at 0.13 um), two thirds of 192 um, and the drawing was redone (note "lna_core layout"). RF wiring capacitance moved by less than 0.02 fF on every RF net, so Ct and Lg stay.
+**The span is set in MR's width, not MA's.** A narrower MA would take capacitance out of the input loop and need more Lg (architecture, Trim, and design review T3). MR is a diode-connected replica behind Ra and moves no RF node, so the ratio is scaled in it. MR was first set to 192 um from a code sweep on the schematic core, which put the front end's null at code 15 and the macro's at code 18 at tt and 27 C. On the drawn core the same MR put them at codes 21 and 28, and since the schematic sweep put the macro's null at ss, 1.08 V and -40 C at 1.75 times the code of its 27 C null, that corner would have needed a code above 31 (an estimate, not simulated). The drawn core's nulls are the ones that are signed off, so MR is 128 um (64 fingers of 2 um at 0.13 um), two thirds of 192 um, and the drawing was redone (note "lna_core layout"). RF wiring capacitance moved by less than 0.02 fF on every RF net, so Ct and Lg stay.
 
 Two-tone runs of the iip3 bench's transient on the drawn core at 27 C and 1.2 V, IIP3 in dBm, rf_out for the macro and d for the front end. Runs: `signoff sim signoff/scila.toml iip3 --corner tt,ss,ff --at temp=27 --at vdd=1.2 --samples 0 -j 3`, then the bench's own two_tone and device_gm3 at each code on those run folders, from a scratch script outside the tree.
 
@@ -69,3 +69,7 @@ On the drawn core with MR at 128 um, from `make iip3-sweep` (record "IIP3 agains
 The held code misses at the corners' own supplies. At 1.2 V the loss is 0.33 dB or less at 85 C but 2.29 dB at ss and -40 C and 1.17 dB at ff and -40 C, so on the drawn core the constant-gm law leaves the cold null further from the 27 C code than on the schematic, and the supply moves it further still: at ss and 1.08 V the null lies near code 28 and at ff and 1.32 V near code 7, against held codes of 15 and 16. Both misses stand in signoff/pending with their figures. The fix that remains is the supply-independent cascode gate and reference named above.
 
 Every high-gain margin held at every CI corner and crossing: gain 15.87 dB or more (ss, 85 C), NF 3.97 dB or less (ss, bcs passives, 85 C), S11 -13.0 dB or less (ss, bcs passives, 85 C), and the enabled current 8.95 mA at tt and 85 C. The startup, ma_settle and powered-down rows stay met (`make signoff`, SIGNOFF PASS in both configurations). The tank fault is still caught by the gain row, at ss and 85 C alone (11.84 dB), as before the range was re-centred (design review E3).
+
+## Runs
+
+The drawn-core figures come from the commands named beside them. The schematic figures (DIBL against length, MA lengthened, the held-code table with MR at 192 um, the cascode gates held at 1.2 V with MA's current forced) and the DAC currents in the datasheet come from scratch copies of the benches and cells run outside the tree with ngspice and the kit's models, and are not reproduced by any target.
