@@ -90,7 +90,7 @@ Two commands cover the normal work. Both build what they need from source first.
 
 | command | what it does |
 |---|---|
-| `make tables` | runs every bench at tt and prints its figures |
+| `make tables` | runs every bench at tt in one `signoff sim` call on 8 jobs and prints its figures, with the gain and S11 at tt and 27 C from a second call |
 | `make check` | what CI runs: the tests, the own layout rule check, then `signoff run` on every configuration in signoff/ |
 
 `signoff` is a tool the project needs, installed on the machine (`signoff help`). It judges the benches against the locked limits in signoff/scila.limits.toml and signoff/lna_core.limits.toml and prints a verdict as its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every figure not yet met and every part not yet built.
@@ -130,6 +130,8 @@ Two commands cover the normal work. Both build what they need from source first.
 ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, the stock OpenROAD flow in $FLOW_HOME (with Yosys and read_slang) for the sequencer, KLayout with the kit's PCells for the drawing, Python 3 with NumPy, pytest, matplotlib and the klayout module, and signoff, which runs the kit's KLayout DRC deck, Magic and Netgen itself. `make packages` installs the Python packages from requirements.txt, and every target that runs Python depends on it, so `make tables` and `make check` work on a fresh machine. `.ci/run` installs make and patch from Debian and then calls the same target.
 
 ## Run time
+
+`make tables` took 9.8 minutes (590 s of wall time, 63 CPU-minutes) on a fresh clone of e2b5f3e with an empty HOME on 8 cores, the flow, the sequencer's netlists and the layout included; the Python packages were already on the machine, so `make packages` only checked them. It took 1011 s before its benches ran in one call. At tt and 27 C it prints a gain of 18.42 dB and S11 of -19.22 dB.
 
 `.ci/run` took 14.0 minutes (838 s) on a clean clone of c64e282 on 8 otherwise idle cores, with an empty HOME, both configurations whole and both ending SIGNOFF PASS; the spec check of signoff/scila.toml took 732 s of that and its faults 36 s. The 16 minutes aimed for are met there. Before the top bench's longer step and the present tank and buffer, CI took 22 minutes (1308 s, clean clone of 67c39cd), and `make signoff` took 16.5 minutes (990 s) of wall time on 8 cores with the build done, of which the spec check took 923 s and its faults 55 s. The extracted core is simulated finger by finger, which made the transient benches two to three times slower than on the schematic. The CPU time of one run of each bench was measured at tt and 27 C with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1`, or taken from a three-temperature run divided by three, and includes about a second of loading the kit.
 
