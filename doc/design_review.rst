@@ -235,7 +235,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - 45
      - MA's drain is at vdd on d and MR's at its own Vgs, so DIBL moves MA's current with the supply, about 1 to 1.6% per 10 mV, and a code written at 1.2 V gives MA too little current at ss, 1.08 V and -40 C (T2).
      - high
-     - Not fixed. Lengthening MA and MR was tried and lost the cancellation: at tt and 27 C on the schematic core the macro's peak fell from 5.34 dBm at 0.13 um to 3.17 dBm at 0.16 um and 0.90 dBm at 0.2 um, and at 0.3 um no peak remained, because MA's charge lags its gate in weak inversion at 5.5 GHz. MA and MR stay at 0.13 um and Cc is unchanged. The supply's share of the held-code loss is shown: 1.80 dB at ss, 1.08 V and -40 C and 4.89 dB at ff, 1.32 V and -40 C. About half of it comes from the cascode gates at vdd. The held-code target stands in signoff/pending (iip3-held-code).
+     - Not fixed. Lengthening MA and MR was tried and lost the cancellation: at tt and 27 C on the schematic core the macro's peak fell from 5.34 dBm at 0.13 um to 3.17 dBm at 0.16 um and 0.90 dBm at 0.2 um, and at 0.3 um no peak remained, because MA's charge lags its gate in weak inversion at 5.5 GHz. MA and MR stay at 0.13 um and Cc is unchanged. The supply's share of the held-code loss is shown: 1.80 dB at ss, 1.08 V and -40 C and 4.89 dB at ff, 1.32 V and -40 C. About half of it comes from the cascode gates at vdd on the schematic; with the gates fed from an ideal 1.2 V on the drawn core the loss at ss and -40 C fell to about 0.2 dB, but 2.3 dB or more stayed at ff and the ff, 1.08 V, 85 C crossing fell to -1.70 dBm, so that fix was not taken. The held-code target stands in signoff/pending (iip3-held-code) after three recorded attempts.
      - ``make iip3-sweep`` (record "IIP3 against trim code", the summary's supply's share); design note "Trim range re-centred" (MA and MR keep the kit's shortest length, The supply's share)
    * - 46
      - A narrower MA would take about 40 fF out of the input loop, need about 2 nH more Lg and cost NF, and leave MA above the density where its gm3 follows its current (T3).

@@ -133,7 +133,7 @@ ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, the stock 
 
 `make tables` took 9.8 minutes (590 s of wall time, 63 CPU-minutes) on a fresh clone of e2b5f3e with an empty HOME on 8 cores, the flow, the sequencer's netlists and the layout included; the Python packages were already on the machine, so `make packages` only checked them. It took 1011 s before its benches ran in one call. At tt and 27 C it prints a gain of 18.42 dB and S11 of -19.22 dB.
 
-`.ci/run` took 14.0 minutes (838 s) on a clean clone of c64e282 on 8 otherwise idle cores, with an empty HOME, both configurations whole and both ending SIGNOFF PASS; the spec check of signoff/scila.toml took 732 s of that and its faults 36 s. The 16 minutes aimed for are met there. Before the top bench's longer step and the present tank and buffer, CI took 22 minutes (1308 s, clean clone of 67c39cd), and `make signoff` took 16.5 minutes (990 s) of wall time on 8 cores with the build done, of which the spec check took 923 s and its faults 55 s. The extracted core is simulated finger by finger, which made the transient benches two to three times slower than on the schematic. The CPU time of one run of each bench was measured at tt and 27 C with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1`, or taken from a three-temperature run divided by three, and includes about a second of loading the kit.
+`.ci/run` took 20.1 minutes (1205 s) on a clean clone of 7a39b96 on 8 otherwise idle cores, with an empty HOME, both configurations whole and both ending SIGNOFF PASS; the spec check of signoff/scila.toml took 1062 s of that and its faults 63 s. It is within the 30 minutes allowed. The model bench now runs two more two-tone transients to fit its residual at codes 0 and 31 and the transistors' two-tone at its trimmed code, and the trimmed codes sit mid-range, which accounts for part of the rise from 838 s (clean clone of c64e282); the per-bench times below were not measured again. Before the top bench's longer step and the present tank and buffer, CI took 22 minutes (1308 s, clean clone of 67c39cd), and `make signoff` took 16.5 minutes (990 s) of wall time on 8 cores with the build done, of which the spec check took 923 s and its faults 55 s. The extracted core is simulated finger by finger, which made the transient benches two to three times slower than on the schematic. The CPU time of one run of each bench was measured at tt and 27 C with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1`, or taken from a three-temperature run divided by three, and includes about a second of loading the kit.
 
 | bench | CPU per run | runs in a whole sign-off | plan |
 |---|---|---|---|

@@ -70,6 +70,26 @@ The held code misses at the corners' own supplies. At 1.2 V the loss is 0.33 dB 
 
 Every high-gain margin held at every CI corner and crossing: gain 15.87 dB or more (ss, 85 C), NF 3.97 dB or less (ss, bcs passives, 85 C), S11 -13.0 dB or less (ss, bcs passives, 85 C), and the enabled current 8.95 mA at tt and 85 C. The startup, ma_settle and powered-down rows stay met (`make signoff`, SIGNOFF PASS in both configurations). The tank fault is still caught by the gain row, at ss and 85 C alone (11.84 dB), as before the range was re-centred (design review E3).
 
+## Further attempts at the held code and the +1 dBm floor
+
+Both were run after the results above, on the same tree, with the bench's own two_tone on the run folders of `make iip3-sweep` and `make crossings` (scratch scripts outside the tree), or with the iip3 bench in a scratch copy of the tree. Neither changed the design.
+
+**The cascode gates from a fixed 1.2 V.** In a scratch copy of lna_stage, XRCAS was fed from an ideal 1.2 V source in place of vdd, so x no longer follows the supply, and the code held from 27 C is unchanged because vcas is 1.2 V at trim either way. Macro at rf_out, dBm:
+
+| condition | held code | cascode gates at vdd | cascode gates at 1.2 V | best with gates at 1.2 V (codes run) |
+|---|---:|---:|---:|---|
+| ss, -40 C, 1.08 V | 15 | 1.99 | 7.00 | 7.17 at 18 (12, 15, 18, 21, 24, 28) |
+| ss, 85 C, 1.08 V | 15 | 1.59 | 2.45 | 2.93 at 21 (12, 15, 18, 21) |
+| ff, -40 C, 1.32 V | 16 | 0.77 | 2.99 | 6.30 at 9 (5, 7, 9, 12, 16, 20) |
+| ff, 85 C, 1.32 V | 16 | 0.57 | 1.50 | 3.82 at 8 (8, 12, 16) |
+| crossing ff, 1.08 V, 85 C | 17 | 0.18 | -1.70 | not run |
+
+A supply-independent cascode gate takes nearly all of the held-code loss away at ss and -40 C (4.09 dB to about 0.2 dB) and lifts the macro at the held code at ff, but at ff the loss stays 2.3 dB or more, because the peak rises as well, and at the ff, 1.08 V, 85 C crossing the macro falls to -1.70 dBm. The null's supply dependence therefore has parts other than x (MA's DIBL, the DAC reference and M1's bias), and a fixed cascode gate alone meets neither target. It was not taken.
+
+**A lower search offset.** With TRIM_OFFSET at 0.06 A/V^3 in a scratch copy, the iip3 bench at 27 C and 1.2 V (`signoff sim signoff/scila.toml iip3 --corner tt,ss,ff --at temp=27 --at vdd=1.2 --samples 0`) lands on codes 15 (tt, 3.06 dBm), 13 (ss) and 14 (ff). Read from the record "IIP3 against trim code" at those codes, the macro is 6.74 and 2.52 dBm at tt and -40 and 85 C, 1.22 and 1.09 dBm at ss, and 1.49 and 0.98 dBm at ff. The floor in CI rises from 0.57 to 0.98 dBm, still below +1 dBm; the macro at tt and 27 C is 0.29 dB below its best, at the edge of the 0.3 dB aimed for; and the held-code loss at ss rises to 4.86 dB (-40 C) and 2.39 dB (85 C) while at ff it falls to 5.34 and 1.05 dB. The crossings were not run with it. The offset stays at its measured value, 0.08 A/V^3.
+
+With these, each of the two missed targets has three recorded attempts: for the held code, MA and MR lengthened, the range re-centred, and the fixed cascode gate; for the floor, the range re-centred, the fixed cascode gate and the lower offset. Both stand in signoff/pending with their best figures.
+
 ## Runs
 
 The drawn-core figures come from the commands named beside them. The schematic figures (DIBL against length, MA lengthened, the held-code table with MR at 192 um, the cascode gates held at 1.2 V with MA's current forced) and the DAC currents in the datasheet come from scratch copies of the benches and cells run outside the tree with ngspice and the kit's models, and are not reproduced by any target.
