@@ -25,7 +25,7 @@ With MR at 192 um the same runs at codes 8 to 31 put the macro's best at code 28
 
 **MA and MR keep the kit's shortest length.** Design review T2 asks for MA and MR lengthened together against DIBL. With MA's drain near vdd and MR's near 0.3 V, the kit's DIBL sets MA's current ratio: at tt and 27 C and 1 uA in weak inversion, the current at 1.2 V over that at 0.3 V of drain is 2.88 at 0.13 um, 2.32 at 0.2 um, 2.07 at 0.3 um, 1.92 at 0.5 um and 1.83 at 1 um, and its slope near 1.2 V is 0.74, 0.57 (0.3 um), 0.51 (0.5 um) and 0.43 %/10 mV (1 um). Lengthening MA (MR at 88 um, schematic core, tt and 27 C) took the cancellation away. The peak IIP3 of the front end and the macro fell from 6.35 and 5.34 dBm at 0.13 um to 4.12 and 3.17 dBm at 0.16 um and 1.72 and 0.90 dBm at 0.2 um, and at 0.3 um no peak remained (the IIP3 fell from -0.54 dBm at rf_out with MA off). MA's channel charge lags its gate in weak inversion, and omega tau at 5.5 GHz rises from about 0.56 at 0.13 um to about 3 at 0.3 um, so MA's correction turns towards quadrature with M1's IM3. Cc and the coupling ratio stay as they were, because MA's length did not change (|v(ga)/v(g)| is 0.903 with Cc of 18 um at 0.13 um and would have been 0.887 at 0.3 um).
 
-**Temperature law.** The DAC's reference follows the constant-gm bias, 1.365, 1.994 and 2.693 uA at -40, 27 and 85 C at tt (0.685, 1 and 1.35 of its 27 C value). It was kept: at 1.2 V the macro at the code held from 27 C is within 0.75 dB of its own best at every corner and temperature in the schematic sweep below, so the temperature law already puts the held code near each temperature's null.
+**Temperature law.** The DAC's reference follows the constant-gm bias, 1.365, 1.994 and 2.693 uA at -40, 27 and 85 C at tt (0.685, 1 and 1.35 of its 27 C value). It was kept: at 1.2 V the macro at the code held from 27 C is within 0.75 dB of its own best at every corner and temperature in the schematic sweep below, so on the schematic the temperature law put the held code near each temperature's null. It was kept on that evidence, and on the drawn core it falls short at -40 C (Results).
 
 **The supply's share.** At the corners' own supplies the held code loses more (schematic core, MR at 192 um, code step 2, macro at rf_out):
 
@@ -66,7 +66,7 @@ On the drawn core with MR at 128 um, from `make iip3-sweep` (record "IIP3 agains
 | model against the transistors at the trimmed code | 0.90 to 4.49 dB | 0.001 to 0.53 dB (tt, -40 C) | within 1 dB | met, now row model_iip3 |
 | front end's rise above the worse end code, tt and 27 C | 4.38 dB | 5.56 dB against code 0 with MA off | 6 dB | missed |
 
-The held code misses at the corners' own supplies. At 1.2 V the loss is 0.33 dB or less at 85 C but 2.29 dB at ss and -40 C and 1.17 dB at ff and -40 C, so on the drawn core the constant-gm law leaves the cold null further from the 27 C code than on the schematic, and the supply moves it further still: at ss and 1.08 V the null lies near code 28 and at ff and 1.32 V near code 7, against held codes of 15 and 16. Both misses stand in signoff/pending with their figures. The fix that remains is the supply-independent cascode gate and reference named above.
+The held code misses at the corners' own supplies. At 1.2 V the loss is 0.33 dB or less at 85 C but 2.29 dB at ss and -40 C and 1.17 dB at ff and -40 C, so on the drawn core the constant-gm law leaves the cold null further from the 27 C code than on the schematic (at -40 C and 1.2 V the best code is 14 at tt and 12 at ss and ff, against held codes of 17, 15 and 16, about 0.8 of the held current; a reference at about 0.55 of its 27 C value at -40 C, where it has 0.685, would follow it, an estimate not built), and the supply moves it further still: at ss and 1.08 V the null lies near code 28 and at ff and 1.32 V near code 7, against held codes of 15 and 16. Both misses stand in signoff/pending with their figures. The fix that remains is the supply-independent cascode gate and reference named above.
 
 Every high-gain margin held at every CI corner and crossing: gain 15.87 dB or more (ss, 85 C), NF 3.97 dB or less (ss, bcs passives, 85 C), S11 -13.0 dB or less (ss, bcs passives, 85 C), and the enabled current 8.95 mA at tt and 85 C. The startup, ma_settle and powered-down rows stay met (`make signoff`, SIGNOFF PASS in both configurations). The tank fault is still caught by the gain row, at ss and 85 C alone (11.84 dB), as before the range was re-centred (design review E3).
 
