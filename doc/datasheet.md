@@ -140,7 +140,7 @@ fuse[4:0] is the 5-bit binary trim code. The DAC gives the replica MR a current 
 | 16 | 8.19 uA | 5.67 uA |
 | 31 | 15.85 uA | 10.47 uA |
 
-MR is 128 um against MA's 32 um at the same finger and length, but MA's drain sits near vdd and MR's near 0.3 V, so the kit's DIBL lifts MA to about 0.7 of MR's current. The unit current follows the constant-gm reference, about +0.5%/K, which keeps the code found at 27 C near each temperature's null at 1.2 V (design notes "Trim DAC" and "Trim range re-centred").
+MR is 128 um against MA's 32 um at the same finger and length, but MA's drain sits near vdd and MR's near 0.3 V, so the kit's DIBL lifts MA to about 0.7 of MR's current. The unit current follows the constant-gm reference, about +0.5%/K. At 1.2 V this keeps the macro at the code found at 27 C within 0.33 dB of its best at 85 C, but at -40 C the null sits 3 to 4 codes lower and the macro is 0.99 (tt), 2.29 (ss) and 1.17 dB (ff) below its best (design notes "Trim DAC" and "Trim range re-centred").
 
 The code is found once at production, at 27 C and 1.2 V, and held at every temperature and supply because fuses are written once. The search is five steps of successive approximation from fuse[4] down. At each step M1's and MA's DC gm3 are taken by finite differences, and each is weighted by its own drive cubed and the transfer of its drain current to d at 5.5 GHz, with phase (architecture, Trim). A bit is kept while the weighted net gm3 is still below a fixed offset of 0.08 A/V^3, which places the DC null on the macro's RF one. The offset is the mean of the weighted net gm3 at the macro's two-tone best on the drawn core at 27 C and 1.2 V: 0.086 A/V^3 at tt (best near code 18.4), 0.083 at ss (16.3) and 0.068 at ff (15.1), from `signoff sim signoff/scila.toml iip3 --corner tt,ss,ff --at temp=27 --at vdd=1.2 --samples 0` and two-tone and DC gm3 runs of the same bench at codes 10 to 24 on those run folders (design note "Trim range re-centred", The search's offset).
 
