@@ -80,19 +80,19 @@ vt4 t4 0 {vdd}
 * REAL MACRO
 rs port 0 50
 xfix port vdd 0 port_fixture
-xdut port out bias_en t0 t1 t2 t3 t4 vdd 0 scila_lna
+xdut port out bias_en 0 t0 t1 t2 t3 t4 vdd 0 scila_lna
 rload out 0 200
 cload out 0 150f
 
 * RIG: THE MACRO'S WIRING AROUND THE COPY
 rrs rport 0 50
 xrfix rport vdd 0 port_fixture
-xrlg rport rgin inductor_q10 l=6.08n
+xrlg rport rgin inductor_q10 l=6.00n
 xrls rs 0 inductor_q10 l=0.59n
 xrld vdd rd inductor_q10 l=1.8n
 xrltrap rs rstrap inductor_q10 l=0.5n
 xrctrap rstrap 0 cap_cmim w=16.6u l=16.6u
-xrstage rgin rd rs rvb ridac t0 t1 t2 t3 t4 vdd 0 lna_stage
+xrstage rgin rd rs rvb ridac 0 t0 t1 t2 t3 t4 vdd 0 lna_stage
 xrbias bias_en rvb ribuf ridac vdd 0 vx vxg ncd np bias_loop_copy
 xrbuf rd rout ribuf vdd 0 sf_buffer
 xrcd0 vdd 0 cap_cmim w=40u l=40u

@@ -61,13 +61,18 @@ def header(vdd=None, temp=None):
     return text
 
 
-def deck(title, code, control, tones=False, vdd=None, temp=None, precise=False):
-    """The chain of benches/iip3_chain.spice at this code, with the control lines given."""
+def mismatch_sample():
+    """True in a mismatch sample, whose header loads the kit's mismatch libraries."""
+    return bool(re.search(r"^\.lib \S+ \w+_mismatch$", header(), re.M))
+
+
+def deck(title, code, control, tones=False, vdd=None, temp=None, precise=False, low_gain=False):
+    """The chain of benches/iip3_chain.spice at this code and mode, with the control lines given."""
     return "\n".join([
         f"* {title}",
         header(vdd, temp),
         f".include {env('SIGNOFF_NETLIST')}",
-        f".param code={code} tone_emf={TONE_EMF if tones else 0:.6g}",
+        f".param code={code} low={int(low_gain)} tone_emf={TONE_EMF if tones else 0:.6g}",
         *(f".include {ROOT / name}" for name in CHAIN),
         "ven bias_en 0 dc {vdd}",
         # finite differences need the operating point far below their third-order term
@@ -221,9 +226,9 @@ def search(weight, phase, log):
     return code
 
 
-def two_tone(code, log):
+def two_tone(code, log, low_gain=False):
     """IIP3 at rf_out and referred from d, in one transient."""
-    name = f"tones_code{code}"
+    name = f"tones_{'low_gain_' if low_gain else ''}code{code}"
     wave = f"{name}.txt"
     stop = SETTLE + WINDOW
     control = "\n".join([
@@ -232,7 +237,7 @@ def two_tone(code, log):
         f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
         f"wrdata {wave} v(rf_out) v({OUTPUT_NODE})",
     ])
-    run(name, deck(f"two tones at code {code}", code, control, tones=True), log)
+    run(name, deck(f"two tones at code {code}", code, control, tones=True, low_gain=low_gain), log)
     try:
         data = read_columns(Path(env("SIGNOFF_DIR")) / wave, 4)
         output = iip3_from_wave(data[:, 0], data[:, 1], F1, F2, TONE_DBM, SETTLE, stop)
@@ -240,7 +245,7 @@ def two_tone(code, log):
     except MeasureError as error:
         raise BenchError(str(error))
     (Path(env("SIGNOFF_DIR")) / wave).unlink()
-    log.write(f"\ntones at code {code}: rf_out {output}\nd {front}\n")
+    log.write(f"\ntones at code {code}{' in low gain' if low_gain else ''}: rf_out {output}\nd {front}\n")
     return output["iip3_dbm"], front["iip3_dbm"]
 
 
@@ -252,7 +257,10 @@ def main():
             code = search(weight, phase, log)
             main_gm3, _ = device_gm3(MID_CODE, log, main_only=True, vdd=None, temp=None)
             trimmed, trimmed_front = two_tone(code, log)
-            middle = trimmed if code == MID_CODE else two_tone(MID_CODE, log)[0]
+            # The mismatch samples judge the trim alone, so mid-code and low gain run at the corners only.
+            sample = mismatch_sample()
+            middle = None if sample else trimmed if code == MID_CODE else two_tone(MID_CODE, log)[0]
+            low_gain = None if sample else two_tone(code, log, low_gain=True)
         except BenchError as error:
             print(f"iip3: {error}", file=sys.stderr)
             return 1
@@ -266,8 +274,13 @@ def main():
     print(f"code = {code}")
     print(f"m1_gm3 = {main_gm3:.5e}")
     print(f"iip3_dbm = {trimmed:.3f}")
-    print(f"iip3_mid_dbm = {middle:.3f}")
     print(f"iip3_d_dbm = {trimmed_front:.3f}")
+    if sample:
+        print("# mid-code and low gain not run: the mismatch samples judge the trim alone")
+    else:
+        print(f"iip3_mid_dbm = {middle:.3f}")
+        print(f"low_gain_iip3_dbm = {low_gain[0]:.3f}")
+        print(f"low_gain_iip3_d_dbm = {low_gain[1]:.3f}")
     return 0
 
 

@@ -1,17 +1,18 @@
-* Scila with its port and mixer load, the trim code from parameter code and two tones of EMF tone_emf
+* Scila with its port and mixer load, the trim code from parameter code, the mode from low and two tones of EMF tone_emf
 
 * PORT, FIXTURE AND DUT
 vtone1 src1 0 dc 0 ac 0 sin(0 {tone_emf} 5.45e9)
 vtone2 src src1 dc 0 ac 0 sin(0 {tone_emf} 5.55e9)
 rsource src rf_in 50
 xfixture rf_in vdd vss port_fixture
-xdut rf_in rf_out bias_en t0 t1 t2 t3 t4 vdd vss scila_lna
+xdut rf_in rf_out bias_en low_gain t0 t1 t2 t3 t4 vdd vss scila_lna
 rload rf_out vss 200
 cload rf_out vss 150f
 
-* SUPPLY AND CODE
+* SUPPLY, MODE AND CODE
 vsupply vdd 0 dc {vdd}
 vground vss 0 dc 0
+vlow low_gain 0 dc {vdd * low}
 vbit0 t0 0 dc {vdd * (floor(code / 1) - 2 * floor(code / 2))}
 vbit1 t1 0 dc {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vbit2 t2 0 dc {vdd * (floor(code / 4) - 2 * floor(code / 8))}

@@ -1,5 +1,6 @@
-"""Two-tone IIP3 at every trim code at the sign-off corners, and the trim of mismatch samples, written to doc/results/iip3_sweep.md."""
+"""Two-tone IIP3 at every trim code at the sign-off corners, in low gain at three of them, and the trim of mismatch samples, written to doc/results/iip3_sweep.md."""
 import argparse
+import hashlib
 import os
 import re
 import subprocess
@@ -29,6 +30,10 @@ SUPPLIES = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
 TEMPS = (-40, 85)
 
 Condition = namedtuple("Condition", "corner temp vdd")
+
+# LOW GAIN
+# the trim condition and the two far corners, each at the code its own bench run fuses at 27 C and 1.2 V
+LOW_GAIN = (Condition("tt", 27, 1.2), Condition("ss", -40, 1.08), Condition("ff", 85, 1.32))
 
 
 class SweepError(Exception):
@@ -73,10 +78,16 @@ def signoff_iip3(corner, out, schematic, jobs, temp=None, vdd=None, samples=0):
     return command
 
 
-def figures(folder):
-    """The bench's figures from one run folder, which it prints only after every simulation passed."""
+def figures(folder, low_gain=False, sample=False):
+    """The bench's figures from one run folder, which it prints only after every simulation passed.
+
+    A mismatch sample prints no mid-code figure, because the bench runs the trim alone there.
+    """
     found = {name: float(value) for name, value in FIGURE.findall((folder / "command.log").read_text())}
-    missing = {"code", "iip3_dbm", "iip3_d_dbm", "iip3_mid_dbm"} - set(found)
+    needed = {"code", "iip3_dbm", "iip3_d_dbm"} | (set() if sample else {"iip3_mid_dbm"})
+    if low_gain:
+        needed |= {"low_gain_iip3_dbm", "low_gain_iip3_d_dbm"}
+    missing = needed - set(found)
     if missing:
         raise SweepError(f"{folder}: the iip3 bench printed no {', '.join(sorted(missing))}")
     found["code"] = int(found["code"])
@@ -91,7 +102,7 @@ def run_signoff(command, log):
     return result.returncode
 
 
-def run_bench(condition, sweep, schematic):
+def run_bench(condition, sweep, schematic, low_gain=False):
     """The bench's own trim and two tones at one condition; its figures and run folder."""
     out = sweep / slug(condition) / "bench"
     command = signoff_iip3(condition.corner, out, schematic, 1, condition.temp, condition.vdd)
@@ -100,26 +111,37 @@ def run_bench(condition, sweep, schematic):
     if len(runs) != 1:
         raise SweepError(f"{label(condition)}: {len(runs)} iip3 runs under {out} (exit {status}, see bench.log)")
     try:
-        return figures(runs[0].parent), runs[0].parent
+        return figures(runs[0].parent, low_gain), runs[0].parent
     except SweepError as error:
         raise SweepError(f"{error} (exit {status}, see bench.log)")
 
 
-def one_code(run, code):
-    """Two tones at one code, on the header and netlist of the condition's bench run."""
+def chain_digest():
+    """Digest of the chain's files, which every two-tone deck includes from the tree, not from the bench run."""
+    digest = hashlib.sha256()
+    for name in iip3.CHAIN:
+        digest.update(name.encode() + b"\0" + (iip3.ROOT / name).read_bytes())
+    return digest.hexdigest()
+
+
+def one_code(run, code, low_gain=False):
+    """Two tones at one code and mode, on the header and netlist of the condition's bench run."""
     condition_folder = run.parents[3]
-    folder = condition_folder / f"code{code}"
+    folder = condition_folder / f"{'low_gain_' if low_gain else ''}code{code}"
     folder.mkdir(parents=True, exist_ok=True)
     saved = dict(os.environ)
     os.environ.update(SPICE_USERINIT_DIR=str(condition_folder / "bench/spice"), SIGNOFF_DIR=str(folder),
                       SIGNOFF_HEADER=str(run / "header.spice"), SIGNOFF_NETLIST=str(run / "cells.spice"))
     try:
+        before = chain_digest()
         with open(folder / "iip3.log", "w") as log:
-            output, front = iip3.two_tone(code, log)
+            output, front = iip3.two_tone(code, log, low_gain)
+        if chain_digest() != before:
+            raise SweepError(f"{', '.join(iip3.CHAIN)} changed while code {code} ran")
     finally:
         os.environ.clear()
         os.environ.update(saved)
-    return code, output, front
+    return code, output, front, before
 
 
 def mismatch(sweep, samples, schematic, jobs):
@@ -129,7 +151,7 @@ def mismatch(sweep, samples, schematic, jobs):
     status = run_signoff(command, sweep / "mismatch.log")
     found = {}
     for folder in (out / "spec/iip3").glob("*_sample_*"):
-        found[int(folder.name.rsplit("_", 1)[1])] = (figures(folder), folder)
+        found[int(folder.name.rsplit("_", 1)[1])] = (figures(folder, sample=True), folder)
     if sorted(found) != list(range(1, samples + 1)):
         raise SweepError(f"mismatch: samples {sorted(found)} under {out}, 1 to {samples} expected (exit {status}, see mismatch.log)")
     return dict(sorted(found.items()))
@@ -145,38 +167,69 @@ def around_peak(output):
     return sorted(set(range(max(0, peak - NEIGHBOURS), min(CODES, peak + NEIGHBOURS + 1))) - set(output))
 
 
-def sweep_all(steps, sweep, schematic, workers):
-    """Every condition's bench run, then its codes, as jobs on one pool of WORKERS."""
-    benches, output, front = {}, {condition: {} for condition in steps}, {condition: {} for condition in steps}
-    refined = set()
+def sweep_all(steps, sweep, schematic, workers, low_gain_steps=None):
+    """Every condition's bench run, then its codes in each mode, as jobs on one pool of WORKERS.
+    The high-gain sweeps are keyed by condition, the low-gain ones by condition in a dict of their own."""
+    low_gain_steps = low_gain_steps or {}
+    if set(low_gain_steps) - set(steps):
+        raise SweepError("a low-gain sweep needs the bench run of its condition")
+    series = {(condition, False): step for condition, step in steps.items()}
+    series.update({(condition, True): step for condition, step in low_gain_steps.items()})
+    benches, output, front = {}, {key: {} for key in series}, {key: {} for key in series}
+    # An edit to the chain's files during a sweep would mix two circuits in one record, so it stops the sweep.
+    digest = chain_digest()
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        pending = {pool.submit(run_bench, condition, sweep, schematic): ("bench", condition) for condition in steps}
+        pending = {pool.submit(run_bench, condition, sweep, schematic, condition in low_gain_steps): ("bench", condition)
+                   for condition in steps}
         try:
             while pending:
                 done, _ = wait(pending, return_when=FIRST_COMPLETED)
                 for future in done:
-                    kind, condition = pending.pop(future)
+                    kind, what = pending.pop(future)
                     todo = []
                     if kind == "bench":
+                        condition = what
                         found, run = future.result()
                         benches[condition] = (found, run)
                         held = {benches[other][0]["code"] for other in benches if other.corner == condition.corner}
                         if len(held) != 1:
                             raise SweepError(f"{condition.corner}: the search at 1.2 V and 27 C gave codes "
                                              f"{sorted(held)} in the runs of different conditions")
-                        todo = codes_to_sweep(steps[condition], found["code"])
+                        for key in series:
+                            if key[0] == condition:
+                                todo += [(key, code) for code in codes_to_sweep(series[key], found["code"])]
                     else:
-                        code, output[condition][code], front[condition][code] = future.result()
-                        left = any(other == condition for _, other in pending.values())
-                        if steps[condition] > 1 and not left and condition not in refined:
-                            refined.add(condition)
-                            todo = around_peak(output[condition])
-                    for code in todo:
-                        pending[pool.submit(one_code, benches[condition][1], code)] = ("code", condition)
+                        code, output[what][code], front[what][code], used = future.result()
+                        if used != digest:
+                            raise SweepError(f"{', '.join(iip3.CHAIN)} changed during the sweep, "
+                                             f"before code {code} ran")
+                        # Refinement repeats until every code near the best has run, because a best found at
+                        # the edge of one refinement can hide a higher code just beyond it.
+                        if series[what] > 1 and ("code", what) not in pending.values():
+                            todo = [(what, code) for code in around_peak(output[what])]
+                    for key, code in todo:
+                        pending[pool.submit(one_code, benches[key[0]][1], code, key[1])] = ("code", key)
         except BaseException:
             pool.shutdown(wait=True, cancel_futures=True)
             raise
-    return benches, output, front
+
+    def mode(low_gain, values):
+        return {key[0]: found for key, found in values.items() if key[1] == low_gain}
+
+    return benches, mode(False, output), mode(False, front), mode(True, output), mode(True, front)
+
+
+def check_against_bench(benches, output, low_output):
+    """The bench's own two tones at the held code are the sweep's, in each mode, so they must agree."""
+    for condition, (found, _) in benches.items():
+        held = found["code"]
+        compared = [("iip3_dbm", output, "")]
+        if condition in low_output:
+            compared.append(("low_gain_iip3_dbm", low_output, " in low gain"))
+        for name, swept, mode in compared:
+            if abs(found[name] - swept[condition][held]) > 0.01:
+                raise SweepError(f"{label(condition)}: the bench has {found[name]} dBm{mode} at code {held}, "
+                                 f"the sweep {swept[condition][held]:.3f} dBm")
 
 
 # RECORD
@@ -222,18 +275,70 @@ def table(head, rows):
            ["| " + " | ".join(row) + " |" for row in rows]
 
 
-def code_table(conditions, benches, output, front):
+def code_table(conditions, benches, output, front, low_gain=False):
+    mode, mark = (", low gain", "fused") if low_gain else ("", "held")
     head = ["code"]
     for condition in conditions:
-        head += [f"{label(condition)}, d", f"{label(condition)}, rf_out"]
+        head += [f"{label(condition)}{mode}, d", f"{label(condition)}{mode}, rf_out"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---:|" * len(head)]
     for code in range(CODES):
         cells = [str(code)]
         for condition in conditions:
             cells.append(cell(front[condition], code, [("best", best(front[condition]))]))
-            cells.append(cell(output[condition], code, [("held", benches[condition][0]["code"]),
+            cells.append(cell(output[condition], code, [(mark, benches[condition][0]["code"]),
                                                         ("best", best(output[condition]))]))
         lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+# LOW-GAIN RECORD
+def low_gain_rows(conditions, benches, output, front):
+    rows = []
+    for condition in conditions:
+        fused = benches[condition][0]["code"]
+        peak, peak_d = best(output[condition]), best(front[condition])
+        rows.append([condition.corner, f"{condition.temp} C", f"{condition.vdd:g} V", str(fused),
+                     f"{decibels(front[condition][peak_d])} dBm ({peak_d})",
+                     f"{decibels(front[condition][fused])} dBm",
+                     f"{decibels(output[condition][peak])} dBm ({peak})",
+                     f"{decibels(output[condition][fused])} dBm",
+                     f"{decibels(output[condition][peak] - output[condition][fused])} dB"])
+    return rows
+
+
+def codes_apart(count):
+    return "one code" if count == 1 else f"{count} codes"
+
+
+def low_gain_statement(condition, fused, output):
+    """How far the macro's low-gain best lies from the fused code, and what the fused code costs."""
+    peak = best(output)
+    if peak == fused:
+        return (f"At {label(condition)} the macro's best code in low gain is the fused code {fused} "
+                f"({decibels(output[fused])} dBm).")
+    side = "above" if peak > fused else "below"
+    return (f"At {label(condition)} the macro's best code in low gain is {peak}, {codes_apart(abs(peak - fused))} "
+            f"{side} the fused code {fused}, which costs {decibels(output[peak] - output[fused])} dB "
+            f"({decibels(output[fused])} dBm against {decibels(output[peak])} dBm).")
+
+
+def low_gain_section(conditions, steps, benches, output, front):
+    lines = [
+        "## Low gain at the fused code", "",
+        "These sweeps run the same two tones with low_gain high. The fused code is the held code of the condition's "
+        "own bench run, "
+        "found at 27 C and 1.2 V in high gain, since the fuses hold one code for both modes. "
+        "The cost is the macro's IIP3 at the fused code below the best over the codes swept in low gain.", "",
+        f"Each low-gain sweep takes {' or '.join(sorted({swept_words(steps[condition], 'fused') for condition in conditions}))}.",
+        "",
+    ]
+    lines += [" ".join(low_gain_statement(condition, benches[condition][0]["code"], output[condition])
+                       for condition in conditions), ""]
+    lines += table(["corner", "temperature", "supply", "fused code", "front end best (code)", "front end at fused code",
+                    "macro best (code)", "macro at fused code", "cost at fused code"],
+                   low_gain_rows(conditions, benches, output, front))
+    lines += ["", "IIP3 in dBm. Marks: the fused code (fused) and the best code of each column (best).", ""]
+    lines += code_table(conditions, benches, output, front, low_gain=True) + [""]
     return lines
 
 
@@ -242,13 +347,14 @@ def relative(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def swept_words(step):
+def swept_words(step, kept="held"):
     if step == 1:
         return "every code"
-    return f"one code in {step}, code 31 and the held code, then every code within {NEIGHBOURS} of the peak at rf_out"
+    return f"one code in {step}, code 31 and the {kept} code, then every code within {NEIGHBOURS} of the peak at rf_out"
 
 
-def record(own, at_trim_supply, steps, benches, output, front, samples, schematic):
+def record(own, at_trim_supply, steps, benches, output, front, samples, schematic, low_gain=None):
+    """The record; LOW_GAIN is (steps, output, front) of the low-gain sweeps, keyed by condition."""
     netlist = "lna_core's schematic" if schematic else "the drawn and extracted lna_core"
     lines = [
         "# IIP3 against trim code",
@@ -287,6 +393,10 @@ def record(own, at_trim_supply, steps, benches, output, front, samples, schemati
                         key=lambda condition: [other.temp for other in own].index(condition.temp))
         lines += [f"### {corner}", ""] + code_table(chosen, benches, output, front) + [""]
 
+    if low_gain and low_gain[0]:
+        low_steps, low_output, low_front = low_gain
+        lines += low_gain_section(list(low_steps), low_steps, benches, low_output, low_front)
+
     if samples:
         codes = [found["code"] for found, _ in samples.values()]
         figures_at_code = [found["iip3_dbm"] for found, _ in samples.values()]
@@ -298,16 +408,19 @@ def record(own, at_trim_supply, steps, benches, output, front, samples, schemati
             f"from {decibels(min(figures_at_code))} to {decibels(max(figures_at_code))} dBm.", "",
         ]
         rows = [[str(sample), str(found["code"]), f"{decibels(found['iip3_dbm'])} dBm",
-                 f"{decibels(found['iip3_d_dbm'])} dBm", f"{decibels(found['iip3_mid_dbm'])} dBm"]
+                 f"{decibels(found['iip3_d_dbm'])} dBm"]
                 for sample, (found, _) in samples.items()]
-        lines += table(["sample", "trimmed code", "macro at trimmed code", "front end at trimmed code",
-                        "macro at code 16"], rows)
+        lines += table(["sample", "trimmed code", "macro at trimmed code", "front end at trimmed code"], rows)
         lines.append("")
 
     lines += ["## Runs", "", "The two-tone runs of each condition include the header and netlist of its bench run.", ""]
+    low_conditions = set(low_gain[0]) if low_gain else set()
     for condition in own + at_trim_supply:
         run = benches[condition][1]
-        lines.append(f"- {label(condition)}: bench in {relative(run)}, two tones in {relative(run.parents[3])}/codeN")
+        tones = f"{relative(run.parents[3])}/codeN"
+        if condition in low_conditions:
+            tones += f" and, in low gain, {relative(run.parents[3])}/low_gain_codeN"
+        lines.append(f"- {label(condition)}: bench in {relative(run)}, two tones in {tones}")
     if samples:
         folders = sorted({relative(folder.parent) for _, folder in samples.values()})
         lines.append(f"- mismatch samples: {', '.join(folders)}/tt_temp_27.0_sample_N")
@@ -318,6 +431,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--step", type=int, default=1, help="code step at the corners' own supplies")
     parser.add_argument("--coarse-step", type=int, default=COARSE_STEP, help="code step at 1.2 V for ss and ff")
+    parser.add_argument("--low-gain-step", type=int, default=COARSE_STEP, help="code step of the low-gain sweeps")
     parser.add_argument("--only", action="append", default=[], metavar="CORNER:TEMP",
                         help="these corners and temperatures alone, at both supplies (repeatable)")
     parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples at tt and 27 C, 0 for none")
@@ -337,29 +451,29 @@ def main(argv=None):
             return 1
     steps = {condition: arguments.step for condition in own}
     steps.update({condition: arguments.coarse_step for condition in at_trim_supply})
+    low_gain_steps = {condition: arguments.low_gain_step for condition in LOW_GAIN if condition in own}
     folder = arguments.folder.resolve()
 
     # SWEEP
     try:
-        benches, output, front = sweep_all(steps, folder, arguments.schematic, WORKERS)
-        for condition, (found, run) in benches.items():
-            # the bench's own two tones at the held code are the sweep's, so they must agree
-            held = found["code"]
-            if abs(found["iip3_dbm"] - output[condition][held]) > 0.01:
-                raise SweepError(f"{label(condition)}: the bench has {found['iip3_dbm']} dBm at code {held}, "
-                                 f"the sweep {output[condition][held]:.3f} dBm")
+        benches, output, front, low_output, low_front = sweep_all(steps, folder, arguments.schematic, WORKERS,
+                                                                  low_gain_steps)
+        check_against_bench(benches, output, low_output)
         samples = mismatch(folder, arguments.samples, arguments.schematic, WORKERS) if arguments.samples else {}
     except (SweepError, iip3.BenchError) as error:
         print(f"iip3-sweep: {error}", file=sys.stderr)
         return 1
 
     # RECORD
-    text = record(own, at_trim_supply, steps, benches, output, front, samples, arguments.schematic)
+    text = record(own, at_trim_supply, steps, benches, output, front, samples, arguments.schematic,
+                  (low_gain_steps, low_output, low_front))
     arguments.record.parent.mkdir(parents=True, exist_ok=True)
     arguments.record.write_text(text)
     for row in summary_rows(own, benches, output, front):
         print(" ".join(row[:3]) + f": held code {row[3]}, macro best {row[5]}, loss {row[7]}, "
               f"at 1.2 V {row[8] or 'not swept'}")
+    for row in low_gain_rows(list(low_gain_steps), benches, low_output, low_front):
+        print(" ".join(row[:3]) + f" low gain: fused code {row[3]}, macro best {row[6]}, cost {row[8]}")
     print(f"written to {relative(arguments.record)}")
     return 0
 

@@ -33,6 +33,9 @@ SIDES = {"low": ("f1", "f2", 2 * F1 - F2), "high": ("f2", "f1", 2 * F2 - F1)}  #
 LARGE_WINDOW = 0.12  # V of MA's DC curve either side of a code's level, beyond its two-tone swing
 SMALL_TONE = 1e-3  # V at rf_in, for the model's gain, far below its compression
 
+# the parameter file's and the table's name for each mode, by the value of the chain's low_gain pin
+MODES = {False: "high", True: "low"}
+
 ENABLE_TIME = 100e-9  # as in benches/model_settling.sp
 SETTLE_STOP = 2.1e-6
 SETTLE_BAND = 0.05  # the first-order rise meets the current's 5% band at the same time
@@ -63,8 +66,8 @@ def deck(name, vdd=None, temp=None, **parameters):
     ])
 
 
-def run(name, log, deck_name=None, **parameters):
-    text = deck(deck_name or f"model_{name}.sp", **parameters)
+def run(name, log, deck_name=None, low_gain=False, **parameters):
+    text = deck(deck_name or f"model_{name}.sp", low=int(low_gain), **parameters)
     try:
         return iip3.run(name, text, log)
     except BenchError:
@@ -87,10 +90,14 @@ def complex_printed(output, name):
     return complex(printed(output, f"real({name})"), printed(output, f"imag({name})"))
 
 
+def mode_name(name, low_gain):
+    return f"{name}_low_gain" if low_gain else name
+
+
 # BLOCK FIGURES
-def blocks(log):
+def blocks(log, low_gain):
     """Every code: operating point, y_sc and z_d. Codes 0, 16 and 31 add the chain and the IM3 weights."""
-    found = sections(run("blocks", log, code=0, tone_emf=0))
+    found = sections(run(mode_name("blocks", low_gain), log, "model_blocks.sp", low_gain, code=0, tone_emf=0))
     figures = {}
     for code in CODES:
         text = section(found, f"code {code}")
@@ -106,20 +113,21 @@ def blocks(log):
     return figures
 
 
-def buffer_gains(figures, log):
-    """v(rf_out)/v(d) of sf_buffer alone into the mixer load, linear between five levels across every code's d."""
-    levels = [figures[code]["vd"] for code in CODES]
+def buffer_gains(modes, log):
+    """v(rf_out)/v(d) of sf_buffer alone into the mixer load, linear between five levels across d in both modes."""
+    levels = [figures[code]["vd"] for figures in modes.values() for code in CODES]
     low, high = min(levels), max(levels)
     found = sections(run("buffer", log, level_low=low, level_high=high))
     grid = np.linspace(low, high, 5)
     gains = np.array([complex_printed(section(found, f"level {index}"), "abuf") for index in range(5)])
-    for code in CODES:
-        level = figures[code]["vd"]
-        figures[code]["abuf"] = complex(np.interp(level, grid, gains.real), np.interp(level, grid, gains.imag))
+    for figures in modes.values():
+        for code in CODES:
+            level = figures[code]["vd"]
+            figures[code]["abuf"] = complex(np.interp(level, grid, gains.real), np.interp(level, grid, gains.imag))
 
 
 # DC GM3
-def device_gm3(gate_levels, log, trim=False, drain=False):
+def device_gm3(gate_levels, log, trim=False, drain=False, low_gain=False):
     """M1's gm3 with MA at code 0, and MA's at each code's gate level, from DC sweeps with the gates forced.
 
     With ga forced, MA's current depends on ga alone, so one sweep across every code's level
@@ -130,8 +138,8 @@ def device_gm3(gate_levels, log, trim=False, drain=False):
     low, high = min(gate_levels.values()), max(gate_levels.values())
     margin = LARGE_WINDOW + 2.5 * OFFSET_STEP
     conditions = {"vdd": TRIM_VDD, "temp": TRIM_TEMP} if trim else {}
-    run("gm3_sweep_trim" if trim else "gm3_sweep", log, "model_gm3.sp", **conditions, code=0, tone_emf=0,
-        ga_low=low - margin, ga_high=high + margin + 0.5 * OFFSET_STEP, drain_sweeps=int(drain))
+    run(mode_name("gm3_sweep_trim" if trim else "gm3_sweep", low_gain), log, "model_gm3.sp", low_gain, **conditions,
+        code=0, tone_emf=0, ga_low=low - margin, ga_high=high + margin + 0.5 * OFFSET_STEP, drain_sweeps=int(drain))
     folder = Path(env("SIGNOFF_DIR"))
     try:
         main = read_columns(folder / "gm3_main.txt", 2)
@@ -205,10 +213,10 @@ def settling(log):
 
 
 # TWO TONES
-def two_tone(code, log):
+def two_tone(code, log, low_gain):
     """Complex a1 and a3 from v(rf_in) and v(rf_out), and IIP3 at rf_out, at this code."""
-    name = f"model_tones_code{code}"
-    run(name, log, "model_tones.sp", code=code, tone_emf=TONE_EMF)
+    name = mode_name("model_tones", low_gain) + f"_code{code}"
+    run(name, log, "model_tones.sp", low_gain, code=code, tone_emf=TONE_EMF)
     path = Path(env("SIGNOFF_DIR")) / "tones.txt"
     stop = SETTLE + WINDOW
     try:
@@ -231,15 +239,15 @@ def compile_model(folder, testbench=TESTBENCH):
     return binary
 
 
-def simulate_model(binary, params, code, low, high, wave, log):
+def simulate_model(binary, params, code, low, high, wave, log, low_gain=False):
     """The model's response to one or two tones at rf_in, as time, rf_in and rf_out, and its wake figures."""
-    command = ["vvp", "-n", str(binary), f"+scila_params={params}", f"+code={code}",
+    command = ["vvp", "-n", str(binary), f"+scila_params={params}", f"+code={code}", f"+low_gain={int(low_gain)}",
                f"+low={low:.9g}", f"+high={high:.9g}", f"+wave={wave}"]
     result = subprocess.run(command, capture_output=True, text=True)
     output = result.stdout + result.stderr
     log.write(f"\n==== {' '.join(command)}\n{output}")
     if result.returncode != 0 or re.search(r"^(FATAL|ERROR|VVP error)", output, re.M | re.I):
-        raise BenchError(f"the model failed at code {code}: {output.strip()[-300:]}")
+        raise BenchError(f"the model failed at code {code} in {MODES[low_gain]} gain: {output.strip()[-300:]}")
     try:
         data = read_columns(wave, 3)
     except MeasureError as error:
@@ -248,9 +256,9 @@ def simulate_model(binary, params, code, low, high, wave, log):
     return data, {name: printed(output, name) for name in ("wake_gain_db", "final_gain_db")}
 
 
-def model_gain_db(binary, params, code, folder, log):
-    wave = folder / f"model_gain{code}.txt"
-    data, wake = simulate_model(binary, params, code, SMALL_TONE, 0.0, wave, log)
+def model_gain_db(binary, params, code, folder, log, low_gain=False):
+    wave = folder / f"{mode_name('model_gain', low_gain)}{code}.txt"
+    data, wake = simulate_model(binary, params, code, SMALL_TONE, 0.0, wave, log, low_gain)
     try:
         (input_tone,), (output_tone,) = (phasors(data[:, 0], data[:, column], (F1,), SETTLE, SETTLE + WINDOW)
                                          for column in (1, 2))
@@ -259,11 +267,11 @@ def model_gain_db(binary, params, code, folder, log):
     return 20 * math.log10(abs(output_tone / input_tone)), wake
 
 
-def model_iip3_dbm(binary, params, code, port_ratio, folder, log):
+def model_iip3_dbm(binary, params, code, port_ratio, folder, log, low_gain=False):
     """The model's IIP3 for tones of TONE_DBM available power, with v(rf_in)/EMF from the ac run."""
-    wave = folder / f"model_tones{code}.txt"
+    wave = folder / f"{mode_name('model_tones', low_gain)}{code}.txt"
     amplitude = TONE_EMF * abs(port_ratio)
-    data, _ = simulate_model(binary, params, code, amplitude, amplitude, wave, log)
+    data, _ = simulate_model(binary, params, code, amplitude, amplitude, wave, log, low_gain)
     try:
         return iip3_from_wave(data[:, 0], data[:, 2], F1, F2, TONE_DBM, SETTLE, SETTLE + WINDOW)["iip3_dbm"]
     except MeasureError as error:
@@ -330,40 +338,72 @@ def projected_sign(a3, a1):
     return 1.0 if (a3 * a1.conjugate()).real >= 0 else -1.0
 
 
-def write_params(path, rows, leakage, tau, figures, net):
+def write_params(path, modes, leakage, tau, net):
     command = f"signoff sim signoff/scila.toml model --corner {env('SIGNOFF_CORNER')} --at temp={temp():g}"
     lines = [
         f"# written by benches/model.py ({command}); a3 is |a3| with the sign of its projection on a1",
-        f"# net_gm3 is the weighted net DC gm3 at {TRIM_VDD:g} V and {TRIM_TEMP:g} C, where fuses are written",
+        "# a1, a3 and idd are given for each mode (high or low gain) and code",
+        f"# net_gm3 is the weighted net DC gm3 in high gain at {TRIM_VDD:g} V and {TRIM_TEMP:g} C, where fuses are written",
         f"settle_tau {tau:.6e}",
         f"idd_leakage {leakage:.6e}",
     ]
-    for code in CODES:
-        a1, a3 = rows[code]["a1"], rows[code]["a3"]
-        lines.append(f"a1 {code} {abs(a1):.8e}")
-        lines.append(f"a3 {code} {projected_sign(a3, a1) * abs(a3):.8e}")
-    for code in CODES:
-        lines.append(f"idd {code} {figures[code]['idd']:.6e}")
+    for low_gain, mode in modes.items():
+        rows, figures = mode["rows"], mode["figures"]
+        for code in CODES:
+            a1, a3 = rows[code]["a1"], rows[code]["a3"]
+            lines.append(f"a1 {MODES[low_gain]} {code} {abs(a1):.8e}")
+            lines.append(f"a3 {MODES[low_gain]} {code} {projected_sign(a3, a1) * abs(a3):.8e}")
+        for code in CODES:
+            lines.append(f"idd {MODES[low_gain]} {code} {figures[code]['idd']:.6e}")
     for code in CODES:
         lines.append(f"net_gm3 {code} {net[code]:.6e}")
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_table(path, rows, figures, auxiliary_gm3, drain_terms, net):
-    """Every code's complex figures, for make trim and for reading."""
+def write_table(path, modes, net):
+    """Every code's complex figures in each mode, for make trim and for reading."""
     complex_columns = ("a1", "a3", "a3_dc", "a3_gate", "a3_gate_small", "a3_drain", "residual", "port", "ysc", "zd",
                        "abuf")
-    header = ["code"] + [f"{name}_{part}" for name in complex_columns for part in ("re", "im")]
+    header = ["mode", "code"] + [f"{name}_{part}" for name in complex_columns for part in ("re", "im")]
     header += ["a3_on_a1", "ma_gm3", "ma_gate2_drain", "ma_gate_drain2", "net_gm3", "idd"]
     lines = [",".join(header)]
-    for code in CODES:
-        row = rows[code]
-        values = [row[name] for name in complex_columns[:8]] + [figures[code][name] for name in ("ysc", "zd", "abuf")]
-        cells = [f"{value.real:.6e},{value.imag:.6e}" for value in values]
-        cells.append(f"{(row['a3'] * row['a1'].conjugate()).real / abs(row['a1']):.6e}")
-        cells += [f"{value:.6e}" for value in (auxiliary_gm3[code], *drain_terms[code], net[code], figures[code]["idd"])]
-        lines.append(f"{code}," + ",".join(cells))
+    for low_gain, mode in modes.items():
+        rows, figures = mode["rows"], mode["figures"]
+        for code in CODES:
+            row = rows[code]
+            values = [row[name] for name in complex_columns[:8]] + [figures[code][name] for name in ("ysc", "zd", "abuf")]
+            cells = [f"{value.real:.6e},{value.imag:.6e}" for value in values]
+            cells.append(f"{(row['a3'] * row['a1'].conjugate()).real / abs(row['a1']):.6e}")
+            cells += [f"{value:.6e}" for value in (mode["auxiliary_gm3"][code], *mode["drain_terms"][code], net[code],
+                                                    figures[code]["idd"])]
+            lines.append(f"{MODES[low_gain]},{code}," + ",".join(cells))
     path.write_text("\n".join(lines) + "\n")
+
+
+def fit_mode(figures, log, low_gain, shape=None):
+    """a1 and a3 at every code in one mode: DC sweeps in that mode, then the residual fitted to its two-tone runs.
+
+    The residual is everything the DC sweeps leave out, fitted at codes 0, 16 and 31 on mid-code's worse sideband.
+    Given the residuals of another mode as shape, only mid-code is run and the shape is scaled onto it.
+    """
+    main_gm3, auxiliary_gm3, drain_terms, curve = device_gm3({code: figures[code]["va"] for code in CODES}, log,
+                                                             drain=True, low_gain=low_gain)
+    tone_codes = (MID_CODE,) if shape else GAIN_CODES
+    tones = {code: two_tone(code, log, low_gain) for code in tone_codes}
+    mid = tones[MID_CODE]
+    side = "high" if mid["iip3_high_dbm"] < mid["iip3_low_dbm"] else "low"
+    rows = model_parameters(figures, main_gm3, auxiliary_gm3, drain_terms, curve, side)
+    fitted = {code: tones[code]["a3_high" if side == "high" else "a3"] - rows[code]["a3_dc"] for code in tone_codes}
+    if shape:
+        # Each two-tone transient costs about a minute and a half, so the low-gain residual keeps the high-gain
+        # residual's dependence on the code and takes its size and phase from mid-code alone.
+        scale = fitted[MID_CODE] / shape[MID_CODE]
+        fitted = {code: scale * shape[code] for code in GAIN_CODES}
+    for code, row in rows.items():
+        row["residual"] = polar_interpolation(fitted, code)
+        row["a3"] = row["a3_dc"] + row["residual"]
+    return {"figures": figures, "rows": rows, "tones": tones, "side": side, "main_gm3": main_gm3,
+            "auxiliary_gm3": auxiliary_gm3, "drain_terms": drain_terms, "fitted": fitted}
 
 
 def polar(value):
@@ -373,62 +413,65 @@ def polar(value):
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     with open(folder / "model.log", "w") as log:
-        figures = blocks(log)
+        # the same block runs with the chain's low_gain pin low, then high
+        figures = {low_gain: blocks(log, low_gain) for low_gain in MODES}
         buffer_gains(figures, log)
-        main_gm3, auxiliary_gm3, drain_terms, curve = device_gm3({code: figures[code]["va"] for code in CODES}, log,
-                                                                 drain=True)
         leakage, enabled, tau = settling(log)
 
-        # Search quantity where fuses are written. Its decks run at every corner and temperature, even where they
-        # match the run's own, so that the runs of one corner share their code.
+        # Search quantity where fuses are written, in high gain. Its decks run at every corner and temperature, even
+        # where they match the run's own, so that the runs of one corner share their code.
         levels, trim_figures = trim_conditions(log)
         trim_main, trim_auxiliary, _, _ = device_gm3(levels, log, trim=True)
         net, ratio = net_gm3(trim_figures, trim_main, trim_auxiliary)
 
-        # the residual is everything the DC sweeps leave out, fitted at codes 0, 16 and 31 on mid-code's worse sideband
-        tones = {code: two_tone(code, log) for code in GAIN_CODES}
-        mid = tones[MID_CODE]
-        side = "high" if mid["iip3_high_dbm"] < mid["iip3_low_dbm"] else "low"
-        rows = model_parameters(figures, main_gm3, auxiliary_gm3, drain_terms, curve, side)
-        fitted = {code: tones[code]["a3_high" if side == "high" else "a3"] - rows[code]["a3_dc"] for code in GAIN_CODES}
-        for code, row in rows.items():
-            row["residual"] = polar_interpolation(fitted, code)
-            row["a3"] = row["a3_dc"] + row["residual"]
+        modes = {False: fit_mode(figures[False], log, False)}
+        modes[True] = fit_mode(figures[True], log, True, shape=modes[False]["fitted"])
 
         params = folder / PARAMS
-        write_params(params, rows, leakage, tau, figures, net)
-        write_table(folder / TABLE, rows, figures, auxiliary_gm3, drain_terms, net)
+        write_params(params, modes, leakage, tau, net)
+        write_table(folder / TABLE, modes, net)
         binary = compile_model(folder)
-        model_gain = {}
-        for gain_code in GAIN_CODES:
-            model_gain[gain_code], wake = model_gain_db(binary, params, gain_code, folder, log)
-        model_mid = model_iip3_dbm(binary, params, MID_CODE, rows[MID_CODE]["port"], folder, log)
+        for low_gain, mode in modes.items():
+            mode["model_gain"] = {}
+            for gain_code in GAIN_CODES:
+                mode["model_gain"][gain_code], mode["wake"] = model_gain_db(binary, params, gain_code, folder, log,
+                                                                            low_gain)
+            mode["model_mid"] = model_iip3_dbm(binary, params, MID_CODE, mode["rows"][MID_CODE]["port"], folder, log,
+                                               low_gain)
 
-        # the production search on the model, then both IIP3 figures at its code
+        # the production search on the model, then both IIP3 figures at its code in high gain and the model's in low
         code, trials = search(compile_model(folder, SEARCH), params)
         transistor_iip3, _ = iip3.two_tone(code, log)
-        model_iip3 = model_iip3_dbm(binary, params, code, rows[code]["port"], folder, log)
+        model_iip3 = model_iip3_dbm(binary, params, code, modes[False]["rows"][code]["port"], folder, log)
+        model_low_gain_iip3 = model_iip3_dbm(binary, params, code, modes[True]["rows"][code]["port"], folder, log, True)
 
-    chain_gain = {gain_code: 20 * math.log10(abs(figures[gain_code]["chain"])) for gain_code in GAIN_CODES}
-    error = max(abs(model_gain[gain_code] - chain_gain[gain_code]) for gain_code in GAIN_CODES)
+    for mode in modes.values():
+        mode["chain_gain"] = {gain_code: 20 * math.log10(abs(mode["figures"][gain_code]["chain"]))
+                              for gain_code in GAIN_CODES}
+        mode["error"] = max(abs(mode["model_gain"][gain_code] - mode["chain_gain"][gain_code]) for gain_code in GAIN_CODES)
 
-    # BLOCK FIGURES
-    for gain_code in GAIN_CODES:
-        figure = figures[gain_code]
-        print(f"# code {gain_code}: y_sc {polar(figure['ysc'] * 1e3)} mS, z_d {polar(figure['zd'])} ohm, "
-              f"a_buf {polar(figure['abuf'])}, model {model_gain[gain_code]:.3f} dB, chain {chain_gain[gain_code]:.3f} dB")
+    for low_gain, mode in modes.items():
+        figures, rows, tones, side = mode["figures"], mode["rows"], mode["tones"], mode["side"]
 
-    # CUBIC TERM
-    middle = rows[MID_CODE]
-    for gain_code in GAIN_CODES:
-        row, tone = rows[gain_code], tones[gain_code]
-        print(f"# a3 at code {gain_code}: two tones {polar(tone['a3'])} at 2f1-f2 and {polar(tone['a3_high'])} at 2f2-f1, "
-              f"DC sweeps {polar(row['a3_dc'])} (MA's drain terms {polar(row['a3_drain'])}), "
-              f"residual {polar(row['residual'])} 1/V^2, fitted at {'2f2-f1' if side == 'high' else '2f1-f2'}")
-    print(f"# MA's gate term at code {MID_CODE}: {polar(middle['a3_gate'])} from its DC curve at the test tones, "
-          f"{polar(middle['a3_gate_small'])} from its gm3 alone")
-    print(f"# M1's a3 projected on a1 at code {MID_CODE}: "
-          f"{(middle['a3_main'] * middle['a1'].conjugate()).real / abs(middle['a1']):+.4g} 1/V^2")
+        # BLOCK FIGURES
+        for gain_code in GAIN_CODES:
+            figure = figures[gain_code]
+            print(f"# {MODES[low_gain]} gain, code {gain_code}: y_sc {polar(figure['ysc'] * 1e3)} mS, "
+                  f"z_d {polar(figure['zd'])} ohm, a_buf {polar(figure['abuf'])}, "
+                  f"model {mode['model_gain'][gain_code]:.3f} dB, chain {mode['chain_gain'][gain_code]:.3f} dB")
+
+        # CUBIC TERM
+        middle = rows[MID_CODE]
+        for gain_code in tones:
+            row, tone = rows[gain_code], tones[gain_code]
+            print(f"# {MODES[low_gain]} gain, a3 at code {gain_code}: two tones {polar(tone['a3'])} at 2f1-f2 and "
+                  f"{polar(tone['a3_high'])} at 2f2-f1, DC sweeps {polar(row['a3_dc'])} "
+                  f"(MA's drain terms {polar(row['a3_drain'])}), residual {polar(row['residual'])} 1/V^2, "
+                  f"fitted at {'2f2-f1' if side == 'high' else '2f1-f2'}")
+        print(f"# {MODES[low_gain]} gain, MA's gate term at code {MID_CODE}: {polar(middle['a3_gate'])} from its DC "
+              f"curve at the test tones, {polar(middle['a3_gate_small'])} from its gm3 alone")
+        print(f"# {MODES[low_gain]} gain, M1's a3 projected on a1 at code {MID_CODE}: "
+              f"{(middle['a3_main'] * middle['a1'].conjugate()).real / abs(middle['a1']):+.4g} 1/V^2")
     print(f"# trim weighting at {TRIM_VDD:g} V and {TRIM_TEMP:g} C: MA against M1 {abs(ratio):.4f} "
           f"at {math.degrees(cmath.phase(ratio)):.2f} deg")
     print(f"# supply {leakage * 1e9:.4g} nA powered down, {enabled * 1e3:.4g} mA enabled at code {MID_CODE}")
@@ -436,29 +479,41 @@ def main():
     # TRIMMED CODE
     print(f"# code {code} from the five-step search on the model's net_gm3 (benches/trim_search.sv, "
           f"offset {TRIM_OFFSET:g} A/V^3): " + "; ".join(trials))
-    print(f"# IIP3 at code {code}: transistors from the iip3 bench's two-tone run at this corner, "
-          f"model from its simulated output for the same tones")
+    print(f"# IIP3 at code {code}: transistors from the iip3 bench's two-tone run at this corner in high gain, "
+          f"model from its simulated output for the same tones in each mode")
 
+    high, low = modes[False], modes[True]
     for gain_code in GAIN_CODES:
-        print(f"gain_code{gain_code}_db = {chain_gain[gain_code]:.4f}")
-        print(f"model_gain_code{gain_code}_db = {model_gain[gain_code]:.4f}")
-    print(f"gain_error_db = {error:.4f}")
-    print(f"zd_ohm = {abs(figures[MID_CODE]['zd']):.4g}")
-    print(f"ysc_ms = {abs(figures[MID_CODE]['ysc']) * 1e3:.4g}")
-    print(f"abuf = {abs(figures[MID_CODE]['abuf']):.4g}")
-    print(f"m1_gm3 = {main_gm3:.5e}")
-    print(f"ma_gm3_mid = {auxiliary_gm3[MID_CODE]:.5e}")
+        print(f"gain_code{gain_code}_db = {high['chain_gain'][gain_code]:.4f}")
+        print(f"model_gain_code{gain_code}_db = {high['model_gain'][gain_code]:.4f}")
+    for gain_code in GAIN_CODES:
+        print(f"low_gain_gain_code{gain_code}_db = {low['chain_gain'][gain_code]:.4f}")
+        print(f"low_gain_model_gain_code{gain_code}_db = {low['model_gain'][gain_code]:.4f}")
+    print(f"gain_error_high_db = {high['error']:.4f}")
+    print(f"gain_error_low_db = {low['error']:.4f}")
+    print(f"gain_error_db = {max(high['error'], low['error']):.4f}")
+    print(f"zd_ohm = {abs(high['figures'][MID_CODE]['zd']):.4g}")
+    print(f"ysc_ms = {abs(high['figures'][MID_CODE]['ysc']) * 1e3:.4g}")
+    print(f"low_gain_ysc_ms = {abs(low['figures'][MID_CODE]['ysc']) * 1e3:.4g}")
+    print(f"abuf = {abs(high['figures'][MID_CODE]['abuf']):.4g}")
+    print(f"m1_gm3 = {high['main_gm3']:.5e}")
+    print(f"ma_gm3_mid = {high['auxiliary_gm3'][MID_CODE]:.5e}")
+    print(f"low_gain_ma_gm3_mid = {low['auxiliary_gm3'][MID_CODE]:.5e}")
     print(f"net_gm3_mid = {net[MID_CODE]:.5e}")
     print(f"settle_tau_ns = {tau * 1e9:.4g}")
-    print(f"model_wake_db = {wake['final_gain_db'] - wake['wake_gain_db']:.4f}")
+    print(f"model_wake_db = {high['wake']['final_gain_db'] - high['wake']['wake_gain_db']:.4f}")
+    mid = high["tones"][MID_CODE]
     print(f"iip3_mid_dbm = {mid['iip3_dbm']:.3f}")
     print(f"iip3_mid_low_dbm = {mid['iip3_low_dbm']:.3f}")
     print(f"iip3_mid_high_dbm = {mid['iip3_high_dbm']:.3f}")
-    print(f"model_iip3_mid_dbm = {model_mid:.3f}")
+    print(f"model_iip3_mid_dbm = {high['model_mid']:.3f}")
+    print(f"low_gain_iip3_mid_dbm = {low['tones'][MID_CODE]['iip3_dbm']:.3f}")
+    print(f"low_gain_model_iip3_mid_dbm = {low['model_mid']:.3f}")
     print(f"code = {code}")
     print(f"transistor_iip3_dbm = {transistor_iip3:.3f}")
     print(f"model_iip3_dbm = {model_iip3:.3f}")
     print(f"model_iip3_error_db = {abs(model_iip3 - transistor_iip3):.3f}")
+    print(f"low_gain_model_iip3_dbm = {model_low_gain_iip3:.3f}")
     return 0
 
 

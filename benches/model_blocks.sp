@@ -1,4 +1,4 @@
-Scila model blocks: y_sc and z_d at every code, drives and transfers at codes 0, 16 and 31
+Scila model blocks: y_sc and z_d at every code, drives and transfers at codes 0, 16 and 31, in the mode from low
 
 .include $ROOT/benches/port_fixture.spice
 .include $ROOT/cells/lna_stage.spice

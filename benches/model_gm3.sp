@@ -1,4 +1,4 @@
-Scila model gm3 sweeps: M1's gate, MA's gate across every code's level, and MA's gate with d forced
+Scila model gm3 sweeps in the mode from low: M1's gate, MA's gate across every code's level, and MA's gate with d forced
 
 .include $ROOT/benches/port_fixture.spice
 .include $ROOT/cells/lna_stage.spice

@@ -11,25 +11,27 @@ module model_tb;
 
   logic bias_en = 1'b0;
   logic [4:0] trim = '0;
+  logic low_gain = 1'b0;
   real rf_in = 0.0;
   real rf_out, gain_db, idd;
 
   scila_lna_model dut (.*);
 
   initial begin : drive
-    int code, fd;
+    int code, mode, fd;
     real low, high, time_ns, wake_gain;
     string wave;
 
-    if (!$value$plusargs("code=%d", code) || !$value$plusargs("low=%f", low) ||
-        !$value$plusargs("high=%f", high) || !$value$plusargs("wave=%s", wave))
-      $fatal(1, "model_tb: +code, +low, +high and +wave are needed");
+    if (!$value$plusargs("code=%d", code) || !$value$plusargs("low_gain=%d", mode) ||
+        !$value$plusargs("low=%f", low) || !$value$plusargs("high=%f", high) || !$value$plusargs("wave=%s", wave))
+      $fatal(1, "model_tb: +code, +low_gain, +low, +high and +wave are needed");
     fd = $fopen(wave, "w");
     if (fd == 0)
       $fatal(1, "model_tb: cannot write %s", wave);
 
     // WAKE-UP
     trim = code[4:0];
+    low_gain = mode[0];
     #100 bias_en = 1'b1;
     #(WAKE_NS) wake_gain = gain_db;
     #(40.0 * dut.settle_tau * 1e9);

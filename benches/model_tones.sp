@@ -1,4 +1,4 @@
-Scila model two tones: v(rf_in) and v(rf_out) for a3 at the code given
+Scila model two tones: v(rf_in) and v(rf_out) for a3 at the code and mode given
 
 .include $ROOT/benches/port_fixture.spice
 .include $ROOT/cells/lna_stage.spice

@@ -9,17 +9,21 @@ module reset_tb;
   logic       clk;
   logic       en;
   logic [4:0] fuse;
+  logic       gain_low;
   wire        bias_en;
   wire  [4:0] trim;
   wire        ready;
+  wire        low_gain;
 
   wake_seq dut (
       .clk(clk),
       .en(en),
       .fuse(fuse),
+      .gain_low(gain_low),
       .bias_en(bias_en),
       .trim(trim),
-      .ready(ready)
+      .ready(ready),
+      .low_gain(low_gain)
   );
 
   // UNKNOWN BITS
@@ -27,11 +31,13 @@ module reset_tb;
   logic       bias_en_bad = 1'b0;
   logic [4:0] trim_bad = '0;
   logic       ready_bad = 1'b0;
+  logic       low_gain_bad = 1'b0;
 
   task automatic read_outputs;
     if ($isunknown(bias_en)) bias_en_bad = 1'b1;
     for (int i = 0; i < $bits(trim); i++) if ($isunknown(trim[i])) trim_bad[i] = 1'b1;
     if ($isunknown(ready)) ready_bad = 1'b1;
+    if ($isunknown(low_gain)) low_gain_bad = 1'b1;
   endtask
 
   function automatic int ones(input logic [31:0] bits);
@@ -42,7 +48,7 @@ module reset_tb;
 
   // SEQUENCE
   // clk and en start unknown, as while vdd ramps. en then goes low and stays low, the fuse
-  // pins stay unknown, and clk runs.
+  // and gain_low pins stay unknown, and clk runs. gain_low then toggles.
   initial begin
     #2 en = 1'b0;
     #1 clk = 1'b0;
@@ -53,10 +59,16 @@ module reset_tb;
     fuse = 5'b10110;
     repeat (20) #(CLK_PERIOD / 2) clk = ~clk;
     read_outputs();
+    for (int i = 0; i < 6; i++) begin
+      gain_low = i[0] ? 1'b0 : 1'b1;
+      repeat (3) #(CLK_PERIOD / 2) clk = ~clk;
+      read_outputs();
+    end
 
     $display("reset_tb: output bias_en bits %0d unknown %0d", $bits(bias_en), ones(32'(bias_en_bad)));
     $display("reset_tb: output trim bits %0d unknown %0d", $bits(trim), ones(32'(trim_bad)));
     $display("reset_tb: output ready bits %0d unknown %0d", $bits(ready), ones(32'(ready_bad)));
+    $display("reset_tb: output low_gain bits %0d unknown %0d", $bits(low_gain), ones(32'(low_gain_bad)));
     $finish;
   end
 

@@ -1,11 +1,11 @@
 * Scila bias with its loads, opened up for current meters in the main, buffer and DAC feeds
 .subckt startup_rig enable supply vss
 vmain supply feed 0
-XLG in port inductor_q10 l=6.08n
+XLG in port inductor_q10 l=6.00n
 RPORT port vss 50
 XLS s vss inductor_q10 l=0.59n
 XLD feed d inductor_q10 l=1.8n
-XSTAGE in d s vb dacstage t0 t1 t2 t3 t4 supply vss lna_stage
+XSTAGE in d s vb dacstage vss t0 t1 t2 t3 t4 supply vss lna_stage
 vdac dacstage idac 0
 XBIAS en vb ibuf idac supply vss bias_cgm
 vbuf ibuf ibufload 0

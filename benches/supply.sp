@@ -26,7 +26,7 @@ cclk clk vss 100f
 ven en_drive 0 pwl(0 0 0.7u 0 0.7002u {vdd})
 ren en_drive en 1k
 
-* FUSES AT CODE 16
+* FUSES AT CODE 16, HIGH GAIN
 * fed from their own source, so that vsupply carries only the macro's current
 vfuse fuse_high 0 pwl(0 0 50n {vdd})
 rfuse0 fuse0 vss 10k
@@ -34,10 +34,11 @@ rfuse1 fuse1 vss 10k
 rfuse2 fuse2 vss 10k
 rfuse3 fuse3 vss 10k
 rfuse4 fuse4 fuse_high 10k
+rgain_low gain_low vss 10k
 
 * MACRO
-xseq clk en fuse0 fuse1 fuse2 fuse3 fuse4 bias_en t0 t1 t2 t3 t4 ready vdd_logic vss wake_seq_cells
-xdut rf_in rf_out bias_en t0 t1 t2 t3 t4 vdd vss scila_lna
+xseq clk en gain_low fuse0 fuse1 fuse2 fuse3 fuse4 bias_en low_gain t0 t1 t2 t3 t4 ready vdd_logic vss wake_seq_cells
+xdut rf_in rf_out bias_en low_gain t0 t1 t2 t3 t4 vdd vss scila_lna
 cready ready vss 20f
 
 * PORT AND MIXER LOAD

@@ -1,4 +1,4 @@
-"""Gain after ready, wake error and MA's settling, from the top bench's wave file."""
+"""Gain after ready, wake error, MA's settling and the mode changes, from the top bench's wave file."""
 import math
 import os
 import sys
@@ -14,8 +14,9 @@ TONE = 5.5e9
 WINDOW = 20e-9  # 110 periods, closing at each reading
 EARLY, FINAL = 1e-6, 3e-6  # readings after en
 SETTLED = 2.9e-6  # after en, before the second tone window opens
-FUSE_CODE = 16
-BASE_UNITS = 2  # DAC units always on, so one trim step is I_MA / (code + 2)
+LOW_GAIN_ON, LOW_GAIN_OFF = 4e-6, 5e-6  # gain_low edges in benches/top.sp
+MODE_READING = 250e-9  # after each gain_low edge
+FUSE_CODE = 16  # code 0 leaves MA off, so one trim step is I_MA / 16
 
 # MA's current is taken from its gate voltage as exp(dv / (n kT/q)). n = 1.2 sits at the low end
 # of the usual weak-inversion range, so the figure errs high. The kit's value was not extracted.
@@ -36,6 +37,11 @@ def main():
         for name, reading in (("early", EARLY), ("final", FINAL)):
             stop = EN_TIME + reading
             gains[name] = tone_gain_db(time, port, out, TONE, stop - WINDOW, stop)
+        for name, stop in (("to_low", LOW_GAIN_ON + MODE_READING), ("low", LOW_GAIN_OFF),
+                           ("to_high", LOW_GAIN_OFF + MODE_READING)):
+            gains[name] = tone_gain_db(time, port, out, TONE, stop - WINDOW, stop)
+        if not min(value for when, value in zip(time, ready) if when > ready_at + WINDOW) > level:
+            raise MeasureError("ready fell after it rose")
         gate_ready = window_mean(time, gate, ready_at - WINDOW, ready_at)
         gate_final = window_mean(time, gate, EN_TIME + SETTLED - WINDOW, EN_TIME + SETTLED)
         if not gate_final > 0:
@@ -53,7 +59,18 @@ def main():
     print(f"gain_db = {gains['final']:.3f}")
     print(f"gain_early_db = {gains['early']:.3f}")
     print(f"wake_error_db = {abs(gains['early'] - gains['final']):.4f}")
-    print(f"ma_settle_lsb = {abs(ratio - 1) * (FUSE_CODE + BASE_UNITS):.4f}")
+    print(f"ma_settle_lsb = {abs(ratio - 1) * FUSE_CODE:.4f}")
+
+    # MODE CHANGES
+    # Each reading is judged against the settled gain of the mode that it enters.
+    to_low = abs(gains["to_low"] - gains["low"])
+    to_high = abs(gains["to_high"] - gains["final"])
+    print(f"# gain {gains['final']:.3f} dB in high gain, {gains['low']:.3f} dB in low gain, "
+          f"{gains['to_low']:.3f} and {gains['to_high']:.3f} dB 250 ns after each change")
+    print(f"low_gain_gain_db = {gains['low']:.3f}")
+    print(f"mode_settle_to_low_db = {to_low:.4f}")
+    print(f"mode_settle_to_high_db = {to_high:.4f}")
+    print(f"mode_settle_db = {max(to_low, to_high):.4f}")
     return 0
 
 

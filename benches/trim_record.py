@@ -40,38 +40,52 @@ def run_folder(corner, temp):
     raise BenchError(f"no model bench run at {corner} and {temp} C under {OUT}")
 
 
+FIGURES = ("code", "transistor_iip3_dbm", "model_iip3_dbm", "gain_error_db", "gain_error_low_db",
+           "low_gain_model_iip3_dbm", "iip3_mid_dbm", "model_iip3_mid_dbm", "low_gain_iip3_mid_dbm",
+           "low_gain_model_iip3_mid_dbm")
+
+
 def figures(folder):
     text = (folder / "command.log").read_text()
     found = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
     trials = re.search(r"^# code \d+ from the five-step search .*?: (.*)$", text, re.M)
-    if "code" not in found or not trials:
-        raise BenchError(f"{folder / 'command.log'} has no trimmed code")
+    missing = [name for name in FIGURES if name not in found]
+    if missing or not trials:
+        raise BenchError(f"{folder / 'command.log'} lacks {', '.join(missing) or 'the search trials'}")
     found["code"] = int(found["code"])
     found["trials"] = trials[1].split("; ")
     return found
 
 
-def port_ratios(folder):
+def port_ratios(folder, low_gain):
+    """v(rf_in) over the EMF at every code in one mode, from the model bench's table."""
+    ratios = {}
     with open(folder / model.TABLE) as table:
-        return {int(row["code"]): complex(float(row["port_re"]), float(row["port_im"])) for row in csv.DictReader(table)}
+        for row in csv.DictReader(table):
+            if row["mode"] == model.MODES[low_gain]:
+                ratios[int(row["code"])] = complex(float(row["port_re"]), float(row["port_im"]))
+    if sorted(ratios) != list(model.CODES):
+        raise BenchError(f"{folder / model.TABLE} lacks codes in {model.MODES[low_gain]} gain")
+    return ratios
 
 
-def model_sweep(binary, folder, jobs):
-    """The model's IIP3 at every code, from its simulated output."""
-    params, ratios = folder / model.PARAMS, port_ratios(folder)
+def model_sweep(binary, folder, jobs, low_gain=False):
+    """The model's IIP3 at every code in one mode, from its simulated output."""
+    params, ratios = folder / model.PARAMS, port_ratios(folder, low_gain)
     work = folder / "trim"
     work.mkdir(exist_ok=True)
 
     def one(code):
-        with open(work / f"code{code}.log", "w") as log:
-            return code, model.model_iip3_dbm(binary, params, code, ratios[code], work, log)
+        with open(work / f"{model.mode_name('code', low_gain)}{code}.log", "w") as log:
+            return code, model.model_iip3_dbm(binary, params, code, ratios[code], work, log, low_gain)
 
     with ThreadPoolExecutor(jobs) as pool:
         return dict(pool.map(one, model.CODES))
 
 
 def signoff_iip3(values):
-    """Transistor IIP3 and its trimmed code for each corner and temperature of a sign-off run."""
+    """Transistor IIP3, its trimmed code and the low-gain IIP3 at that code for each corner and temperature of a
+    sign-off run. The low-gain figure is None where the iip3 bench printed none."""
     found = {}
     if not values.is_file():
         raise BenchError(f"{values}: no such file; make trim needs the values.csv of a sign-off run")
@@ -86,9 +100,11 @@ def signoff_iip3(values):
             else:
                 continue
             log = runs / folder / "command.log"
-            code = re.search(r"^code = (\d+)$", log.read_text(), re.M) if log.is_file() else None
+            text = log.read_text() if log.is_file() else ""
+            code = re.search(r"^code = (\d+)$", text, re.M)
+            low_gain = re.search(r"^low_gain_iip3_dbm = (\S+)$", text, re.M)
             if code:
-                found[(corner, temp)] = (int(code[1]), float(row["value"]))
+                found[(corner, temp)] = (int(code[1]), float(row["value"]), float(low_gain[1]) if low_gain else None)
     return found
 
 
@@ -99,7 +115,7 @@ def values_name(values):
         return "a copy of a sign-off run's values.csv outside the tree"
 
 
-def write_result(benches, sweeps, signoff, values):
+def write_result(benches, sweeps, low_sweeps, signoff, values):
     lines = [
         "# Model trim at each corner",
         "",
@@ -115,7 +131,7 @@ def write_result(benches, sweeps, signoff, values):
         "The model's best code comes from its simulated output at every code.",
         "",
         "| corner | temperature | code | transistors | model | model minus transistors | model's best code "
-        "| model's best IIP3 | gain error |",
+        "| model's best IIP3 | gain error, worse mode |",
         "|---|---:|---:|---:|---:|---:|---:|---:|---:|",
     ]
     for corner in CORNERS:
@@ -127,6 +143,31 @@ def write_result(benches, sweeps, signoff, values):
                          f"{best} | {sweep[best]:.2f} dBm | {bench['gain_error_db']:.4f} dB |")
     lines += [
         "",
+        "In low gain the model runs the same two tones at the same code, which is fused in high gain. "
+        "The transistors' figure is the iip3 bench's low-gain run at its own code in the sign-off run given to "
+        "make trim, where that code is the same.",
+        "",
+        "| corner | temperature | code | model in low gain | transistors in low gain | model's best code in low gain "
+        "| model's best IIP3 in low gain | gain error in low gain |",
+        "|---|---:|---:|---:|---:|---:|---:|---:|",
+    ]
+    for corner in CORNERS:
+        for temp in TEMPS:
+            bench, sweep = benches[(corner, temp)], low_sweeps[(corner, temp)]
+            code, best = bench["code"], max(sweep, key=sweep.get)
+            row = signoff.get((corner, temp))
+            if not row:
+                transistors = "not in the run"
+            elif row[0] != code:
+                transistors = f"code {row[0]} in the run"
+            elif row[2] is None:
+                transistors = "not printed"
+            else:
+                transistors = f"{row[2]:.2f} dBm"
+            lines.append(f"| {corner} | {temp} C | {code} | {bench['low_gain_model_iip3_dbm']:.2f} dBm | {transistors} | "
+                         f"{best} | {sweep[best]:.2f} dBm | {bench['gain_error_low_db']:.4f} dB |")
+    lines += [
+        "",
         "The trials of the search, the same in every run of a corner:",
         "",
     ]
@@ -134,18 +175,20 @@ def write_result(benches, sweeps, signoff, values):
         lines.append(f"- {corner}: " + "; ".join(benches[(corner, TEMPS[0])]["trials"]))
     lines += [
         "",
-        "The model bench fits the residual of a3 to the transistors' two-tone runs at codes 0, 16 and 31, so at code 16 "
-        "the model follows the transistors by construction, apart from its a1 and port ratio. The iip3 row's code is the one that the iip3 bench found "
+        "The model bench fits the residual of a3 to the transistors' two-tone runs at codes 0, 16 and 31 in each mode, so at "
+        "code 16 the model follows the transistors by construction, apart from its a1 and port ratio. The iip3 row's code is the one that the iip3 bench found "
         f"in the sign-off run given to make trim ({values_name(values)}), which has ss and ff at -40 and 85 C only.",
         "",
-        "| corner | temperature | transistors at code 16 | model at code 16 | iip3 row's code |",
-        "|---|---:|---:|---:|---:|",
+        "| corner | temperature | transistors at code 16 | model at code 16 | transistors in low gain "
+        "| model in low gain | iip3 row's code |",
+        "|---|---:|---:|---:|---:|---:|---:|",
     ]
     for corner in CORNERS:
         for temp in TEMPS:
             bench = benches[(corner, temp)]
             row = signoff.get((corner, temp))
             lines.append(f"| {corner} | {temp} C | {bench['iip3_mid_dbm']:.2f} dBm | {bench['model_iip3_mid_dbm']:.2f} dBm | "
+                         f"{bench['low_gain_iip3_mid_dbm']:.2f} dBm | {bench['low_gain_model_iip3_mid_dbm']:.2f} dBm | "
                          f"{row[0] if row else 'not in the run'} |")
     RESULT.write_text("\n".join(lines) + "\n")
 
@@ -161,16 +204,17 @@ def main(argv=None):
         if not args.no_bench:
             run_benches(args.jobs)
         tones = model.compile_model(OUT)
-        sweeps, benches = {}, {}
+        sweeps, low_sweeps, benches = {}, {}, {}
         for corner in CORNERS:
             for temp in TEMPS:
                 folder = run_folder(corner, temp)
                 sweeps[(corner, temp)] = model_sweep(tones, folder, args.jobs)
+                low_sweeps[(corner, temp)] = model_sweep(tones, folder, args.jobs, low_gain=True)
                 benches[(corner, temp)] = figures(folder)
             codes = {benches[(corner, temp)]["code"] for temp in TEMPS}
             if len(codes) != 1:
                 raise BenchError(f"the search found different codes at {corner}: {sorted(codes)}")
-        write_result(benches, sweeps, signoff_iip3(args.values), args.values)
+        write_result(benches, sweeps, low_sweeps, signoff_iip3(args.values), args.values)
     except (BenchError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 * LNA core: main and cascode devices, gm3 auxiliary, replicas, trim DAC
-.subckt lna_core d g s sa ga vcas_a vcas_b vb va idac t0 t1 t2 t3 t4 vdd vss
+.subckt lna_core d g s sa ga ga_hold vcas vcas_b vcas_c vb va idac low_gain t0 t1 t2 t3 t4 vdd vss
 
 * MAIN DEVICE, TWO HALVES
 * 20 um in all runs near 190 uA/um at 3.8 mA, four times the gm3 zero-crossing density,
@@ -7,10 +7,28 @@
 XM1A x g s vss sg13_lv_nmos w=10u l=0.13u ng=8 ad=1.9p as=2.28p pd=13u ps=16.1u
 XM1B x g s vss sg13_lv_nmos w=10u l=0.13u ng=8 ad=1.9p as=2.28p pd=13u ps=16.1u
 
-* CASCODE, TWO HALVES
+* CASCODE, TWO HALVES AND THE LOW-GAIN HALF
 * 120 um lifts x to about 0.5 V, so M1 keeps its drain clear of triode under the swing at x
-XM2A d vcas_a x vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=12p as=12p pd=76u ps=76u
+XM2A d vcas x vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=12p as=12p pd=76u ps=76u
 XM2B d vcas_b x vss sg13_lv_nmos w=60u l=0.13u ng=30 ad=12p as=12p pd=76u ps=76u
+* 22 um, not M2B's 60 um, because M2A's drain swings with the tank and its source takes less
+* signal than M2C's, whose drain is quiet. The step is 5.6 to 6.5 dB over the corners.
+XM2C vdd vcas_c x vss sg13_lv_nmos w=22u l=0.13u ng=11 ad=4.4p as=4.4p pd=28.6u ps=28.6u
+
+* CASCODE GATE SWITCHES
+* Each switched gate has its own bypass capacitor in lna_stage, so these only set its DC level.
+* 1 um long pull-ups charge 2 pF in about 30 ns, slow enough that vcas loses little charge to it.
+XLI low_gain_b low_gain vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XLP low_gain_b low_gain vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSBP vcas_b low_gain vcas vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSBN vcas_b low_gain vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSCP vcas_c low_gain_b vcas vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XSCN vcas_c low_gain_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* GA LOAD IN LOW GAIN
+* MA's gate-drain capacitance sees half the swing at d in low gain, so a MIM in lna_stage is switched
+* from ga to vss in its place. 4 um keeps the switch near 150 ohm against the MIM's 1.2 kohm.
+XSG ga_hold low_gain vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=0.91p pd=5.2u ps=7.3u
 
 * AUXILIARY DEVICE AND ITS REPLICA
 * MA's drain is on d, above the cascode. On x its IM3 current came back to g through the
@@ -35,6 +53,17 @@ XPR0 idac idac vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XPR1 idac idac vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPR2 idac idac vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPR3 idac idac vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* LOW-GAIN REFERENCE
+* In low gain less of M1's IM3 reaches d and all of MA's does, so two more diodes take a share of
+* the 2 uA and every unit's current falls to 4/6 of its high-gain value. Two thirds lies between the
+* best ratios of the low-gain sweeps (about 0.4 at ff and 85 C, 0.75 at tt and 27 C, 1 or more at
+* ss and -40 C).
+XRP refgate low_gain_b idac vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XRN refgate low_gain idac vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XRH refgate low_gain vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPRL0 idac refgate vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPRL1 idac refgate vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * BIT SWITCHES
 * Each bit switches the gates of its units, between idac and vdd, and the drains stay on va.

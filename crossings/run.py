@@ -29,6 +29,12 @@ COLUMNS = [
     ("startup ratio", "startup", "current_ratio", "{:.3f}"),
     ("whole-circuit gain (dB)", "top", "gain_db", "{:.2f}"),
     ("wake error (dB)", "top", "wake_error_db", "{:.3f}"),
+    ("low-gain step (dB)", "ac", "low_gain_step_db", "{:.2f}"),
+    ("low-gain S11 (dB)", "ac", "low_gain_s11_db", "{:.1f}"),
+    ("low-gain NF (dB)", "noise", "low_gain_nf_db", "{:.2f}"),
+    ("low-gain K min", "sparam", "low_gain_k_min", "{:.1f}"),
+    ("low-gain IIP3 (dBm)", "iip3", "low_gain_iip3_dbm", "{:.2f}"),
+    ("mode settle (dB)", "top", "mode_settle_db", "{:.3f}"),
 ]
 
 FIGURES = re.compile(r"^(\w+) (\S+) temp=(\S+): (.*)$", re.M)
@@ -98,6 +104,10 @@ def write_record(runs, supply, workers):
         "Each bench (" + ", ".join(BENCHES) + ") ran at each corner as `signoff sim crossings/crossings.toml BENCH --corner NAME --at temp=T --samples 0 -j 1`, "
         f"up to {workers} at a time. "
         "The trim code is found at 1.2 V and 27 C on the corner's transistors and passives, and held at the corner's supply and temperature. "
+        "The low-gain columns come from the same runs in low gain. The step is the high-gain gain less the low-gain gain "
+        "at whichever of codes 0 and 31 lies farther from 6 dB, and the low-gain IIP3 is taken at the trimmed code. "
+        "The mode settle is the whole circuit's gain 250 ns after gain_low changes, distance from the new mode's settled value, "
+        "worse of the two directions. "
         "The last column names the rows that the sign-off command reported as missed at that crossing, stretch rows aside, and any bench that failed to run there. "
         "A cell reads failed where its bench failed to run.",
         "",

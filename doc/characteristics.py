@@ -38,6 +38,17 @@ LABELS = {
 }
 LABELS["function"] = LABELS["function_tt"]
 
+# rows judged with the macro in low gain, which the datasheet lists in a table of their own
+LOW_GAIN_LABELS = {
+    "low_gain_step": "Gain step, high gain less low gain, 5.5 GHz",
+    "low_gain_s11": "S11 in low gain, 5.5 GHz",
+    "low_gain_nf": "Noise figure in low gain, 5.5 GHz",
+    "low_gain_iip3": "IIP3 in low gain at the fused code",
+    "low_gain_k": "Stability factor K in low gain, least over 0.1 to 20 GHz",
+    "mode_settle": "Gain 250 ns after a mode change, distance from settled",
+}
+LABELS.update(LOW_GAIN_LABELS)
+
 # Benches whose figures come from something other than the analog netlist
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "routed sequencer"}
 
@@ -181,8 +192,11 @@ def collect(rows, corners, values, spec_dir, label_prefix=None):
         if key not in groups:
             groups[key] = {"label": LABELS.get(label_prefix or name, row.get("about", name)), "unit": row.get("unit", ""), "limits": [],
                            "values": {}, "samples": [], "netlists": set(), "measured": False,
-                           "sample_column": row_columns(row, corners)[0] if samples else None}
+                           "sample_column": row_columns(row, corners)[0] if samples else None,
+                           "low_gain": label_prefix is None and name in LOW_GAIN_LABELS, "columns": []}
         group = groups[key]
+        if not samples:
+            group["columns"] += [column for column in row_columns(row, corners) if column not in group["columns"]]
         text = limit_text(row) + (" (stretch)" if row.get("stretch") else "")
         if text not in group["limits"]:
             group["limits"].append(text)
@@ -204,23 +218,26 @@ def collect(rows, corners, values, spec_dir, label_prefix=None):
     return list(groups.values())
 
 
+def table_columns(groups, corners):
+    """Every (corner, temperature) where a row of these groups is judged, in the corners' order."""
+    order = [corner["name"] for corner in corners]
+    columns = {column for group in groups for column in group["columns"]}
+    return sorted(columns, key=lambda column: (order.index(column[0]), column[1]))
+
+
 def table(values_path, core_path, configuration, core_configuration):
     corners, rows = read_rows([configuration])
     values = read_values(values_path, corners)
-    columns = []
-    for row in rows:
-        if "samples" not in row:
-            columns += [column for column in row_columns(row, corners) if column not in columns]
-    order = [corner["name"] for corner in corners]
-    columns.sort(key=lambda column: (order.index(column[0]), column[1]))
-
     groups = collect(rows, corners, values, Path(values_path).parent)
     if values:
         raise TableError(f"{values_path}: rows {', '.join(sorted(values))} are not in {configuration}")
+    high = [group for group in groups if not group["low_gain"]]
+    low = [group for group in groups if group["low_gain"]]
+    high_columns = table_columns(high, corners)
     if core_path:
         core_corners, core_rows = read_rows([core_configuration])
         core_values = read_values(core_path, core_corners)
-        groups += collect(core_rows, core_corners, core_values, Path(core_path).parent, "core_gain")
+        high += collect(core_rows, core_corners, core_values, Path(core_path).parent, "core_gain")
         if core_values:
             raise TableError(f"{core_path}: rows {', '.join(sorted(core_values))} are not in {core_configuration}")
 
@@ -241,8 +258,17 @@ def table(values_path, core_path, configuration, core_configuration):
         "of the other blocks, which the sign-off tables label as schematic.",
         "",
     ]
-    lines += build_lines(groups, columns)
-    missing = [group["label"] for group in groups if not group["measured"]]
+    lines += build_lines(high, high_columns)
+    if low:
+        lines += [
+            "",
+            "In the low-gain mode the macro is judged at the same corners. The step is taken at whichever of codes 0 "
+            "and 31 lies farther from 6 dB, S11 and NF are the worse of the two codes, and IIP3 is taken at the code "
+            "fused in high gain at 27 C and 1.2 V.",
+            "",
+        ]
+        lines += build_lines(low, table_columns(low, corners))
+    missing = [group["label"] for group in high + low if not group["measured"]]
     if missing:
         lines += ["", f"{len(missing)} rows have no figure in that run and are marked not yet measured."]
     lines.append(END)

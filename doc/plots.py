@@ -38,7 +38,30 @@ def single_file(run, bench, name):
     return found[0]
 
 
+RUN_TITLE = re.compile(r"^\* run at (.+)$")
+EXTRACTED_MARK = "extracted by Magic"
+
+
+def run_words(folder):
+    """Corner, supply and temperature from the deck's title line, and whether lna_core was extracted."""
+    folder = Path(folder)
+    lines = (folder / "run.sp").read_text().splitlines()
+    match = RUN_TITLE.match(lines[0]) if lines else None
+    if not match:
+        raise PlotError(f"{folder}/run.sp does not begin with '* run at'")
+    core = "extracted core" if EXTRACTED_MARK in (folder / "cells.spice").read_text() else "schematic core"
+    return f"{match[1]}, {core}"
+
+
 # FREQUENCY SWEEP
+def read_ac(folder, name):
+    """Frequency, gain and S11 from one of the sweep bench's ac files."""
+    ac = read_columns(Path(folder) / name, 4)
+    if not np.array_equal(ac[:, 0], ac[:, 2]):
+        raise PlotError(f"{folder}: the columns of {name} are not on one frequency axis")
+    return ac[:, 0], ac[:, 1], ac[:, 3]
+
+
 def read_sweep(folder, code):
     """Frequency, gain, S11 and NF of one code from the sweep bench's wrdata files."""
     ac = read_columns(Path(folder) / f"sweep_ac_code{code}.txt", 4)
@@ -68,8 +91,58 @@ def plot_sweep(run, output):
         axis.grid(True, linewidth=0.3)
     axes[0].legend(loc="lower center", fontsize=8)
     axes[-1].set_xlabel("frequency (GHz)")
-    axes[0].set_title("Port to mixer load, tt, 1.2 V, 27 C, extracted core", fontsize=10)
+    axes[0].set_title(f"Port to mixer load, {run_words(folder)}", fontsize=10)
     source_note(figure, f"doc/plots.py sweep, from {folder} "
+                        "(signoff sim benches/plots.toml sweep --corner tt)")
+    save(figure, output)
+
+
+# BOTH MODES
+MODE_FILES = {"high gain": "sweep_ac_code{}.txt", "low gain": "sweep_ac_low_gain_code{}.txt"}
+MODE_COLOURS = {"high gain": "black", "low gain": "tab:blue"}
+
+
+def read_modes(folder):
+    """{(mode, code): (frequency, gain, S11)} of both modes at codes 0 and 31, on one frequency axis."""
+    curves = {(mode, code): read_ac(folder, name.format(code)) for mode, name in MODE_FILES.items() for code in CODES}
+    first = next(iter(curves.values()))[0]
+    for (mode, code), (freq, _, _) in curves.items():
+        if len(freq) != len(first) or not np.allclose(freq, first, rtol=1e-9):
+            raise PlotError(f"{folder}: {mode} at code {code} is not on the frequencies of the others")
+    return curves
+
+
+def gain_step(curves, code, freq=CENTRE):
+    """High-gain gain less low-gain gain at one code and frequency, in dB."""
+    frequency = curves[("high gain", code)][0]
+    if not frequency[0] <= freq <= frequency[-1]:
+        raise PlotError(f"{freq / 1e9:g} GHz is outside the sweep")
+    high = np.interp(freq, frequency, curves[("high gain", code)][1])
+    low = np.interp(freq, frequency, curves[("low gain", code)][1])
+    return float(high - low)
+
+
+def plot_modes(run, output):
+    import matplotlib.pyplot as plt
+
+    folder = single_file(run, "sweep", MODE_FILES["low gain"].format(CODES[0])).parent
+    curves = read_modes(folder)
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(WIDTH, HEIGHT), dpi=DPI)
+    for (mode, code), (freq, gain, s11) in curves.items():
+        style = "-" if code == CODES[0] else "--"
+        for axis, values in zip(axes, (gain, s11)):
+            axis.plot(freq / 1e9, values, style, color=MODE_COLOURS[mode], label=f"{mode}, code {code}")
+
+    steps = ", ".join(f"{gain_step(curves, code):.2f} dB at code {code}" for code in CODES)
+    axes[0].annotate(f"step at {CENTRE / 1e9:g} GHz: {steps}", (0.02, 0.04), xycoords="axes fraction", fontsize=8)
+    for axis, label in zip(axes, ("gain (dB)", "S11 (dB)")):
+        axis.axvline(CENTRE / 1e9, color="grey", linewidth=0.6)
+        axis.set_ylabel(label)
+        axis.grid(True, linewidth=0.3)
+    axes[1].legend(loc="lower right", fontsize=7, ncol=2)
+    axes[-1].set_xlabel("frequency (GHz)")
+    axes[0].set_title(f"Port to mixer load in high and low gain, {run_words(folder)}", fontsize=10)
+    source_note(figure, f"doc/plots.py modes, from {folder} "
                         "(signoff sim benches/plots.toml sweep --corner tt)")
     save(figure, output)
 
@@ -77,8 +150,9 @@ def plot_sweep(run, output):
 # IIP3 AGAINST CODE
 CODE_COUNT = 32
 TRIM_VDD = 1.2  # fuses are written at this supply, so ss and ff are swept there as well
-CELL = re.compile(r"^(-?\d+\.\d+)(?: \(((?:held|best)(?:, (?:held|best))?)\))?$")
-COLUMN = re.compile(r"^(tt|ss|ff) (-?\d+) C (\d+(?:\.\d+)?) V, (d|rf_out)$")
+CELL = re.compile(r"^(-?\d+\.\d+)(?: \(((?:held|fused|best)(?:, (?:held|fused|best))?)\))?$")
+COLUMN = re.compile(r"^(tt|ss|ff) (-?\d+) C (\d+(?:\.\d+)?) V(, low gain)?, (d|rf_out)$")
+TRIM_MARKS = {"high": "held", "low": "fused"}  # the code from 27 C is held in high gain and fused in low gain
 TEMP_COLOURS = {-40: "tab:blue", 27: "black", 85: "tab:red"}
 
 
@@ -93,8 +167,10 @@ def code_columns(header):
     for name in header[1:]:
         match = COLUMN.match(name)
         if not match:
-            raise PlotError(f"column {name!r} is not 'CORNER TEMP C VDD V, d' or '..., rf_out'")
-        columns.append(((match[1], int(match[2]), float(match[3])), match[4]))
+            raise PlotError(f"column {name!r} is not 'CORNER TEMP C VDD V, d' or '..., rf_out', "
+                            "with ', low gain' before the node in low gain")
+        mode = "low" if match[4] else "high"
+        columns.append(((match[1], int(match[2]), float(match[3]), mode), match[5]))
     return columns
 
 
@@ -108,7 +184,7 @@ def read_code_table(lines, start, sweeps):
     for position, (key, node) in enumerate(columns):
         sweep = sweeps.setdefault(key, {"d": [], "rf_out": [], "marks": {"d": {}, "rf_out": {}}})
         if sweep[node] or (key, node) in columns[:position]:
-            raise PlotError(f"{key[0]} {key[1]} C {key[2]:g} V, {node} is repeated")
+            raise PlotError(f"{sweep_name(key)}, {node} is repeated")
 
     index = start + 2
     while index < len(lines) and lines[index].startswith("|"):
@@ -139,6 +215,11 @@ def read_code_table(lines, start, sweeps):
     return index
 
 
+def sweep_name(key):
+    corner, temp, vdd, mode = key
+    return f"{corner} {temp} C {vdd:g} V" + (", low gain" if mode == "low" else "")
+
+
 def one_mark(sweep, node, mark, name):
     codes = sweep["marks"][node].get(mark, [])
     if len(codes) != 1:
@@ -147,8 +228,9 @@ def one_mark(sweep, node, mark, name):
 
 
 def parse_iip3_sweep(text):
-    """{(corner, temp, vdd): {"d": [...], "rf_out": [...], "held": code, "best": code, "best_d": code}}
-    from the code tables of the IIP3 sweep record; None stands for a code not swept."""
+    """{(corner, temp, vdd, mode): {"d": [...], "rf_out": [...], "held" or "fused": code, "best": code,
+    "best_d": code}} from the code tables of the IIP3 sweep record, with mode "high" or "low";
+    None stands for a code not swept."""
     lines = [line.strip() for line in text.splitlines()]
     sweeps = {}
     index, tables = 0, 0
@@ -162,12 +244,17 @@ def parse_iip3_sweep(text):
         raise PlotError("no table headed 'code'")
 
     for key, sweep in sweeps.items():
-        name = f"{key[0]} {key[1]} C {key[2]:g} V"
+        name = sweep_name(key)
         if len(sweep["d"]) != CODE_COUNT or len(sweep["rf_out"]) != CODE_COUNT:
             raise PlotError(f"{name} lacks its d or rf_out column")
-        if sweep["marks"]["d"].get("held"):
-            raise PlotError(f"{name} marks a held code at d, where only rf_out carries it")
-        sweep["held"] = one_mark(sweep, "rf_out", "held", name)
+        for mark in TRIM_MARKS.values():
+            if sweep["marks"]["d"].get(mark):
+                raise PlotError(f"{name} marks a {mark} code at d, where only rf_out carries it")
+        mark = TRIM_MARKS[key[3]]
+        other = next(other for other in TRIM_MARKS.values() if other != mark)
+        if sweep["marks"]["rf_out"].get(other):
+            raise PlotError(f"{name} marks a {other} code, where the code from 27 C is marked {mark}")
+        sweep[mark] = one_mark(sweep, "rf_out", mark, name)
         sweep["best"] = one_mark(sweep, "rf_out", "best", name)
         sweep["best_d"] = one_mark(sweep, "d", "best", name)
         for node, code in (("rf_out", sweep["best"]), ("d", sweep["best_d"])):
@@ -181,14 +268,14 @@ def plot_iip3(record, output):
     import matplotlib.pyplot as plt
 
     sweeps = parse_iip3_sweep(Path(record).read_text())
-    corners = list(dict.fromkeys(corner for corner, _, _ in sweeps))
+    corners = list(dict.fromkeys(corner for corner, _, _, _ in sweeps))
     figure, axes = plt.subplots(len(corners), 1, sharex=True, sharey=True, squeeze=False,
                                 figsize=(WIDTH, 2.6 * len(corners) + 0.8), dpi=DPI)
     for axis, corner in zip(axes[:, 0], corners):
-        keys = [key for key in sweeps if key[0] == corner]
-        supplies = {vdd for _, _, vdd in keys}
+        keys = [key for key in sweeps if key[0] == corner and key[3] == "high"]
+        supplies = {vdd for _, _, vdd, _ in keys}
         for key in keys:
-            _, temp, vdd = key
+            _, temp, vdd, _ = key
             sweep = sweeps[key]
             colour = TEMP_COLOURS.get(temp, "grey")
             # the 1.2 V reference sweeps of ss and ff are drawn light, beside the corner's own supply
@@ -201,14 +288,26 @@ def plot_iip3(record, output):
                 axis.plot(codes, [sweep[node][code] for code in codes], line, label=label, **style)
             held = sweep["held"]
             axis.plot(held, sweep["rf_out"][held], "o", color=colour, markersize=5, alpha=style["alpha"])
+        # the macro alone in low gain, to keep the panel readable
+        for key in (key for key in sweeps if key[0] == corner and key[3] == "low"):
+            _, temp, vdd, _ = key
+            sweep = sweeps[key]
+            colour = TEMP_COLOURS.get(temp, "grey")
+            codes = [code for code, value in enumerate(sweep["rf_out"]) if value is not None]
+            axis.plot(codes, [sweep["rf_out"][code] for code in codes], "-.", color=colour, linewidth=1.2,
+                      marker=".", markersize=4, label=f"{temp} C {vdd:g} V, low gain")
+            fused = sweep["fused"]
+            axis.plot(fused, sweep["rf_out"][fused], "s", color=colour, markersize=5)
         axis.axhline(LIMITS["iip3"], color="tab:red", linewidth=0.8, linestyle=":")
         axis.set_ylabel(f"{corner}: IIP3 (dBm)")
         axis.set_xlim(0, CODE_COUNT - 1)
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=7, ncol=2, loc="lower center")
     axes[-1, 0].set_xlabel("trim code")
-    axes[0, 0].set_title("Two-tone IIP3 against trim code, port referred\n"
-                         "solid: macro (rf_out), dotted: front end (d), dots: code held from 27 C", fontsize=10)
+    lines = "solid: macro (rf_out), dotted: front end (d), dots: code held from 27 C"
+    if any(key[3] == "low" for key in sweeps):
+        lines += "\ndash-dot: macro in low gain, squares: fused code"
+    axes[0, 0].set_title(f"Two-tone IIP3 against trim code, port referred\n{lines}", fontsize=10)
     source_note(figure, f"doc/plots.py iip3, from {record} (make iip3-sweep)")
     save(figure, output)
 
@@ -280,14 +379,14 @@ def save(figure, output):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=("sweep", "iip3", "wake"))
-    parser.add_argument("source", help="signoff sim --out folder (sweep, wake) or the IIP3 sweep record (iip3)")
+    parser.add_argument("plot", choices=("sweep", "modes", "iip3", "wake"))
+    parser.add_argument("source", help="signoff sim --out folder (sweep, modes, wake) or the IIP3 sweep record (iip3)")
     parser.add_argument("output", help="PNG to write")
     arguments = parser.parse_args(argv)
 
     import matplotlib
     matplotlib.use("Agg")
-    drawers = {"sweep": plot_sweep, "iip3": plot_iip3, "wake": plot_wake}
+    drawers = {"sweep": plot_sweep, "modes": plot_modes, "iip3": plot_iip3, "wake": plot_wake}
     try:
         drawers[arguments.plot](arguments.source, arguments.output)
     except (MeasureError, PlotError, OSError) as error:

@@ -8,6 +8,7 @@ import klayout.db as db
 SIZES = {
     "M1": ("nmos", 10.0, 0.13, 8),
     "M2": ("nmos", 60.0, 0.13, 30),
+    "M2C": ("nmos", 22.0, 0.13, 11),
     "MA": ("nmos", 32.0, 0.13, 16),
     "MR": ("nmos", 128.0, 0.13, 64),
     "MB": ("nmos", 0.86, 0.13, 1),
@@ -17,10 +18,21 @@ SIZES = {
     "XNP": ("nmos", 0.5, 0.13, 1),
     "XPP": ("pmos", 1.0, 0.13, 1),
     "XPH": ("pmos", 1.0, 0.13, 1),
+    "XLI": ("nmos", 0.5, 0.13, 1),
+    "XLP": ("pmos", 1.0, 0.13, 1),
+    "XSBP": ("pmos", 2.0, 1.0, 1),
+    "XSBN": ("nmos", 2.0, 0.13, 1),
+    "XSCP": ("pmos", 2.0, 1.0, 1),
+    "XSCN": ("nmos", 2.0, 0.13, 1),
+    "XSG": ("nmos", 4.0, 0.13, 2),
+    "XRP": ("pmos", 1.0, 0.13, 1),
+    "XRN": ("nmos", 0.5, 0.13, 1),
+    "XRH": ("pmos", 1.0, 0.13, 1),
 }
 
-# DAC unit counts: reference diode, then bits 0 to 4
+# DAC unit counts: reference diode, low-gain reference diode (XPRL), then bits 0 to 4
 REFERENCE_UNITS = 4
+LOW_GAIN_REFERENCE_UNITS = 2
 BIT_UNITS = [1, 2, 4, 8, 16]
 
 # LAYERS
@@ -144,7 +156,7 @@ def gate_bar_below(devices, contact_strips, bus_from, bus_to):
         rect("Cont", x - CONT / 2, y0 - 0.43, x + CONT / 2, y0 - 0.27)
         via(1, x, y0 - 0.35)
         rect("Metal1", x - VIA_PAD / 2, y0 - 0.545, x + VIA_PAD / 2, y0 - 0.2)  # 0.1 um2, over M1.d
-    rect("Metal2", bus_from, y0 - 0.495, bus_to, y0 - 0.205)
+    rect("Metal2", bus_from, y0 - 0.45, bus_to, y0 - 0.25)  # 0.2 um, the least width, with 0.29 um pads at the cuts
 
 
 def even(items):
@@ -157,13 +169,19 @@ def odd(items):
 
 # RF BLOCK
 # Rows from the bottom: the s bus, M1 with MR's lower half beside it, the x bus with the sa bus beside it, M2A and
-# M2B with MA beside them, the d bus, MR's upper half. The lower strips of each device run down to the bus below
-# it, the upper strips up to the bus above, so M1's drains and M2's sources meet on the x bus and M2's and MA's
-# drains on d.
+# the M2B/M2C diffusion with MA and XSG beside them, the d bus, MR's upper half. The lower strips of each device run
+# down to the bus below it, the upper strips up to the bus above, so M1's drains and M2's sources meet on the x bus
+# and M2's and MA's drains on d. M2C's drains stop short of the d bus and leave on Metal4.
 def mirrored_alternate(strips):
     """Every other strip, counted from both ends towards the middle, so the picks mirror about the centre."""
     half = len(strips) // 2
     return strips[:half][::2] + strips[half:][::-1][::2][::-1]
+
+
+def interleave(b_pairs, c_pairs):
+    """Which of b_pairs + c_pairs drain slots are M2C's: spread evenly, each the last of its period."""
+    slots = b_pairs + c_pairs
+    return [(k + 1) * c_pairs // slots > k * c_pairs // slots for k in range(slots)]
 
 
 def replica_half(device, line_end, bar_below):
@@ -204,12 +222,15 @@ def replica_half(device, line_end, bar_below):
 def rf_block(x0, y0):
     _, m1_width, m1_length, m1_fingers = SIZES["M1"]
     _, m2_width, m2_length, m2_fingers = SIZES["M2"]
+    _, m2c_width, m2c_length, m2c_fingers = SIZES["M2C"]
     _, ma_width, ma_length, ma_fingers = SIZES["MA"]
     _, mr_width, mr_length, mr_fingers = SIZES["MR"]
     if m1_fingers % 2 or m2_fingers % 2 or mr_fingers % 2:
         raise RuntimeError("the RF rows need an even finger count for each M1 and M2 half and for MR")
     if mr_width / mr_fingers != ma_width / ma_fingers or mr_length != ma_length:
         raise RuntimeError("MR and MA must have the same finger width and length to match")
+    if m2c_width / m2c_fingers != m2_width / m2_fingers or m2c_length != m2_length:
+        raise RuntimeError("M2C must have M2's finger width and length to share M2B's diffusion")
 
     bus_height = 1.5
     m2_pitch = m2_length + FINGER_EXTRA
@@ -228,13 +249,25 @@ def rf_block(x0, y0):
     x_bus = m1[0].top + 1.1
     row_a = x_bus + bus_height + 1.2
 
-    # M2 halves share one x strip in the middle
+    # M2A, AND M2B WITH M2C IN ONE DIFFUSION
+    # M2A and the M2B/M2C diffusion share one x strip in the middle. In the diffusion every drain strip serves two
+    # fingers of one device, and M2C's drain strips (vdd) are spread evenly among M2B's (d), so each M2C finger
+    # shares its x strip with an M2B finger. An odd M2C finger count leaves its last finger at the right end.
     m2a = Device("nmos", m2_width, m2_length, m2_fingers, x0, row_a)
-    m2b = Device("nmos", m2_width, m2_length, m2_fingers, x0 + m2_fingers * m2_pitch, row_a)
+    bc_fingers = m2_fingers + m2c_fingers
+    bc = Device("nmos", m2_width + m2c_width, m2_length, bc_fingers, x0 + m2_fingers * m2_pitch, row_a)
+    c_slot = interleave(m2_fingers // 2, m2c_fingers // 2) + [True] * (m2c_fingers % 2)
+    d_strips = [x for x, c in zip(odd(bc.strips), c_slot) if not c]
+    v_strips = [x for x, c in zip(odd(bc.strips), c_slot) if c]
+    bc_x_strips = even(bc.strips)
 
-    # MA beside M2B, far enough that the sa bus keeps 0.8 um from the end of the x bus
-    ma = Device("nmos", ma_width, ma_length, ma_fingers, m2b.right + 1.2, row_a)
-    d_bus = max(m2a.top, ma.top) + 1.1
+    # The cascode gate lines leave on the right, through a column between the diffusion and MA:
+    # vcas_c on Metal3, vdd from M2C's drains on Metal4, vcas_b on Metal3.
+    vcas_c_x, vdd_x, vcas_b_x = bc.right + 0.65, bc.right + 1.25, bc.right + 1.55
+
+    # MA beside the diffusion, clear of that column
+    ma = Device("nmos", ma_width, ma_length, ma_fingers, bc.right + 1.8, row_a)
+    d_bus = max(m2a.top, bc.top, ma.top) + 1.1
 
     # MR HALVES ABOVE AND BELOW MA
     # Both halves are centred on MA and lie equally far from it, so the three share one centroid. The upper half
@@ -266,18 +299,65 @@ def rf_block(x0, y0):
     label("Metal2", "g", m1[0].x - 0.4, row_b - 0.35)
 
     # X BUS
-    bus(m2a.x - 0.2, x_bus, m2b.right + 0.2, x_bus + bus_height)
+    bus(m2a.x - 0.2, x_bus, bc_x_strips[-1] + 0.35, x_bus + bus_height)
     for x in odd(m1_strips):
         strip_extension(x, m1[0].top - 0.1, x_bus + 0.1)
-    m2_strips = m2a.strips + m2b.strips[1:]
-    for x in even(m2_strips):
+    for x in even(m2a.strips) + bc_x_strips[1:]:
         strip_extension(x, x_bus + bus_height - 0.1, row_a + 0.1)
 
     # CASCODE GATES
-    gate_bar_below([m2a], odd(m2a.strips), x0 - 1.0, odd(m2a.strips)[-1] + 0.2)
-    gate_bar_below([m2b], odd(m2b.strips), odd(m2b.strips)[0] - 0.2, odd(m2b.strips)[-1] + 0.2)
-    label("Metal2", "vcas_a", x0 - 0.8, row_a - 0.35)
-    label("Metal2", "vcas_b", odd(m2b.strips)[-1], row_a - 0.35)
+    # M2A's bar as before, its bus reaching left to the vcas riser. In the diffusion each run of M2B fingers has
+    # its own bar below the active area, contacted under its drain strips to the vcas_b bus. Each run of M2C
+    # fingers has its bar above the active area instead, where the x strips do not reach, contacted over its
+    # drain strips, which end in the active area. A Metal4 line above the row joins them (vcas_c): it crosses the
+    # d strips, and Metal4 couples less to them than Metal3.
+    vcas_x = x0 - 1.2
+    gate_bar_below([m2a], odd(m2a.strips), vcas_x - VIA_PAD / 2, odd(m2a.strips)[-1] + 0.2)
+    via(2, vcas_x, row_a - 0.35)
+    label("Metal2", "vcas", x0 - 0.8, row_a - 0.35)
+
+    fingers_c = [c_slot[j // 2] for j in range(bc_fingers)]
+    runs = []
+    for j, c in enumerate(fingers_c):
+        if runs and runs[-1][0] == c:
+            runs[-1][2] = j
+        else:
+            runs.append([c, j, j])
+    vcas_c_contacts = []
+    for c, first, last in runs:
+        left, right = bc.gates[first][0], bc.gates[last][1]
+        inside = [x for x in (v_strips if c else d_strips) if left < x < right]
+        if not c:
+            rect("GatPoly", left, row_a - 0.50, right, row_a - 0.15)
+            for x in inside:
+                rect("Cont", x - CONT / 2, row_a - 0.43, x + CONT / 2, row_a - 0.27)
+                via(1, x, row_a - 0.35)
+                rect("Metal1", x - VIA_PAD / 2, row_a - 0.545, x + VIA_PAD / 2, row_a - 0.2)
+            continue
+        rect("GatPoly", left, bc.top + 0.15, right, bc.top + 0.50)
+        for x in inside:
+            rect("Cont", x - CONT / 2, bc.top + 0.27, x + CONT / 2, bc.top + 0.43)
+            rect("Metal1", x - VIA_PAD / 2, bc.top + 0.2, x + VIA_PAD / 2, bc.top + 0.545)  # 0.1 um2, over M1.d
+            via(1, x, bc.top + 0.35)
+            for level in (2, 3):
+                rect(METALS[level - 1], x - 0.25, bc.top + 0.205, x + 0.25, bc.top + 0.495)  # 0.145 um2, over M2.d, M3.d
+                via(level, x, bc.top + 0.35)
+            vcas_c_contacts.append(x)
+    rect("Metal2", d_strips[0] - 0.2, row_a - 0.45, vcas_b_x + VIA_PAD / 2, row_a - 0.25)  # as gate_bar_below's
+    via(2, vcas_b_x, row_a - 0.35)
+    rect("Metal4", vcas_c_contacts[0] - VIA_PAD / 2, bc.top + 0.205, vcas_c_x + VIA_PAD / 2, bc.top + 0.495)
+    via(3, vcas_c_x, bc.top + 0.35)
+    label("Metal2", "vcas_b", vcas_b_x, row_a - 0.35)
+    label("Metal3", "vcas_c", vcas_c_x, bc.top + 0.35)
+
+    # M2C'S DRAINS
+    # Wired over the active area, like MR: each drain strip takes a stack of two cuts a level up to a Metal4 line
+    # across the middle of the row, which leaves through the column on the right and runs up over MR to the vdd
+    # spine (floorplan).
+    vdd_y = row_a + bc.finger_width / 2
+    for x in v_strips:
+        bus(x - VIA_PAD / 2, vdd_y - 0.4, x + VIA_PAD / 2, vdd_y + 0.4, metals=METALS)
+    rect("Metal4", v_strips[0] - VIA_PAD / 2, vdd_y - 0.2, vdd_x + 0.2, vdd_y + 0.2)
 
     # SA BUS
     # Metal1 alone beside the x bus, because MA carries 60 uA at most
@@ -292,22 +372,51 @@ def rf_block(x0, y0):
     gate_bar_below([ma], ma_contacts, ma_contacts[0] - 0.2, ma_contacts[-1] + 0.2)
     label("Metal2", "ga", ma_contacts[-1], row_a - 0.35)
 
+    # GA LOAD SWITCH
+    # XSG sits right of MA, so ga_hold, which loads ga through the MIM in high gain, stays a short strip beside the
+    # ga pin. Its gate bar is contacted under the drain and rises on Metal3 (low_gain), its sources run down to a
+    # Metal1 line to the right tie column (floorplan).
+    _, sg_width, sg_length, sg_fingers = SIZES["XSG"]
+    if sg_fingers != 2:
+        raise RuntimeError("XSG is drawn as two fingers around one drain strip")
+    sg = Device("nmos", sg_width, sg_length, sg_fingers, ma.right + 1.0, row_a)
+    rect("GatPoly", sg.gates[0][0], row_a - 0.50, sg.gates[-1][1], row_a - 0.15)
+    drain = sg.strips[1]
+    rect("Cont", drain - CONT / 2, row_a - 0.43, drain + CONT / 2, row_a - 0.27)
+    via(1, drain, row_a - 0.35)
+    rect("Metal1", drain - VIA_PAD / 2, row_a - 0.545, drain + VIA_PAD / 2, row_a - 0.2)
+    rect("Metal2", drain - 0.25, row_a - 0.495, drain + 0.25, row_a - 0.205)
+    via(2, drain, row_a - 0.35)
+    strip_extension(drain, sg.top - 0.1, sg.top + 0.4)
+    label("Metal1", "ga_hold", drain, sg.top + 0.25)
+    sg_vss_y = row_a - 1.15
+    for x in (sg.strips[0], sg.strips[2]):
+        strip_extension(x, sg_vss_y - 0.3, row_a + 0.1)
+
     # D BUS
-    # MA's drains join it by one Metal1 line across the gap to M2B. The line stays 0.3 um wide,
+    # MA's drains join it by one Metal1 line across the gap to the diffusion. The line stays 0.3 um wide,
     # enough for MA's current and less capacitance on the tank node than the bus stack.
-    bus(m2a.x - 0.2, d_bus, m2b.right + 0.2, d_bus + bus_height)
-    for x in odd(m2_strips):
+    d_end = d_strips[-1] + 0.35
+    bus(m2a.x - 0.2, d_bus, d_end, d_bus + bus_height)
+    for x in odd(m2a.strips) + d_strips:
         strip_extension(x, m2a.top - 0.1, d_bus + 0.1)
-    rect("Metal1", m2b.right, d_bus, odd(ma.strips)[-1] + 0.13, d_bus + 0.3)
+    rect("Metal1", d_strips[-1], d_bus, odd(ma.strips)[-1] + 0.13, d_bus + 0.3)
     for x in odd(ma.strips):
         strip_extension(x, ma.top - 0.1, d_bus + 0.1)
-    label("Metal2", "d", (m2a.x + m2b.right) / 2, d_bus + bus_height / 2)
+    label("Metal2", "d", (m2a.x + d_end) / 2, d_bus + bus_height / 2)
 
     # MR
     upper_va, upper_vss = replica_half(mr_upper, line_end, bar_below=False)
     lower_va, lower_vss = replica_half(mr_lower, line_end, bar_below=True)
 
-    return {"right": rf_right, "top": mr_upper.top + 0.6, "va_lines": (lower_va, upper_va), "vss_lines": (lower_vss, upper_vss), "line_end": line_end}
+    top = mr_upper.top + 0.6
+    # vdd from M2C rises in the column and turns left above MR
+    rect("Metal4", vdd_x - 0.2, vdd_y - 0.2, vdd_x + 0.2, top + 0.25)
+    risers = {"vcas": (vcas_x, row_a - 0.35), "vcas_b": (vcas_b_x, row_a - 0.35), "vcas_c": (vcas_c_x, bc.top + 0.35),
+              "low_gain": (drain, row_a - 0.35)}
+    return {"right": rf_right, "top": top, "va_lines": (lower_va, upper_va), "vss_lines": (lower_vss, upper_vss),
+            "line_end": line_end, "risers": risers, "vdd_turn": (vdd_x, top),
+            "sg_vss": (sg.strips[0] - 0.13, sg_vss_y)}
 
 
 # SMALL-DEVICE ROWS
@@ -412,10 +521,22 @@ def tap_ring(x1, y1, x2, y2, width=0.6):
 
 # DAC ARRAY PLACEMENT
 # The active units fill a 4 x 10 grid in point-symmetric pairs, smaller groups nearer the centre, and the
-# pairs left over hold dummies. A ring of dummies surrounds the grid.
-def dac_assignment(rows=4, columns=10):
+# pairs left over hold dummies. A ring of dummies surrounds the grid. Should the units outgrow the grid, it
+# gains two columns at a time, so the middle tie column stays at its centre.
+def dac_units():
     units = [(f"unitgate{bit}", count) for bit, count in enumerate(BIT_UNITS)]
-    units = sorted(units + [("ref", REFERENCE_UNITS)], key=lambda unit: unit[1])
+    units += [("ref", REFERENCE_UNITS), ("refl", LOW_GAIN_REFERENCE_UNITS)]
+    return sorted(units, key=lambda unit: unit[1])
+
+
+def dac_grid_size(rows=4, columns=10):
+    while rows * columns < sum(count + count % 2 for _, count in dac_units()):
+        columns += 2
+    return rows, columns
+
+
+def dac_assignment(rows, columns):
+    units = dac_units()
     if rows * columns < sum(count + count % 2 for _, count in units):
         raise RuntimeError("the DAC grid is too small for its units")
     slots = [(r, c) for r in range(rows) for c in range(columns)]
@@ -443,6 +564,7 @@ def dac_assignment(rows=4, columns=10):
 
 UNIT_NETS = {  # left strip, gate, right strip
     "ref": ("vdd", "idac", "idac"),
+    "refl": ("vdd", "refgate", "idac"),
     "unitgate0": ("vdd", "unitgate0", "va"),
     "unitgate1": ("vdd", "unitgate1", "va"),
     "unitgate2": ("vdd", "unitgate2", "va"),
@@ -452,7 +574,16 @@ UNIT_NETS = {  # left strip, gate, right strip
 }
 
 
-def dac_block(x0, y0):
+def free_x(verticals, start):
+    """The first x from start that keeps a vertical's pitch from every vertical placed."""
+    x = start
+    while any(abs(x - other) < VERTICAL_PITCH - GRID / 2 for other in verticals.values()):
+        x += 0.05
+    return snap(x)
+
+
+def dac_block(x0, y0, risers):
+    """risers: net -> x of a vertical that comes up from the RF block, which the block must keep free."""
     spine = ["va", "vdd", "idac", "unitgate0", "unitgate1", "unitgate2", "unitgate3", "unitgate4"]
     verticals = {net: x0 + 0.3 + i * VERTICAL_PITCH for i, net in enumerate(spine)}
     left = x0 + len(spine) * VERTICAL_PITCH + 1.4
@@ -468,9 +599,31 @@ def dac_block(x0, y0):
                        (f"XPP_{bit}", "XPP", x + 3.2, ug, tb, "idac")]
         verticals[t] = x + 4.6
         verticals[tb] = x + 5.2
+    for net, x in risers.items():
+        if any(abs(x - other) < VERTICAL_PITCH - GRID / 2 for other in verticals.values()):
+            raise RuntimeError(f"the riser of {net} at x = {x:.2f} meets a vertical of the DAC")
+        verticals[net] = x
     mb_x = left + 5 * slice_pitch
     nmos_items.append(("MB", "MB", mb_x, "vss", "vb", "vb"))
-    verticals["vb"] = mb_x + 1.6
+    verticals["vb"] = free_x(verticals, mb_x + 1.6)
+
+    # LOW-GAIN SWITCHES
+    # After MB in the NMOS row, after bit 4 in the PMOS row: the mode inverter, the vcas_b and vcas_c switches and
+    # the switch of the low-gain reference. vcas, vcas_b, vcas_c and low_gain have verticals that come from the
+    # RF block (risers); low_gain_b and refgate have theirs here.
+    nx = verticals["vb"] + 0.6
+    nmos_items += [("XLI", "XLI", nx, "vss", "low_gain", "low_gain_b"),
+                   ("XSBN", "XSBN", nx + 1.6, "vss", "low_gain", "vcas_b"),
+                   ("XRN", "XRN", nx + 3.2, "idac", "low_gain", "refgate"),
+                   ("XSCN", "XSCN", nx + 4.8, "vss", "low_gain_b", "vcas_c")]
+    px = left + 5 * slice_pitch - 1.2
+    pmos_items += [("XLP", "XLP", px, "vdd", "low_gain", "low_gain_b"),
+                   ("XSBP", "XSBP", px + 1.6, "vcas", "low_gain", "vcas_b"),
+                   ("XRH", "XRH", px + 4.0, "vdd", "low_gain", "refgate"),
+                   ("XRP", "XRP", px + 5.6, "idac", "low_gain_b", "refgate"),
+                   ("XSCP", "XSCP", px + 7.2, "vcas", "low_gain_b", "vcas_c")]
+    verticals["low_gain_b"] = free_x(verticals, nx + 2.6)
+    verticals["refgate"] = free_x(verticals, verticals["low_gain_b"] + 0.6)
     nmos_row = Row(nmos_items)
     nmos_row.taps.append(("vss", x0 - 1.5))  # a tie column at the block's left edge
     pmos_row = Row(pmos_items)
@@ -478,21 +631,27 @@ def dac_block(x0, y0):
     # UNIT ARRAY
     unit_pitch = 3.4
     middle_gap = 1.6  # room for a third N-well tie, so every unit lies within 20 um of one (LU.a)
-    unit_x = [left + c * unit_pitch + (middle_gap if c >= 6 else 0.0) for c in range(12)]
-    grid = dac_assignment()
+    grid_rows, grid_columns = dac_grid_size()
+    rows_drawn, columns_drawn = grid_rows + 2, grid_columns + 2
+    half = columns_drawn // 2
+    unit_x = [left + c * unit_pitch + (middle_gap if c >= half else 0.0) for c in range(columns_drawn)]
+    grid = dac_assignment(grid_rows, grid_columns)
     array_rows = []
-    for r in range(6):
+    for r in range(rows_drawn):
         items = []
-        for c in range(12):
+        for c in range(columns_drawn):
             inner = (r - 1, c - 1)
-            group = grid.get(inner, "dummy") if 1 <= r <= 4 and 1 <= c <= 10 else "dummy"
+            group = grid.get(inner, "dummy") if 1 <= r <= grid_rows and 1 <= c <= grid_columns else "dummy"
             left_net, gate, right_net = UNIT_NETS[group]
             items.append((f"unit_{r}_{c}", "unit", unit_x[c], left_net, gate, right_net))
         array_rows.append(Row(items))
     ntap_left = left - 0.9
     unit_activ = SIZES["unit"][2] + FINGER_EXTRA + 0.3
-    ntap_middle = (unit_x[5] + unit_activ + unit_x[6]) / 2
-    ntap_right = unit_x[11] + unit_pitch
+    ntap_middle = (unit_x[half - 1] + unit_activ + unit_x[half]) / 2
+    ntap_right = unit_x[-1] + unit_pitch
+    pmos_right = max(x + SIZES[key][2] + FINGER_EXTRA + 0.3 for _, key, x, *_ in pmos_items)
+    if pmos_right > ntap_right - 0.9:
+        raise RuntimeError("the PMOS switch row reaches the right N-well tie")
     for row in [pmos_row] + array_rows:
         row.taps += [("vdd", ntap_left), ("vdd", ntap_right)]
     for row in array_rows:
@@ -514,7 +673,7 @@ def dac_block(x0, y0):
     for net, x in verticals.items():
         low, high = vertical_ends[net]
         rect("Metal3", x - TRACK / 2, low - VIA_PAD / 2, x + TRACK / 2, high + VIA_PAD / 2)
-    for net in ["va", "vdd", "idac", "vb", "t0", "t1", "t2", "t3", "t4"]:
+    for net in ["va", "vdd", "idac", "vb", "t0", "t1", "t2", "t3", "t4", "low_gain"]:
         low, high = vertical_ends[net]
         label("Metal3", net, verticals[net], (low + high) / 2)
 
@@ -528,14 +687,14 @@ def dac_block(x0, y0):
 
     right = ntap_right + 0.9
     return {"verticals": verticals, "vertical_ends": vertical_ends, "top": top_y, "right": right,
-            "nmos_row": nmos_row}
+            "nmos_row": nmos_row, "grid": (grid_rows, grid_columns)}
 
 
 # FLOORPLAN
 # The RF rows sit at the bottom, a substrate tie strip above them, and the DAC with its switches above that.
 rf = rf_block(0.0, 0.0)
 strip_y = rf["top"] + 1.2
-dac = dac_block(0.0, strip_y + 2.0)
+dac = dac_block(0.0, strip_y + 2.0, {net: x for net, (x, _) in rf["risers"].items()})
 ring_x1, ring_y1 = -2.5, -3.5
 ring_x2, ring_y2 = max(dac["right"], rf["right"] + 2.5) + 1.5, dac["top"] + 1.0
 
@@ -547,9 +706,26 @@ tap("ptap", column_x - 0.3, ring_y1, column_x + 0.3, strip_y)
 for vss_line in rf["vss_lines"]:
     rect("Metal2", rf["line_end"] - 0.3, vss_line - TRACK / 2, column_x + VIA_PAD / 2, vss_line + TRACK / 2)
     via(1, column_x, vss_line)
+sg_x, sg_y = rf["sg_vss"]
+rect("Metal1", sg_x, sg_y - 0.3, column_x, sg_y)  # XSG's sources
 nmos_row = dac["nmos_row"]
 tap("ptap", -1.8, strip_y + 0.6, -1.2, nmos_row.y + 0.5)
 label("Metal1", "vss", ring_x1 - 0.3, ring_y1 - 0.3)
+
+# RISERS FROM THE RF BLOCK
+# vcas, vcas_b, vcas_c and low_gain go straight up on Metal3 to their verticals in the switch rows.
+for net, (x, y) in rf["risers"].items():
+    low, high = dac["vertical_ends"][net]
+    rect("Metal3", x - TRACK / 2, y - VIA_PAD / 2, x + TRACK / 2, low + VIA_PAD / 2)
+
+# vdd FROM M2C TO THE SPINE
+# The Metal4 line from M2C's drains turns left above MR and drops onto the vdd vertical, extended down to it.
+vdd_x, vdd_y = rf["vdd_turn"]
+spine_vdd = dac["verticals"]["vdd"]
+rect("Metal4", spine_vdd - 0.25, vdd_y - 0.25, vdd_x + 0.25, vdd_y + 0.25)
+via(3, spine_vdd, vdd_y)
+low, high = dac["vertical_ends"]["vdd"]
+rect("Metal3", spine_vdd - TRACK / 2, vdd_y - VIA_PAD / 2, spine_vdd + TRACK / 2, low + VIA_PAD / 2)
 
 # va FROM MR UP TO THE DAC SPINE
 # One Metal4 riser joins the va lines of both MR halves, and Metal4 crosses the spine, which is all Metal3.

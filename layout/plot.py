@@ -2,7 +2,7 @@ import os
 
 import pya
 
-SHOWN = {(1, 0), (5, 0), (14, 0), (31, 0), (8, 0), (10, 0), (30, 0), (8, 25), (10, 25), (30, 25)}
+SHOWN = {(1, 0), (5, 0), (14, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (8, 25), (10, 25), (30, 25)}
 
 gds = globals().get("gds", "build/layout/lna_core.gds")
 png = globals().get("png", "doc/lna_core_layout.png")

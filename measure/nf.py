@@ -32,19 +32,21 @@ def worst_noise_figure(path):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
-        path = Path(argv[0])
+        paths = [Path(name) for name in argv[:2]]
     elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "noise.txt"
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        paths = [folder / "noise.txt", folder / "noise_low_gain.txt"]
     else:
-        print("usage: python3 measure/nf.py FILE (or SIGNOFF_DIR set)", file=sys.stderr)
+        print("usage: python3 measure/nf.py FILE [LOW_GAIN_FILE] (or SIGNOFF_DIR set)", file=sys.stderr)
         return 2
-    try:
-        worst, code, figures = worst_noise_figure(path)
-    except MeasureError as error:
-        print(f"nf: {error}", file=sys.stderr)
-        return 1
-    print("# " + ", ".join(f"code {key}: {value:.3f} dB" for key, value in sorted(figures.items())))
-    print(f"nf_db = {worst:.4f}")
+    for path, name in zip(paths, ("nf_db", "low_gain_nf_db")):
+        try:
+            worst, code, figures = worst_noise_figure(path)
+        except MeasureError as error:
+            print(f"nf: {error}", file=sys.stderr)
+            return 1
+        print("# " + ", ".join(f"code {key}: {value:.3f} dB" for key, value in sorted(figures.items())))
+        print(f"{name} = {worst:.4f}")
     return 0
 
 

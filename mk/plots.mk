@@ -1,4 +1,4 @@
-PLOTS := doc/plot_sweep.png doc/plot_iip3_code.png doc/plot_wake.png
+PLOTS := doc/plot_sweep.png doc/plot_modes.png doc/plot_iip3_code.png doc/plot_wake.png
 VALUES ?= build/signoff/scila/spec/values.csv
 CORE_VALUES ?= build/signoff/lna_core/spec/values.csv
 
@@ -21,6 +21,9 @@ build/plots/top.done: benches/top.sp benches/top_post.py benches/seq_cosim.spice
 # PLOTS
 doc/plot_sweep.png: build/plots/sweep.done doc/plots.py | packages
 	$(PYTHON) doc/plots.py sweep build/plots/sweep $@
+
+doc/plot_modes.png: build/plots/sweep.done doc/plots.py | packages
+	$(PYTHON) doc/plots.py modes build/plots/sweep $@
 
 doc/plot_iip3_code.png: doc/results/iip3_sweep.md doc/plots.py | packages
 	$(PYTHON) doc/plots.py iip3 $< $@

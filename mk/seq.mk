@@ -5,7 +5,7 @@ SEQ_CELL_VERILOG := $(SEQ_CELLS)/verilog
 
 .PHONY: seq buffer-ip3
 
-SEQ_PORTS := clk en fuse0 fuse1 fuse2 fuse3 fuse4 bias_en trim0 trim1 trim2 trim3 trim4 ready
+SEQ_PORTS := clk en gain_low fuse0 fuse1 fuse2 fuse3 fuse4 bias_en low_gain trim0 trim1 trim2 trim3 trim4 ready
 SEQ_ROUTED := build/flow/orfs/results/ihp-sg13g2/wake_seq/base/6_final.v
 
 seq: build/seq/wake_seq_cells.spice build/seq/wake_seq.vvp

@@ -7,7 +7,7 @@ from measure.logic import logic_failures, rtl_outputs, unknown_outputs
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parents[1]
-WAKE_OUTPUTS = {"bias_en": 1, "trim": 5, "ready": 1}
+WAKE_OUTPUTS = {"bias_en": 1, "trim": 5, "ready": 1, "low_gain": 1}
 
 
 def case(name):
@@ -52,11 +52,21 @@ def test_no_ports_fail():
 
 
 def test_reset_clean():
-    assert unknown_outputs(case("logic_reset_pass.txt"), WAKE_OUTPUTS) == 0
+    assert unknown_outputs(case("logic_reset_mode_pass.txt"), WAKE_OUTPUTS) == 0
 
 
 def test_reset_counts_every_bit():
-    assert unknown_outputs(case("logic_reset_unknown.txt"), WAKE_OUTPUTS) == 7
+    assert unknown_outputs(case("logic_reset_mode_unknown.txt"), WAKE_OUTPUTS) == 8
+
+
+def test_reset_counts_the_mode_output_alone():
+    text = case("logic_reset_mode_pass.txt").replace("low_gain bits 1 unknown 0", "low_gain bits 1 unknown 1")
+    assert unknown_outputs(text, WAKE_OUTPUTS) == 1
+
+
+def test_reset_without_the_mode_output_fails():
+    with pytest.raises(MeasureError, match="did not read output low_gain"):
+        unknown_outputs(case("logic_reset_pass.txt"), WAKE_OUTPUTS)
 
 
 @pytest.mark.parametrize("name", ["logic_reset_short.txt", "empty.txt", "logic_garbled.txt"])
@@ -67,4 +77,4 @@ def test_reset_unread_output_fails(name):
 
 def test_reset_extra_output_fails():
     with pytest.raises(MeasureError, match="does not declare"):
-        unknown_outputs(case("logic_reset_pass.txt"), {"bias_en": 1, "trim": 5})
+        unknown_outputs(case("logic_reset_mode_pass.txt"), {"bias_en": 1, "trim": 5, "ready": 1})

@@ -1,6 +1,6 @@
 import pytest
 
-from doc.characteristics import BEGIN, END, TableError, main, read_values, table
+from doc.characteristics import BEGIN, END, LOW_GAIN_LABELS, TableError, main, read_values, table
 
 LIMITS = """
 [[corner]]
@@ -161,3 +161,93 @@ def test_missing_values_fail(project, capsys):
     assert main([str(project / "none.csv"), "--configuration", str(project / "config.toml"),
                  "--datasheet", str(project / "datasheet.md")]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+# LOW-GAIN MODE
+LOW_GAIN_LIMITS = """
+[[spec]]
+name = "low_gain_step"
+figure = "ac.low_gain_step_db"
+min = 5
+max = 7
+unit = "dB"
+at = {temp = [-40, 85]}
+
+[[spec]]
+name = "low_gain_iip3"
+figure = "iip3.low_gain_iip3_dbm"
+min = 0
+unit = "dBm"
+at = {temp = [-40, 85]}
+
+[[spec]]
+name = "mode_settle"
+figure = "top.mode_settle_db"
+max = 1
+unit = "dB"
+corners = ["ss"]
+at = {temp = [0]}
+"""
+
+LOW_GAIN_MEASURED = MEASURED + """low_gain_step,tt temp=-40,5.912,dB,schematic
+low_gain_step,tt temp=85,6.3,dB,schematic
+low_gain_step,ss temp=-40,5.1,dB,schematic
+low_gain_iip3,ss temp=85,4.126,dBm,schematic
+mode_settle,ss temp=0,0.05,dB,schematic
+"""
+
+
+def tables_of(lines):
+    """The lines of each table in the section, in order."""
+    found, current = [], None
+    for line in lines:
+        if line.startswith("|"):
+            if current is None:
+                current = []
+                found.append(current)
+            current.append(line)
+        else:
+            current = None
+    return found
+
+
+@pytest.fixture
+def low_gain_project(project):
+    (project / "limits.toml").write_text(LIMITS + LOW_GAIN_LIMITS)
+    (project / "values.csv").write_text(LOW_GAIN_MEASURED)
+    return project
+
+
+def test_low_gain_rows_stand_in_a_table_of_their_own(low_gain_project):
+    lines = run_table(low_gain_project)
+    high, low = tables_of(lines)
+    assert not any("low gain" in line or "mode change" in line for line in high)
+    assert high[0].split(" | ")[3:7] == ["tt -40 C", "tt 27 C", "tt 85 C", "ss -40 C"]
+    rows = rows_of(low)
+    step = rows[LOW_GAIN_LABELS["low_gain_step"]]
+    assert "| dB | 5 to 7 |" in step
+    iip3 = rows[LOW_GAIN_LABELS["low_gain_iip3"]]
+    assert "| dBm | >= 0 |" in iip3 and "| 4.13 |" in iip3
+    settle = rows[LOW_GAIN_LABELS["mode_settle"]]
+    assert "| 0.05 |" in settle
+
+
+def test_low_gain_columns_are_sorted_by_corner_and_temperature(low_gain_project):
+    _, low = tables_of(run_table(low_gain_project))
+    assert low[0].split(" | ")[3:-1] == ["tt -40 C", "tt 85 C", "ss -40 C", "ss 0 C", "ss 85 C"]
+    step = rows_of(low)[LOW_GAIN_LABELS["low_gain_step"]].split(" | ")
+    assert step[3:8] == ["5.91", "6.30", "5.10", "", ""]
+
+
+def test_low_gain_rows_without_values_are_not_yet_measured(low_gain_project):
+    (low_gain_project / "values.csv").write_text(MEASURED)
+    lines = run_table(low_gain_project)
+    _, low = tables_of(lines)
+    assert all(line.rstrip().endswith("| not yet measured |") for line in low[2:])
+    assert "5 rows have no figure in that run and are marked not yet measured." in lines
+
+
+def test_without_low_gain_rows_there_is_one_table(project):
+    lines = run_table(project)
+    assert len(tables_of(lines)) == 1
+    assert not any("low-gain mode" in line for line in lines)

@@ -25,23 +25,23 @@ flow/config.mk holds the settings, and flow/wake_seq.sdc the constraints.
 | CTS_ARGS | tree on gated_clk alone, sg13g2_buf_1, no insertion-delay buffers, leaves of 8 sinks | clk runs while en is low, so buffers on it draw current powered down (see below) |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
 
-The SDC sets a 20 MHz clock on clk, a timing derate of 0.95 early and 1.05 late on every delay, 0.25 ns of setup uncertainty and 0.05 ns of hold uncertainty, and input and output delays of 20% of the period on fuse and on the outputs. en is asynchronous and drives only the asynchronous clears, so no path from it is timed. Its release is taken up by the two-stage synchroniser, and the gated registers see no clock edge until en_sync is high. The clock gate sg13g2_lgcp_1 is instantiated in the RTL and kept, although the platform lists it as a cell not to use, because that list only stops the tools from choosing it.
+The SDC sets a 20 MHz clock on clk, a timing derate of 0.95 early and 1.05 late on every delay, 0.25 ns of setup uncertainty and 0.05 ns of hold uncertainty, and input and output delays of 20% of the period on fuse and on the outputs, low_gain included. en is asynchronous and drives only the asynchronous clears, so no path from it is timed. Its release is taken up by the two-stage synchroniser, and the gated registers see no clock edge until en_sync is high. gain_low is asynchronous as well and reaches only the first flop of its own synchroniser, so it is false-pathed too. The clock gate sg13g2_lgcp_1 is instantiated in the RTL and kept, although the platform lists it as a cell not to use, because that list only stops the tools from choosing it.
 
 The derate was confirmed on the routed design of an earlier run, before the clock tree settings below. A short OpenSTA script (run with `openroad -exit -no_init` in its results folder, not kept) loaded 6_final.odb, 6_final.sdc and 6_final.spef with both Liberty corners. The worst hold slack is 0.126 ns with the derate and 0.135 ns with it set to 1.
 
 ## Results
 
-The flow bench of the whole `signoff run signoff/scila.toml` (build/signoff/scila/spec/flow/tt) gave:
+With the gain mode synchroniser, `signoff sim signoff/scila.toml flow --corner tt -j 1` gave:
 
 | figure | value | worst path |
 |---|---|---|
-| setup_slack_ns | 38.69 | ready to its output port |
-| hold_slack_ns | 0.1345 | count[4] to itself |
+| setup_slack_ns | 38.68 | ready to its output port |
+| hold_slack_ns | 0.1324 | count[4] to itself |
 | route_violations | 0 | |
 
-The routed block holds 56 cells (1147 um2, 12% of the core), of which 14 are sg13g2_dfrbpq_1, two are hold delay cells and one is the clock gate. An earlier run took 68 s of wall time and 54 s of user CPU (`signoff sim signoff/scila.toml flow --corner tt`). The setup slack is large because the only timed paths are one clock cycle of simple logic at 50 ns.
+It took 71 s of wall time and 50 s of user CPU on the shared machine, and `make flow` gave the same three figures. The routed block holds 62 cells, of which 16 are sg13g2_dfrbpq_1, three are hold delay cells and one is the clock gate. Before the gain mode synchroniser, the flow bench of the whole `signoff run signoff/scila.toml` read 38.69 ns, 0.1345 ns and 0 on 56 cells (1147 um2, 12% of the core) with 14 flops and two hold delay cells. The setup slack is large because the only timed paths are one clock cycle of simple logic at 50 ns.
 
 ## Problems met
 
 - The first run had 0.25 ns of clock uncertainty for hold as well as setup. Hold repair then put 19 delay cells (sg13g2_dlygate4sd3_1) into the count, trim and synchroniser paths, for a worst hold slack of 0.100 ns. Every extra cell adds leakage to the powered-down budget, and the clock tree is already propagated, so the hold uncertainty is now 0.05 ns. The run above has two delay cells, both on the synchroniser.
-- With the stock clock tree, CTS built a tree on clk as well as on the gated clock, with sg13g2_buf_4 cells and two delay buffers to match the clock gate's insertion delay. clk keeps running while en is low, so those buffers switch in power-down. The supply bench, run on a copy with the routed netlist in place of the Yosys netlist it used then, read 9.0 uA powered down at ff and 85 C (8.1 uA of it in the sequencer), against the 5 uA row. CTS_ARGS now builds a tree on gated_clk alone, with sg13g2_buf_1 and no insertion-delay buffers. clk then drives the two synchroniser flops and the clock gate directly. `signoff sim signoff/scila.toml supply --corner ff --at temp=85` with the routed netlist reads 2.65 uA powered down, 1.74 uA of it in the sequencer. `make seq` now builds the supply bench's sequencer from the routed netlist, so the bench sees whatever the flow adds.
+- With the stock clock tree, CTS built a tree on clk as well as on the gated clock, with sg13g2_buf_4 cells and two delay buffers to match the clock gate's insertion delay. clk keeps running while en is low, so those buffers switch in power-down. The supply bench, run on a copy with the routed netlist in place of the Yosys netlist it used then, read 9.0 uA powered down at ff and 85 C (8.1 uA of it in the sequencer), against the 5 uA row. CTS_ARGS now builds a tree on gated_clk alone, with sg13g2_buf_1 and no insertion-delay buffers. clk then drives the synchroniser flops and the clock gate directly (two flops then, four with the gain mode synchroniser). `signoff sim signoff/scila.toml supply --corner ff --at temp=85` with the routed netlist reads 2.65 uA powered down, 1.74 uA of it in the sequencer. `make seq` now builds the supply bench's sequencer from the routed netlist, so the bench sees whatever the flow adds.

@@ -1,15 +1,18 @@
 # Real-number model
 
-model/scila_lna_model.sv stands in for the analog macro in Icarus. For each trim code it is the memoryless cubic
+model/scila_lna_model.sv stands in for the analog macro in Icarus. For each trim code and gain mode it is the memoryless cubic
 
     rf_out = s(t) (a1 x + a3 x^3),    x = rf_in
 
-where x is the port voltage after the 50 ohm source and the port fixture, the same node the ac bench divides by. After bias_en rises, s(t) = 1 - exp(-t/tau) follows the bias's settling, gain_db is 20 log10(s a1) and idd moves from the leakage to the enabled current of the present code. With bias_en low, or with an unknown trim bit while it is high, rf_out is 0, gain_db is -200 dB and idd is the leakage. A 1 ns tick keeps gain_db and idd moving during the first 30 tau even while rf_in is still, and then stops, so a testbench that waits for its events to run out still ends.
+where x is the port voltage after the 50 ohm source and the port fixture, the same node the ac bench divides by. a1, a3 and the enabled current are taken from the tables of the mode that low_gain selects. After bias_en rises, s(t) = 1 - exp(-t/tau) follows the bias's settling, gain_db is 20 log10(s a1) and idd moves from the leakage to the enabled current of the present code. With bias_en low, or with an unknown trim or low_gain bit while it is high, rf_out is 0, gain_db is -200 dB and idd is the leakage. A 1 ns tick keeps gain_db and idd moving during the first 30 tau even while rf_in is still, and then stops, so a testbench that waits for its events to run out still ends.
+
+A change of low_gain takes effect at once. In the circuit the switched cascode gates are charged in about 30 ns, which is short beside the two clock periods of the sequencer's synchroniser. The trim search (benches/trim_search.sv) and the older testbenches leave low_gain unconnected, so they see high gain.
 
 | port | direction | type | meaning |
 |---|---|---|---|
 | bias_en | in | logic | bias enable from the sequencer |
 | trim | in | logic [4:0] | MA's DAC code |
+| low_gain | in | logic | gain mode from the sequencer, high gain where the port is left unconnected |
 | rf_in | in | real | port voltage, V |
 | rf_out | out | real | voltage into the mixer load, V |
 | gain_db | out | real | present small-signal gain, dB |
@@ -17,45 +20,47 @@ where x is the port voltage after the 50 ohm source and the port fixture, the sa
 
 ## Parameters
 
-The model reads every figure from the file named by `+scila_params=FILE` and stops with `$fatal` if the plusarg or the file is missing, if a line cannot be read, or if any parameter is missing or given twice. Lines starting with `#` are comments.
+The model reads every figure from the file named by `+scila_params=FILE` and stops with `$fatal` if the plusarg or the file is missing, if a line cannot be read, or if any parameter is missing or given twice. Every word of a line is read on its own, so a code of 3.5, a value of 1.5x, a mode other than high or low, or a line of the old format without a mode is refused. Lines starting with `#` are comments.
 
 | line | unit | source in the model bench |
 |---|---|---|
 | `settle_tau VALUE` | s | supply current after bias_en rises: the time it last leaves its 5% band, over ln 20 |
 | `idd_leakage VALUE` | A | supply current with bias_en low, same transient |
-| `a1 CODE VALUE` | V/V | abs(y_sc z_d a_buf) at 5.5 GHz |
-| `a3 CODE VALUE` | 1/V^2 | abs(a3), signed by the projection of a3 on a1 |
-| `idd CODE VALUE` | A | supply current at the operating point of that code |
-| `net_gm3 CODE VALUE` | A/V^3 | weighted net DC gm3 of that code at 1.2 V and 27 C, where fuses are written, as the iip3 bench's search computes it |
+| `a1 MODE CODE VALUE` | V/V | abs(y_sc z_d a_buf) at 5.5 GHz, MODE high or low |
+| `a3 MODE CODE VALUE` | 1/V^2 | abs(a3), signed by the projection of a3 on a1 |
+| `idd MODE CODE VALUE` | A | supply current at the operating point of that code and mode |
+| `net_gm3 CODE VALUE` | A/V^3 | weighted net DC gm3 of that code in high gain at 1.2 V and 27 C, where fuses are written, as the iip3 bench's search computes it |
 
 a1 and a3 are complex in the bench, and the model keeps their magnitudes. A positive a3 is expansive against a1 and a negative one compressive. The two-tone IIP3 of the model depends on abs(a3) only. net_gm3 takes no part in the transfer. It is the quantity that the trim search on the model reads (note "Trim on the model").
 
-model/scila_lna_tt.params is the bench's output at tt and 27 C, copied by `make model-params`. The logic bench loads it.
+model/scila_lna_tt.params is the bench's output at tt and 27 C, copied by `make model-params`. The logic bench loads it. The present copy comes from the recipe of that target run with `--schematic` (`signoff sim signoff/scila.toml model --corner tt --at temp=27 --schematic -j 1 --out build/model_params`), because the drawn core did not yet match its schematic with M2c, and `make model-params` is to be run again once it does.
 
 ## Bench
 
-`signoff sim signoff/scila.toml model` runs benches/model.py once per corner and temperature. The script is a short driver around plain ngspice decks in benches/. Each deck receives the corner's header, the run's netlist and a `.param` line ahead of its body, and the chain decks include benches/iip3_chain.spice, the iip3 bench's own chain (port source, fixture, scila_lna, mixer load, forcing and injection sources) with the trim code as parameter `code`. model_blocks.sp adds a 1 F capacitor from d to a 0 V source through a resistor that is switched between 1 uohm and 1e15 ohm, so that d can be held at AC ground without moving its DC level.
+`signoff sim signoff/scila.toml model` runs benches/model.py once per corner and temperature. The script is a short driver around plain ngspice decks in benches/. Each deck receives the corner's header, the run's netlist and a `.param` line ahead of its body, and the chain decks include benches/iip3_chain.spice, the iip3 bench's own chain (port source, fixture, scila_lna, mixer load, forcing and injection sources) with the trim code as parameter `code` and the low_gain pin at `low` times vdd.
+
+Each mode has its own block runs. model_blocks.sp, model_gm3.sp with MA's drain sweeps, and model_tones.sp at codes 0, 16 and 31 run once with `low=0` and once with `low=1`, and a1, a3, the residual and idd of each mode come from its own runs only. Three runs are shared. model_buffer.sp spans the levels of d in both modes. model_settling.sp runs in high gain, and its time constant and leakage serve both modes. model_trim.sp and its sweeps run in high gain, because fuses are written in high gain and the one fused code serves both modes. model_blocks.sp adds a 1 F capacitor from d to a 0 V source through a resistor that is switched between 1 uohm and 1e15 ohm, so that d can be held at AC ground without moving its DC level.
 
 | deck | parameters | what it gives |
 |---|---|---|
-| model_blocks.sp | code | operating point, y_sc and z_d at every code, chain gain, drives and transfers at codes 0, 16 and 31 |
-| model_buffer.sp | level_low, level_high | a_buf at five levels of d across the codes |
-| model_gm3.sp | ga_low, ga_high, drain_sweeps | M1's and MA's DC sweeps, and MA's with d forced |
-| model_trim.sp | code | MA's gate level at every code, drives and transfers at code 16, at 1.2 V and 27 C |
-| model_settling.sp | | supply current as bias_en rises |
-| model_tones.sp | code, tone_emf | two-tone transient, v(rf_in) and v(rf_out) |
+| model_blocks.sp | code, low | operating point, y_sc and z_d at every code, chain gain, drives and transfers at codes 0, 16 and 31 |
+| model_buffer.sp | level_low, level_high | a_buf at five levels of d across the codes and both modes |
+| model_gm3.sp | ga_low, ga_high, drain_sweeps, low | M1's and MA's DC sweeps, and MA's with d forced |
+| model_trim.sp | code, low | MA's gate level at every code, drives and transfers at code 16, at 1.2 V and 27 C, in high gain |
+| model_settling.sp | low | supply current as bias_en rises, in high gain |
+| model_tones.sp | code, tone_emf, low | two-tone transient, v(rf_in) and v(rf_out) |
 
 - **y_sc**: i(vshort)/v(rf_in) with the short closed and 1 V ac EMF at the port, at every code.
 - **z_d**: -v(d) for 1 A drawn out of d, with the port at AC ground (the 50 ohm source altered to 1 uohm), at every code.
 - **a_buf**: v(rf_out)/v(d) of sf_buffer alone with its own bias_cgm, the mixer load, and MB's and the DAC's reference loads. It is run at five DC levels of d spread evenly from the lowest code's level to the highest's and interpolated linearly at each code's level. The levels of all 32 codes lie within 90 uV of each other (30 uV at tt and -40 C), because d sits on Ld.
-- **Chain gain**: v(rf_out)/v(rf_in) as in the ac bench, at codes 0, 16 and 31. gain_error_db is the largest distance from the model's gain over those codes, and the model's gain is read from its own simulated output for a 1 mV tone.
+- **Chain gain**: v(rf_out)/v(rf_in) as in the ac bench, at codes 0, 16 and 31 in each mode. gain_error_high_db and gain_error_low_db are the largest distance from the model's gain over those codes in each mode, and gain_error_db, which the row model_gain reads, is the worse of the two. The model's gain is read from its own simulated output for a 1 mV tone.
 - **a3 from DC**: M1's gm3 with MA at code 0, and MA's gm3 at every code, from DC sweeps in 5 mV steps with vb, g, va and ga forced as in the iip3 bench. With ga forced, MA's current depends on ga alone, so one sweep across the gate levels of all 32 codes replaces 32 sweeps, and MA's gm3 at each code is the five-point third difference at the grid points around its level, interpolated linearly.
 - **MA's drain terms**: the same ga sweep is repeated with d forced 5 mV below, at and 5 mV above its level, reading the current into vss. Only MA depends on ga, so the mixed differences d3I/dvg^2 dvd and d3I/dvg dvd^2 belong to MA alone. d's own third derivative is left to the residual, because the cascode and the buffer share it.
 - **Weighting**: each term is read at the IM3 sideband that the residual is fitted on. For a sideband whose doubled tone has gate and drain swings G and V per volt at rf_in, and whose conjugated tone has G' and V', the terms give a3 per unit of gm3 G^2 conj(G') / 6, of d3I/dvg^2 dvd (G^2 conj(V') + 2 G conj(G') V) / 6, and of d3I/dvg dvd^2 (V^2 conj(G') + 2 V conj(V') G) / 6 (measure/cubic.py, tested against a two-tone run of the expansion). Each is multiplied by the transfer of the device's drain current to rf_out at the sideband's frequency (5.35 or 5.65 GHz). That transfer turns by about 20 degrees from 5.35 to 5.65 GHz at tt and 27 C, so a weight taken at 5.5 GHz misplaces every term's phase at either sideband. The swings and transfers come from ac runs at codes 0, 16 and 31 and are interpolated linearly in code between them.
 - **MA's gate term at the test level**: MA's gate swings about 37 mV per tone at -30 dBm, 1.4 thermal voltages, so its fifth and higher orders are not small. Its gate term is therefore taken from its DC curve rather than from gm3. The ga sweep reaches 120 mV beyond the lowest and highest code's level, a polynomial of degree 9 is fitted within 120 mV of each code's level, and the current for the two test tones at ga is evaluated on it (measure/cubic.py, quasi_static_cubic). At tt and 27 C this gives 0.85 of the gm3 figure at code 16 and 1.12 at code 0. M1's term stays the DC gm3 figure, and its higher orders fall into the residual.
 - **Residual**: two-tone transients of the chain at codes 0, 16 and 31 give a3 from the complex DFT of v(rf_in) and v(rf_out) at f1, f2 and both IM3 sidebands (measure/cubic.py). At 2f2-f1 the output phasor is 3/4 a3 X2^2 conj(X1). The difference between the two-tone a3 and the DC estimate at each of those codes is the residual, read on the sideband that is worse at code 16. Between them its size and its phase are each interpolated linearly in code (polar_interpolation in measure/cubic.py), so the memoryless model's IIP3 follows the figure that the iip3 row reads. The worse side was 2f2-f1 at every corner and temperature.
 - **Trim quantity**: M1's and MA's gm3 from a second set of the same sweeps at 1.2 V and 27 C, where fuses are written, combined as the iip3 bench does. MA's gm3 is weighted against M1's by the ratio of abs(D)^2 D T of the two devices at code 16, and the real part of that ratio multiplies MA's gm3. These decks run at every corner and temperature, even where the run's own conditions match, so every run of a corner gives the same net_gm3 and the same code.
-- **Trimmed code**: the bench runs benches/trim_search.sv on its own parameter file, the five-step search of the iip3 bench on net_gm3 against the offset of TRIM_OFFSET (0.08 A/V^3), and prints the code and the trials. At that code it runs the iip3 bench's two-tone transient (iip3.py, two_tone: 1 ps gear steps, the worse sideband at rf_out, referred to -30 dBm available at the port) and simulates the model for the same tones. transistor_iip3_dbm, model_iip3_dbm and model_iip3_error_db (their absolute difference) are printed with the code.
+- **Trimmed code**: the bench runs benches/trim_search.sv on its own parameter file, the five-step search of the iip3 bench on net_gm3 against the offset of TRIM_OFFSET (0.08 A/V^3), and prints the code and the trials. At that code it runs the iip3 bench's two-tone transient (iip3.py, two_tone: 1 ps gear steps, the worse sideband at rf_out, referred to -30 dBm available at the port) and simulates the model for the same tones. transistor_iip3_dbm, model_iip3_dbm and model_iip3_error_db (their absolute difference) are printed with the code, all in high gain. low_gain_model_iip3_dbm is the model's IIP3 in low gain at the same code. The transistors' low-gain figure at that code is the iip3 bench's, and the model bench does not repeat it.
 
 The two-tone run uses trapezoidal steps of 3 ps. At tt, 27 C and code 16 it gave -0.219 dBm against -0.242 dBm with the iip3 bench's 1 ps gear steps, in 29 s instead of 68 s. Over 0.5 to 3 ps and both methods the figure spread over 0.12 dB.
 
@@ -88,3 +93,32 @@ M1's own gm3 is negative at every corner and temperature (m1_gm3 from -0.059 A/V
 One run at tt and 27 C takes 59 s of CPU time (`/usr/bin/time make model-params`, one core). The six runs that CI makes (tt, ss and ff at -40 and 85 C) took 413 s together (`/usr/bin/time signoff sim signoff/scila.toml model --corner tt,ss,ff -j 2`), 69 s a run. The two-tone transient at code 16 (about 23 s) and the block ac runs (about 20 s) take most of it. At ss and ff the trim quantity adds a deck of operating points and a second set of sweeps at 1.2 V. With the residual fitted at three codes and the transistors' two-tone at the trimmed code, a run on the schematic core took 3 to 3.5 minutes of wall time, two runs at once on the shared machine (note "Trim on the model").
 
 The bench prints the model's IIP3 against the transistors' at the trimmed code itself. Its difference is the row model_iip3 (at most 1 dB). The runs with MR of 192 um and of 128 um, and the trim on the model, are in the note "Trim on the model" and the record "Model trim at each corner".
+
+## Both gain modes
+
+The drawn lna_core did not yet match its schematic with M2c when these runs were made, so every figure in this section is from the schematic core (`signoff sim signoff/scila.toml model --corner tt --schematic -j 2 --out build/seqmodel/model`, at -40 and 85 C as the rows run).
+
+| figure | tt, -40 C | tt, 85 C |
+|---|---:|---:|
+| chain gain at codes 0, 16, 31, high gain | 15.634, 16.076, 16.182 dB | 15.226, 15.617, 15.786 dB |
+| chain gain at codes 0, 16, 31, low gain | 10.976, 11.127, 11.193 dB | 10.194, 10.361, 10.443 dB |
+| gain_error_high_db | 0.0187 dB | 0.0180 dB |
+| gain_error_low_db | 0.0067 dB | 0.0114 dB |
+| gain_error_db (row model_gain) | 0.0187 dB | 0.0180 dB |
+| y_sc at code 16, high and low gain | 30.75, 23.72 mS | 29.97, 22.61 mS |
+| MA's gm3 at code 16, high and low gain | 0.129, 0.074 A/V^3 | 0.091, 0.054 A/V^3 |
+| code from the search | 16 | 16 |
+| IIP3 at code 16 in high gain, transistors and model | 4.25, 4.11 dBm | 3.23, 2.97 dBm |
+| model_iip3_error_db (row model_iip3) | 0.142 dB | 0.255 dB |
+| IIP3 at code 16 in low gain, transistors' 3 ps run and model | 5.72, 5.67 dBm | 13.53, 13.47 dBm |
+
+Both rows hold in both modes. The model follows the chain's gain within 0.012 dB in low gain, with a_buf taken over the levels of d in both modes. In low gain y_sc falls to 0.77 of its high-gain value and z_d to 0.73, because M2b is off and M2c takes part of M1's current to vdd, so the chain's step at code 16 is 4.95 dB at -40 C and 5.26 dB at 85 C on this core. At 85 C code 16 lies near the low-gain null (a3 of 1.8 1/V^2 at 2f2-f1 against 42 in high gain), which is why the low-gain IIP3 there is high. The transistors' low-gain figures above are the bench's own 3 ps two-tone runs at code 16, on which the low-gain residual is fitted, so the model agrees with them by construction apart from a1 and the port ratio.
+
+Run time, both runs at once on the shared machine with the same tree, before and after the low-gain runs were added (the earlier bench given only the chain's new `low` parameter):
+
+| bench | CPU time of the two runs | wall time |
+|---|---:|---:|
+| high gain only | 236 s | 123 s |
+| both modes | 366 s | 188 s |
+
+The low-gain block runs, DC sweeps and three two-tone transients add 55% to the CPU time of a run, within the doubling allowed. The buffer, settling and trim decks and the transistors' two-tone at the trimmed code run once.

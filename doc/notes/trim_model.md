@@ -90,6 +90,20 @@ Note that the trimmed code is not the best code at every corner. At ff the trans
 
 MR is now 128 um on the drawn core and the offset 0.08 A/V^3 (note "Trim range re-centred"). `make trim` on that tree (record "Model trim at each corner") lands on code 17 at tt, 15 at ss and 16 at ff, the iip3 bench's codes in the sign-off run at every CI corner. At that code the model is within 0.52 dB of the transistors at all nine corners and temperatures: from +0.52 dB (tt, -40 C) to -0.14 dB (ff, 85 C). The sign-off run gives the same at its six corners (0.001 to 0.53 dB), so the difference is now the project's row model_iip3, at most 1 dB, at every CI corner at -40 and 85 C. The model's own best code lies far from the trimmed one at ss and ff at their own supplies (27 to 30 at ss, 7 to 9 at ff), as the transistors' does in the record "IIP3 against trim code"; that is the supply's share of the held-code loss, not a model error.
 
+## Low gain at the fused code
+
+The model now carries a1, a3 and idd for both gain modes (note "Real-number model", Both gain modes), and the code fused in high gain also serves low gain. `make trim` therefore records, beside each high-gain row, the model's low-gain IIP3 at the same code, the model's best low-gain code from a sweep of all 32 codes in low gain, and the low-gain gain error. Where the sign-off run given to make trim has the iip3 bench's low-gain two-tone at the same code, that transistor figure is set beside the model's.
+
+`make trim` itself was not run. Its code path was run on a small case (tt only, at -40, 27 and 85 C, from the runs `signoff sim signoff/scila.toml model --corner tt --schematic` and the tt, 27 C run of the parameter file, with a hand-made values.csv), and it wrote both tables:
+
+| temperature | code | model, low gain | model's best code and IIP3, low gain | model's best code and IIP3, high gain |
+|---:|---:|---:|---:|---:|
+| -40 C | 16 | 5.67 dBm | 21, 8.80 dBm | 12, 7.68 dBm |
+| 27 C | 16 | 6.25 dBm | 22, 13.83 dBm | 13, 5.20 dBm |
+| 85 C | 16 | 13.47 dBm | 17, 17.41 dBm | 11, 4.48 dBm |
+
+On this schematic core the model's low-gain best code lies 1 to 6 codes above the fused code at tt, so at the fused code MA is short of the current that cancels in low gain, and the reference scale of 4/8 may be a little deep. The transistors' low-gain sweep that sets the scale (architecture, Low-gain mode) was not run here.
+
 ## Next steps
 
 - Find what sets the residual's size against code. The three checks above rule out MA's second-order products and its charge, and the swing at d explains only part of it.
