@@ -175,7 +175,7 @@ def write_result(benches, sweeps, low_sweeps, signoff, values):
         lines.append(f"- {corner}: " + "; ".join(benches[(corner, TEMPS[0])]["trials"]))
     lines += [
         "",
-        "The model bench fits the residual of a3 to the transistors' two-tone runs at codes 0, 16 and 31 in each mode, so at "
+        "The model bench fits the residual of a3 to the transistors' two-tone runs at codes 0, 16 and 31 in high gain and at code 16 in low gain, so at "
         "code 16 the model follows the transistors by construction, apart from its a1 and port ratio. The iip3 row's code is the one that the iip3 bench found "
         f"in the sign-off run given to make trim ({values_name(values)}), which has ss and ff at -40 and 85 C only.",
         "",

@@ -17,7 +17,7 @@ XM2C vdd vcas_c x vss sg13_lv_nmos w=22u l=0.13u ng=11 ad=4.4p as=4.4p pd=28.6u 
 
 * CASCODE GATE SWITCHES
 * Each switched gate has its own bypass capacitor in lna_stage, so these only set its DC level.
-* 1 um long pull-ups charge 2 pF in about 30 ns, slow enough that vcas loses little charge to it.
+* 1 um long pull-ups limit the current that a gate turning on draws from vcas, which also holds M2A's gate.
 XLI low_gain_b low_gain vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XLP low_gain_b low_gain vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XSBP vcas_b low_gain vcas vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan, and a second reading of the plan against the specification followed. Each row below is a failing case that the reading showed, with the fix that the design carries and the test or run that covers it. Rows 1 to 12 come from the first review and rows 13 to 16 from the second. Rows 17 to 21 come from the review of the first circuit, rows 22 to 26 from the reading of the revised plan, and rows 27 to 34 from the work that followed. Rows 35 to 42 come from the review of the drawn core and the reading of the plan beyond the specification, and from the work on the benches, records, tank, input and buffer that followed, and row 43 from a failure met in that work. Rows 44 to 48 come from the reading of the plan to re-centre the trim range (findings T1 to T4 and the model's error where the trim lands).
+The plan was reviewed before design work by readers who had only the requirements and the plan, and a second reading of the plan against the specification followed. Each row below is a failing case that the reading showed, with the fix that the design carries and the test or run that covers it. Rows 1 to 12 come from the first review and rows 13 to 16 from the second. Rows 17 to 21 come from the review of the first circuit, rows 22 to 26 from the reading of the revised plan, and rows 27 to 34 from the work that followed. Rows 35 to 42 come from the review of the drawn core and the reading of the plan beyond the specification, and from the work on the benches, records, tank, input and buffer that followed, and row 43 from a failure met in that work. Rows 44 to 48 come from the reading of the plan to re-centre the trim range (findings T1 to T4 and the model's error where the trim lands). Rows 49 to 53 come from the reading of the plan beyond the specification as the low-gain mode was built (findings L1 to L5), and row 54 from a failure met in that work.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,33 @@ The plan was reviewed before design work by readers who had only the requirement
      - medium
      - The model bench fits the residual of a3 at codes 0, 16 and 31 and interpolates its size and phase, runs the transistors' two-tone at the code that its search finds, and prints both. They agree within 0.53 dB at every CI corner, and the difference is the project's row model_iip3 (at most 1 dB).
      - row model_iip3 at every CI corner; ``make trim`` (record "Model trim at each corner"); note "Trim on the model"
+   * - 49
+     - A split cascode cannot reach a 6 dB low-gain NF. At ss, 1.08 V and 85 C the tank's and buffer's noise rise against the halved signal, and half of each split device's channel noise reaches d, for about 7.4 to 8.3 dB (L1).
+     - high
+     - The mode splits the main stage's current as the specification asks, and the low-gain NF row is the project's own at 9 dB. The low-gain NF is 6.21 dB at worst (ss, 85 C).
+     - row low_gain_nf at every CI corner; ``make crossings`` (record "Corner crossings")
+   * - 50
+     - One fused code may not serve low gain at ff and 85 C, where the buffer's IM3 no longer covers the over-cancellation and the low-gain best code lies below the fused code (L2).
+     - high
+     - The DAC reference is scaled in low gain by two more reference diodes (4 of 6). Low-gain sweeps on the drawn core at scale 1/2 put the best ratio at about 0.41 (ff, 85 C), 0.75 (tt, 27 C) and 1 or more (ss, -40 C), and two thirds is the nearest tap to their geometric mean, 0.68. The low-gain IIP3 at the fused code is 1.79 dBm at worst (ss, -40 C) and 5.32 dBm at ff and 85 C.
+     - row low_gain_iip3 at every CI corner; ``make iip3-sweep`` (record "IIP3 against trim code", Low gain at the fused code); design note "Low-gain mode" (Reference scale)
+   * - 51
+     - MA's gate-drain capacitance sees half the swing at d in low gain, so g loses 11 to 16 fF through Cc and the low-gain S11 falls to about -7 dB at ff and 85 C with bcs passives (L3).
+     - medium
+     - ga keeps its capacitance: a 25 fF MIM (XCGH) is switched from ga to vss in low gain by XSG. The low-gain S11 is -12.4 dB at worst (ss, -40 C). The same capacitor narrows the step's spread over the corners (row 54).
+     - rows low_gain_s11 and low_gain_step at every CI corner; ``make crossings``
+   * - 52
+     - M2C the size of M2B adds 40 to 50 fF at x, about 0.08 dB of NF at ss and 85 C, where 0.06 dB was left (L4).
+     - high
+     - M2C is 22 um, not 60 um (row 54), drawn in M2B's diffusion so that its fingers share x strips with M2B's. The drawing added 4.8 fF at x and 2.6 fF at d, and Lg went from 6.08 to 6.00 nH to put the S11 minimum and the gain peak back at 5.5 GHz at tt and 27 C. The worst high-gain NF is 3.96 dB (ss, 85 C), against 3.95 dB before.
+     - row nf at every CI corner; ``make crossings``; design notes "lna_core layout" and "Low-gain mode"
+   * - 53
+     - The low-gain runs add about 35 CPU-minutes to the spec check, and CI does not close at 30 minutes (L5).
+     - medium
+     - The low-gain two-tone and the mid-code two-tone run in the iip3 bench's corner runs, not in its mismatch samples, the model bench fits its low-gain residual at code 16 alone, and the top bench's three mode readings have 25 ns tone windows. ``.ci/run`` took 1385 s on a clean clone, with 1236 s in the spec check of signoff/scila.toml.
+     - ``.ci/run`` wall time (README, Run time)
+   * - 54
+     - With M2C the size of M2B the step was 8.65 dB at tt and 27 C. M2A's drain swings with the tank, so M2C takes more than half of the signal current, and the feedback from d to g through MA halves with the swing. At 32 um the step still spread from 4.81 dB (ss, -40 C) to 7.25 dB (ff, 85 C).
+     - high
+     - M2C is 22 um and ga is held in low gain (row 51). The step is 5.58 to 6.39 dB over the CI corners.
+     - row low_gain_step at every CI corner; fault m2c_gate (caught by low_gain_step, 1.3 to 2.9 dB); design note "Low-gain mode"

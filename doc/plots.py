@@ -21,6 +21,7 @@ LIMITS = {"gain": 12.0, "s11": -8.0, "nf": 4.5, "iip3": -8.0}  # the specificati
 EN_TIME = 1e-6
 TONE_WINDOWS = ((1.96e-6, 2.0e-6), (3.96e-6, 4.0e-6))
 TONE_WINDOW = 20e-9
+MODE_EDGES = (4e-6, 5e-6)  # gain_low in benches/top.sp
 
 WIDTH, HEIGHT, DPI = 6.4, 4.8, 100
 
@@ -347,8 +348,13 @@ def plot_wake(run, output):
     axes[-1].set_xlabel("time (us)")
     for axis in axes:
         axis.axvline(EN_TIME * 1e6, color="tab:blue", linewidth=0.6, linestyle=":")
+        for edge in MODE_EDGES:
+            axis.axvline(edge * 1e6, color="tab:red", linewidth=0.6, linestyle=":")
         axis.grid(True, linewidth=0.3)
-    axes[0].set_title("Power-up and wake-up, whole circuit, tt, 1.2 V, 27 C, code 16", fontsize=10)
+    for edge, words in zip(MODE_EDGES, ("gain_low rises", "gain_low falls")):
+        axes[0].annotate(words, (edge * 1e6, 0.25 * full), xytext=(3, 0), textcoords="offset points", fontsize=7,
+                         color="tab:red")
+    axes[0].set_title("Power-up, wake-up and mode changes, whole circuit, tt, 1.2 V, 27 C, code 16", fontsize=10)
     source_note(figure, f"doc/plots.py wake, from {path} (signoff sim signoff/scila.toml top --corner tt --at temp=27)")
     save(figure, output)
 

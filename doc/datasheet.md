@@ -6,19 +6,22 @@ Scila is a 5.5 GHz low-noise amplifier hard macro for the 5 GHz ISM receiver of 
                              vdd --+----------+-------------+
                                    Ld         Ct (tank)     |
  port -+- Lg - Cb -+- g --+- Cex -+| d -------+-- sf_buffer -- Lo -- Co -- rf_out
- pad + | (off-core)|      |       |M2 -- vcas_a/b (bypassed)          (mixer, 200 ohm || 150 fF)
- ESD  -+      Rg --+     Cc       || x        MA (drain on d, gate ga, source on sa -> vss)
-        vb <- MB   |      |      M1
-                   |      +- ga --+-------- ga
+ pad + | (off-core)|      |       |M2A, M2B to d              (mixer, 200 ohm || 150 fF)
+ ESD  -+      Rg --+     Cc       |M2C to vdd (low gain)      MA (drain on d, gate ga, source on sa -> vss)
+        vb <- MB   |      |       || x
+                   |      |      M1
+                   |      +- ga --+-------- ga -- Cga -- switch to vss (low gain)
                    |         Ra   | s --+
                    |         |    Ls    Ltrap - Ctrap (2f trap)
- trim DAC (5 bit) --> MR - va     vss         bias_cgm (en) -> vb, DAC reference, buffer replica
- wake_seq (clk, en, fuse[4:0]) -> bias_en, trim[4:0], ready
+ trim DAC (5 bit, reference at 4/6 in low gain) --> MR - va     bias_cgm (en) -> vb, DAC reference, buffer replica
+ wake_seq (clk, en, gain_low, fuse[4:0]) -> bias_en, low_gain, trim[4:0], ready
 ```
+
+In low gain M2B is switched off and M2C, from x to vdd, takes part of M1's signal current away from the tank, so the gain falls by about 6 dB while M1 keeps its bias and the input its match (see Low-gain mode).
 
 The specification places the auxiliary device on the main device's drain. In Scila MA's drain is on d, the cascode's drain, and its source returns to vss on a path of its own, because the cancellation did not act from M1's drain x. With MA's drain on x and its source on s, MA's IM3 current came back to the gate through the gate-drain capacitances and Ls, and the two-tone IIP3 moved by 0.3 dB over all 32 codes at tt. With the source on vss and the drain still on x, the front end's IIP3 at d rose 1.7 dB from the worse end code to its peak. With the drain on d the front end's IIP3 at d peaks 5.6 dB above the worse end code (code 0, MA off) at tt and 27 C on the extracted core. The runs on x are in the design note "RF stage, cancellation at the drain" (sections "Why the cancellation did nothing" and "Attempts", on the schematic core), and the sweep on d is the record "IIP3 against trim code".
 
-The port node in the diagram is the rf_in pin, and the pad and ESD drawn there belong to the port fixture of the testbenches (see Integration notes). The drawn core (lna_core) holds M1, the cascode M2, MA, its replica MR, the bias replica MB and the DAC. The inductors, resistors and MIM capacitors sit beside it in the macro, and the sequencer is placed and routed in the kit's standard cells by the stock OpenROAD flow.
+The port node in the diagram is the rf_in pin, and the pad and ESD drawn there belong to the port fixture of the testbenches (see Integration notes). The drawn core (lna_core) holds M1, the cascode halves M2A and M2B, the low-gain half M2C with the cascode gate switches, MA, its replica MR, the bias replica MB and the DAC. The inductors, resistors and MIM capacitors sit beside it in the macro, and the sequencer is placed and routed in the kit's standard cells by the stock OpenROAD flow.
 
 ![lna_core layout](lna_core_layout.png)
 
@@ -34,8 +37,9 @@ The layout picture is made by `make layout-picture` (layout/plot.py on build/lay
 | vss | supply | ground |
 | en | in | enable, and the sequencer's asynchronous reset (low clears); must be low while vdd ramps |
 | clk | in | 20 MHz, may run while en is low |
+| gain_low | in | low-gain mode when high, asynchronous to clk, may change at any time |
 | fuse[4:0] | in | trim code, fuse[4] the most significant bit, static while en is high |
-| ready | out | high once the bias and the trim have settled |
+| ready | out | high once the bias and the trim have settled, and held high across mode changes |
 
 ## Operating conditions
 
@@ -48,7 +52,7 @@ The layout picture is made by `make layout-picture` (layout/plot.py on build/lay
 | load at rf_out | 200 ohm in parallel with 150 fF |
 | fuse[4:0] | the code found at production (see Trim), held |
 
-The characteristics are simulated at three corners, each at -40 and 85 C, and at tt and 27 C where a row asks for it. Passives follow their MOS corner (ss with wcs, ff with bcs). The corners where the passives are at the other end from the transistors are recorded in the record "Corner crossings" (`make crossings`). Every row of the specification holds at every crossing; the worst are a gain of 15.87 dB (ss, wcs passives, 85 C), NF of 3.97 dB and S11 of -13.0 dB (ss, bcs passives, 85 C), and an IIP3 at the trimmed code of 0.18 dBm (ff, 1.08 V, 85 C).
+The characteristics are simulated at three corners, each at -40 and 85 C, and at tt and 27 C where a row asks for it. Passives follow their MOS corner (ss with wcs, ff with bcs). The corners where the passives are at the other end from the transistors are recorded in the record "Corner crossings" (`make crossings`). Every row of the specification and every low-gain row holds at every crossing. The worst are a gain of 15.93 dB (ss, wcs passives, 85 C), NF of 3.98 dB and S11 of -13.3 dB (ss, bcs passives, 85 C), and an IIP3 at the trimmed code of 0.28 dBm (ff, 1.08 V, 85 C), and in low gain a step of 5.54 to 6.47 dB, S11 of -12.4 dB and an IIP3 of 1.79 dBm at the fused code (ss, wcs passives, -40 C).
 
 ## Electrical characteristics
 
@@ -89,7 +93,7 @@ The stretch limits (IIP3 of at least -3 dBm and NF of at most 3.5 dB at tt) gate
 
 ### Frequency response
 
-At tt and 27 C the gain, S11 and NF hold their 5.5 GHz limits from 5.15 to 5.8 GHz at both end codes (read from the 50 MHz steps of the sweep), where S11 sets the band. Code 31 has about 0.96 dB more gain at 5.5 GHz than code 0, and its gain peaks one step lower.
+At tt and 27 C the gain, S11 and NF hold their 5.5 GHz limits from 5.15 to 5.8 GHz at both end codes in high gain (read from the 50 MHz steps of the sweep), where S11 sets the band. Code 31 has about 0.32 dB more gain at 5.5 GHz than code 0, and the gain peaks and S11 is least at 5.5 GHz at both codes. In low gain S11 stays at -8 dB or less from 4.9 to 5.85 GHz.
 
 ![Gain, S11 and NF against frequency](plot_sweep.png)
 
@@ -102,6 +106,25 @@ The front end's IIP3, referred from d, and the macro's at rf_out at every code, 
 ![IIP3 against trim code](plot_iip3_code.png)
 
 Made by `python3 doc/plots.py iip3 doc/results/iip3_sweep.md doc/plot_iip3_code.png` from the record of `make iip3-sweep` (extracted core).
+
+## Low-gain mode
+
+With gain_low high the macro runs in low gain. The sequencer passes gain_low through a two-stage synchroniser on clk and drives low_gain to the analog core. There M2B's gate is switched to vss and M2C's to the cascode bias, so M2C carries part of M1's signal current to vdd, a 25 fF MIM is switched from ga to vss in place of the Miller capacitance that MA loses, and two more reference diodes take the DAC's units to 4/6 of their high-gain current. M1's bias does not change between the modes. Over the CI corners the gain falls by 5.6 to 6.4 dB, the NF rises to 6.2 dB at worst and S11 stays at -12.4 dB or better, while the IIP3 at the port rises at four of the six conditions and falls by 0.6 to 1.3 dB at tt and ss at -40 C. The low-gain rows are the project's own and are judged at every corner like the specification's. Their figures are in the second table of Electrical characteristics.
+
+One fused code serves both modes. The reference scale of 4/6 was set from low-gain sweeps of the macro at tt and 27 C, ss and -40 C and ff and 85 C (design note "Low-gain mode", Reference scale), and `make iip3-sweep` records the low-gain IIP3 at every code at those corners with the fused code marked (record "IIP3 against trim code").
+
+### Mode change
+
+| clk edge after gain_low changes | event |
+|---|---|
+| 1 | gain_low is sampled by the synchroniser's first register |
+| 2 | low_gain follows, and the cascode gates, the ga capacitor and the DAC reference switch |
+
+gain_low is asynchronous, so the first edge can fall up to one clock period after the change, and low_gain follows 50 to 100 ns after it at 20 MHz, or one clock later where the first register resolves late. ready stays high across a change, and fuse[4:0] is not read again. In the whole-circuit bench the gain 250 ns after gain_low changes is within 0.19 dB of the new mode's settled value at worst (ss, 85 C), in both directions (row mode_settle). While en is low low_gain is held low. After en rises it follows gain_low through its own synchroniser, so a macro woken with gain_low high is in low gain from the second clock edge after en, well before ready.
+
+![Gain and S11 against frequency in both modes](plot_modes.png)
+
+Made by `python3 doc/plots.py modes build/plots/sweep doc/plot_modes.png` from `signoff sim benches/plots.toml sweep --corner tt --out build/plots/sweep` (benches/sweep.sp, extracted core, tt, 1.2 V, 27 C, codes 0 and 31 in each mode).
 
 ## Power-up and wake-up
 
@@ -120,7 +143,7 @@ At 20 MHz ready rises 0.91 us after en in the whole-circuit bench. The gain 1 us
 
 ![Power-up and wake-up](plot_wake.png)
 
-Made by `python3 doc/plots.py wake build/plots/top doc/plot_wake.png` from `signoff sim signoff/scila.toml top --corner tt --at temp=27 --out build/plots/top` (benches/top.sp, whole circuit with the extracted core and the sequencer in d_cosim, fuses at code 16). en is drawn from the bench's source, because the bench does not save it. The small tone is gated on for the 40 ns before each reading, 1 us and 3 us after en, so between the readings the output shows only the bias settling.
+Made by `python3 doc/plots.py wake build/plots/top doc/plot_wake.png` from `signoff sim signoff/scila.toml top --corner tt --at temp=27 --out build/plots/top` (benches/top.sp, whole circuit with the extracted core and the sequencer in d_cosim, fuses at code 16). en is drawn from the bench's source, because the bench does not save it. The small tone is gated on for the 40 ns before each reading, 1 us and 3 us after en, and for 25 ns before the three mode readings, 250 ns and 1 us after gain_low rises at 4 us and 250 ns after it falls at 5 us. Between the readings the output shows only the bias settling and, on the second clock edge after each change of gain_low, a spike at rf_out as the cascode gates switch (23 mV at most in this run, gone within 2 ns).
 
 ## Trim
 
@@ -163,18 +186,19 @@ Most of the loss is the supply's: the cascode gates follow vdd, and MA's drain a
 
 ## Real-number model
 
-model/scila_lna_model.sv stands in for the analog macro in SystemVerilog simulations of the receiver. At each trim code it is the memoryless cubic rf_out = a1 rf_in + a3 rf_in^3, where rf_in is the voltage at the RF port. a1 is the product of three block figures at 5.5 GHz: the short-circuit transadmittance from rf_in to d, the impedance at d with the cascode and the buffer attached, and the buffer's gain into the mixer load. a3 comes from DC sweeps of M1 and MA at each code (gm3, and MA's terms in its drain voltage), each weighted by its drive and its transfer to the output, plus one term for the other contributors, fitted to a two-tone run at code 16. After bias_en rises the gain follows the bias's settling time constant, and with bias_en low rf_out is zero and the supply current is the leakage.
+model/scila_lna_model.sv stands in for the analog macro in SystemVerilog simulations of the receiver. At each trim code it is the memoryless cubic rf_out = a1 rf_in + a3 rf_in^3, where rf_in is the voltage at the RF port. a1 is the product of three block figures at 5.5 GHz: the short-circuit transadmittance from rf_in to d, the impedance at d with the cascode and the buffer attached, and the buffer's gain into the mixer load. a3 comes from DC sweeps of M1 and MA at each code (gm3, and MA's terms in its drain voltage), each weighted by its drive and its transfer to the output, plus one term for the other contributors, fitted to two-tone runs at codes 0, 16 and 31 in high gain and at code 16 in low gain. After bias_en rises the gain follows the bias's settling time constant, and with bias_en low rf_out is zero and the supply current is the leakage.
 
 | port | direction | type | description |
 |---|---|---|---|
 | bias_en | in | logic | from the sequencer |
 | trim | in | logic [4:0] | from the sequencer's trim register |
+| low_gain | in | logic | from the sequencer's mode synchroniser, high gain when left unconnected |
 | rf_in | in | real | port voltage, V |
 | rf_out | out | real | voltage into the mixer load, V |
 | gain_db | out | real | present small-signal gain, dB |
 | idd | out | real | supply current, A |
 
-The model reads its parameters from the file named by +scila_params. model/scila_lna_tt.params holds those of tt at 27 C, written by `make model-params`, and the model bench writes a file for each corner and temperature of the sign-off run. The model's gain is within 0.01 dB of the extracted core's at codes 0, 16 and 31 at every corner (row "Model gain, distance from the extracted core" above).
+The model reads its parameters from the file named by +scila_params. model/scila_lna_tt.params holds those of tt at 27 C, written by `make model-params`, and the model bench writes a file for each corner and temperature of the sign-off run. The model carries a1, a3 and idd for each code in each mode, and low_gain selects the mode's tables. Its gain is within 0.042 dB of the extracted core's at codes 0, 16 and 31 in both modes at every corner (row "Model gain, distance from the extracted core" above).
 
 ## Integration notes
 
@@ -184,7 +208,7 @@ The inductors are lumped models with a Q of 10 at 5.5 GHz, kept off the drawn co
 
 | inductor | value | between |
 |---|---|---|
-| Lg | 6.08 nH | rf_in and Cb (input match) |
+| Lg | 6.00 nH | rf_in and Cb (input match) |
 | Ls | 0.59 nH | M1's source and vss |
 | Ltrap | 0.5 nH | M1's source and Ctrap (second-harmonic trap near 11 GHz) |
 | Ld | 1.8 nH | vdd and d (tank) |
@@ -203,4 +227,4 @@ The macro holds four cap_cmim capacitors of 40 um by 40 um between vdd and vss, 
 
 ### Clock and noise
 
-clk keeps clocking the sequencer's registers after ready, which then hold their values. The NF rows come from .noise with bias_en and the trim bits held by static sources, and ngspice devices are silent in transient, so neither the sequencer's noise nor the coupling of clk into the RF path through the supply and substrate was simulated.
+clk keeps clocking the sequencer's registers after ready, which then hold their values, and the two registers of the gain-mode synchroniser are clocked even while en is low. The NF rows come from .noise with bias_en, low_gain and the trim bits held by static sources, and ngspice devices are silent in transient, so neither the sequencer's noise nor the coupling of clk into the RF path through the supply and substrate was simulated.

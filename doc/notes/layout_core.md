@@ -32,18 +32,18 @@ Wide currents stay on wide metal. The s, x and d buses are 1.5 um of Metal1, Met
 | M1A, M1B | four 4-finger pieces in one diffusion, A B B A, each piece sharing its outer source strips with the next, so the halves are mirrored about the centre source |
 | M2A, M2B, M2C | M2A beside one diffusion of M2B and M2C, sharing the x strip between them. In the diffusion M2C's drain pairs take every fourth drain strip, so M2C's fingers share their x strips with M2B's, and M2C's odd finger ends the row. Separate gate lines: vcas (M2A, bus below, left), vcas_b (bus below, right), vcas_c (bars and a Metal4 line above) |
 | MA, MR | MA (16 fingers) between two 32-finger halves of MR, whose centres lie 6.1 um above and 6.1 um below MA's, so all three share one centroid, every finger 2 um at 0.13 um and all gates vertical |
-| DAC units | 39 active units (4 reference XPR, 4 low-gain reference XPRL, 31 for the bits) in point-symmetric pairs in a 4 x 10 grid, the smaller groups nearer the centre, inside a ring of dummies (6 x 12 in all) |
+| DAC units | 37 active units (4 reference XPR, 2 low-gain reference XPRL, 31 for the bits) in point-symmetric pairs in a 4 x 10 grid, the smaller groups nearer the centre, inside a ring of dummies (6 x 12 in all) |
 
-MB sits in the NMOS switch row after bit 4, about 27 um from M1, so the 20 x I(vb) ratio of M1 to MB is not protected by placement. The dummies have gate, source, drain and body on vdd, and LVS drops them. unitgate0 has one unit, so its mirror position holds a dummy, and with the four XPRL units that is the only dummy left inside the grid. The grid, top row first (R: XPR, L: XPRL, digits: the bit, dot: dummy):
+MB sits in the NMOS switch row after bit 4, about 27 um from M1, so the 20 x I(vb) ratio of M1 to MB is not protected by placement. The dummies have gate, source, drain and body on vdd, and LVS drops them. unitgate0 has one unit, so its mirror position holds a dummy, and the two pairs furthest from the centre hold dummies as well. The grid, top row first (R: XPR, L: XPRL, digits: the bit, dot: dummy):
 
 ```
-4 4 4 3 L L 3 4 4 4
-4 3 R 2 0 1 2 R 3 4
-4 3 R 2 1 . 2 R 3 4
-4 4 4 3 L L 3 4 4 4
+4 4 4 3 R 3 3 4 4 .
+4 3 2 L 0 1 2 R 4 4
+4 4 R 2 1 . L 2 3 4
+. 4 4 3 3 R 3 4 4 4
 ```
 
-XPR and XPRL both have four units, and XPR comes first in the script's order, so XPR holds the pairs nearer the centre and XPRL the two pairs at the middle of the top and bottom rows. Both share the array's centroid. The XPRL count is one constant, LOW_GAIN_REFERENCE_UNITS, next to REFERENCE_UNITS. Each group is rounded up to an even count, so the grid holds 40 slots at most and is already full with four. At five or six units the grid needs 42, and the script widens it to 4 x 12 (6 x 14 with the ring, the drawing 61.6 um wide). With five, the fifth unit's mirror is a dummy. Both builds pass `make layout-rules`; DRC and LVS were not run on them, because the schematic has four. Three N-well tie columns (left, middle and right of the array) keep every unit within 20 um of a tie, and the middle one sits in a gap that keeps the array symmetric.
+Groups are placed in order of size, so the two XPRL units take a pair next to bit 1 and XPR's four take the two pairs beyond bit 2. Every group shares the array's centroid. The XPRL count is one constant, LOW_GAIN_REFERENCE_UNITS, next to REFERENCE_UNITS, and each group is rounded up to an even count. Beyond 40 slots the script widens the grid by two columns at a time (4 x 12 and 61.6 um wide for five or six XPRL units, built and passed by `make layout-rules`, with no DRC or LVS run). Three N-well tie columns (left, middle and right of the array) keep every unit within 20 um of a tie, and the middle one sits in a gap that keeps the array symmetric.
 
 MR is wired in Metal2 over its own active area, with each half's gate bar joined to va at the half's right edge, so no strip leaves MR. Each half has its gate bar on the side away from MA, so only its vss and va strips face the d bus (1.5 um below the upper half) and the x bus (1.4 um above the lower half). The va and vss lines run right to the riser and to a ptap column and cross nothing else. The wiring of the lower half is the upper half's mirrored in y. Both halves are placed unrotated, like MA, with the same finger width, length and gate direction. No dummy fingers are drawn at the ends of MA or of the MR halves. MA's outer fingers are 2 of 16 and MR's 4 of 96, so edge effects do not cancel exactly, and the trim absorbs what is left.
 
@@ -76,35 +76,28 @@ A ptap ring surrounds the core, a ptap strip runs between the RF block and the D
 
 ## Results
 
-The drawing follows cells/lna_core.spice with the low-gain mode: M2A's gate on vcas, M2C (22 um, 11 fingers) on vcas_c with its drain on vdd, the mode inverter, the cascode gate switches, XSG, the low-gain reference switch and four XPRL units. The figures below come from `signoff run signoff/lna_core.toml` on this drawing unless a row says otherwise. lna_stage and benches/ac.sp are those of the working tree at the time, with the low-gain rows in the ac deck.
+The drawing follows cells/lna_core.spice with the low-gain mode: M2A's gate on vcas, M2C (22 um, 11 fingers) on vcas_c with its drain on vdd, the mode inverter, the cascode gate switches, XSG, the low-gain reference switch and two XPRL units. The figures below come from `signoff run signoff/lna_core.toml` in `.ci/run` on a clean clone of 821a2a1 (Lg at 6.00 nH) unless a row says otherwise.
 
 | check | command | result |
 |---|---|---|
-| DRC, kit deck | `signoff run signoff/lna_core.toml --only drc` | 0 errors (density and antenna rules not run by signoff) |
-| LVS | `signoff run signoff/lna_core.toml --only lvs` | match, 82 devices and 20 ports |
+| DRC, kit deck | `signoff run signoff/lna_core.toml` | 0 errors (density and antenna rules not run by signoff) |
+| LVS | `signoff run signoff/lna_core.toml` | netgen: circuits match uniquely, 69 devices and 33 nets on each side with parallel devices merged |
 | LU.b and wide-metal spacing, own script | `make layout-rules` | 0 violations (21 N+ areas outside N-wells, one merged substrate tie) |
 | dac_line fault | `signoff run signoff/lna_core.toml` (faults) | LVS fails: 26 PMOS in the layout against 27 in the schematic, parallel ones counted as one |
-| gain on the extracted core | `signoff run signoff/lna_core.toml` | 15.64 dB at ss and 85 C, the worst of six (SIGNOFF PASS) |
+| area | `signoff run signoff/lna_core.toml` | 4703.7 um2 |
+| gain on the extracted core | `signoff run signoff/lna_core.toml` | 15.93 dB at ss and 85 C, the worst of six (SIGNOFF PASS) |
 
-The gain row, worse of codes 0 and 31, in high gain. The extracted figures are from `signoff run signoff/lna_core.toml`, the schematic ones from `signoff sim signoff/lna_core.toml ac --corner tt,ss,ff --at temp=-40,85 --schematic`, both on the same tree.
+The gain row, worse of codes 0 and 31, in high gain, and the step to low gain that the ac deck also prints (low_gain_step_db, a row of signoff/scila.toml):
 
-| corner | extracted, -40 C | extracted, 85 C | schematic, -40 C | schematic, 85 C |
+| corner | gain, -40 C | gain, 85 C | step, -40 C | step, 85 C |
 |---|---|---|---|---|
-| tt | 18.14 dB | 17.83 dB | 15.64 dB | 15.24 dB |
-| ss | 16.21 dB | 15.64 dB | 14.72 dB | 14.14 dB |
-| ff | 19.54 dB | 19.10 dB | 15.97 dB | 15.46 dB |
+| tt | 18.35 dB | 18.04 dB | 5.71 dB | 6.39 dB |
+| ss | 16.49 dB | 15.93 dB | 5.77 dB | 6.22 dB |
+| ff | 19.61 dB | 19.16 dB | 5.58 dB | 6.36 dB |
 
-The extracted core is above the schematic, as expected with the tank and the input centred on the extracted core. The ac deck also prints the low-gain gain and the step from high gain (low_gain_gain_db, low_gain_step_db), which are not rows:
+On the schematic core (`signoff sim signoff/lna_core.toml ac --corner tt,ss,ff --at temp=-40,85 --schematic`, with Lg at 6.08 nH and four XPRL units, before the input was re-centred) the gain was 14.14 to 15.97 dB and the step 4.14 to 5.70 dB, so the step is set on the extracted core, where the tank and the input are centred.
 
-| corner | step, extracted, -40 C | step, extracted, 85 C | step, schematic, -40 C | step, schematic, 85 C |
-|---|---|---|---|---|
-| tt | 5.75 dB | 6.45 dB | 4.66 dB | 5.05 dB |
-| ss | 5.76 dB | 6.23 dB | 5.32 dB | 5.70 dB |
-| ff | 5.67 dB | 6.51 dB | 4.14 dB | 4.49 dB |
-
-The low-gain gain on the extracted core is 9.48 dB at ss and 85 C, the least of six.
-
-Wiring capacitance on the RF nets and the new gate and switch nets, summed from the netlist of `signoff run signoff/lna_core.toml` (build/signoff/lna_core/netlists/lna_core.spice). The row before the low-gain mode is summed from the same file of the last run on the previous drawing (MR 128 um); vcas was vcas_a there, and ga_hold and vcas_c did not exist. The earlier drawings' rows come from the same command on copies of the tree before each change of MR.
+Wiring capacitance on the RF nets and the new gate and switch nets, summed from the netlist of `signoff run signoff/lna_core.toml` (build/signoff/lna_core/netlists/lna_core.spice). The drawing with four XPRL units gave these sums, and the netlist of `.ci/run` on 821a2a1, with two, gives the same to 0.01 fF. The row before the low-gain mode is summed from the same file of the last run on the previous drawing (MR 128 um); vcas was vcas_a there, and ga_hold and vcas_c did not exist. The earlier drawings' rows come from the same command on copies of the tree before each change of MR.
 
 | drawing | d | x | g | s | sa | ga | ga_hold | vcas | vcas_b | vcas_c |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -96,29 +96,19 @@ The bench prints the model's IIP3 against the transistors' at the trimmed code i
 
 ## Both gain modes
 
-The drawn lna_core did not yet match its schematic with M2c when these runs were made, so every figure in this section is from the schematic core (`signoff sim signoff/scila.toml model --corner tt --schematic -j 2 --out build/seqmodel/model`, at -40 and 85 C as the rows run).
+The bench runs its block decks, DC sweeps and residual fit once with the chain's low_gain pin low and once with it high, and writes a1, a3 and idd for every code in each mode. The high-gain residual is fitted at codes 0, 16 and 31 as before. A two-tone transient costs about a minute and a half, so the low-gain residual is fitted at code 16 alone and keeps the high-gain residual's dependence on the code, scaled in size and phase onto the low-gain fit. gain_error_db is the worse of the two modes' distances from the chain at codes 0, 16 and 31.
 
-| figure | tt, -40 C | tt, 85 C |
-|---|---:|---:|
-| chain gain at codes 0, 16, 31, high gain | 15.634, 16.076, 16.182 dB | 15.226, 15.617, 15.786 dB |
-| chain gain at codes 0, 16, 31, low gain | 10.976, 11.127, 11.193 dB | 10.194, 10.361, 10.443 dB |
-| gain_error_high_db | 0.0187 dB | 0.0180 dB |
-| gain_error_low_db | 0.0067 dB | 0.0114 dB |
-| gain_error_db (row model_gain) | 0.0187 dB | 0.0180 dB |
-| y_sc at code 16, high and low gain | 30.75, 23.72 mS | 29.97, 22.61 mS |
-| MA's gm3 at code 16, high and low gain | 0.129, 0.074 A/V^3 | 0.091, 0.054 A/V^3 |
-| code from the search | 16 | 16 |
-| IIP3 at code 16 in high gain, transistors and model | 4.25, 4.11 dBm | 3.23, 2.97 dBm |
-| model_iip3_error_db (row model_iip3) | 0.142 dB | 0.255 dB |
-| IIP3 at code 16 in low gain, transistors' 3 ps run and model | 5.72, 5.67 dBm | 13.53, 13.47 dBm |
+Figures from the model bench in `.ci/run` on a clean clone of 821a2a1 (drawn and extracted core). The transistors' low-gain IIP3 at the fused code is the iip3 bench's of the same run, at the same code.
 
-Both rows hold in both modes. The model follows the chain's gain within 0.012 dB in low gain, with a_buf taken over the levels of d in both modes. In low gain y_sc falls to 0.77 of its high-gain value and z_d to 0.73, because M2b is off and M2c takes part of M1's current to vdd, so the chain's step at code 16 is 4.95 dB at -40 C and 5.26 dB at 85 C on this core. At 85 C code 16 lies near the low-gain null (a3 of 1.8 1/V^2 at 2f2-f1 against 42 in high gain), which is why the low-gain IIP3 there is high. The transistors' low-gain figures above are the bench's own 3 ps two-tone runs at code 16, on which the low-gain residual is fitted, so the model agrees with them by construction apart from a1 and the port ratio.
+| figure | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
+|---|---:|---:|---:|---:|---:|---:|
+| gain_error_high_db | 0.0061 | 0.0200 | 0.0086 | 0.0072 | 0.0186 | 0.0413 |
+| gain_error_low_db | 0.0058 | 0.0101 | 0.0105 | 0.0101 | 0.0078 | 0.0155 |
+| code from the search on the model | 18 | 18 | 16 | 16 | 17 | 17 |
+| model_iip3_error_db (high gain) | 0.192 | 0.039 | 0.094 | 0.137 | 0.053 | 0.140 |
+| low gain at code 16, transistors and model (dBm) | 5.47, 5.43 | 11.12, 11.08 | 1.76, 1.76 | 4.35, 4.45 | 3.96, 3.97 | 5.98, 5.98 |
+| low gain at the fused code, iip3 bench and model (dBm) | 5.80, 6.09 | 12.79, 16.34 | 1.79, 1.76 | 4.36, 4.45 | 3.52, 3.59 | 5.32, 5.42 |
 
-Run time, both runs at once on the shared machine with the same tree, before and after the low-gain runs were added (the earlier bench given only the chain's new `low` parameter):
+At code 16 the model meets the transistors' low-gain figure by construction, apart from a1 and the port ratio. At the fused code it is within 0.3 dB at five conditions. At tt and 85 C the fused code lies near the low-gain null, where the IIP3 changes fast with the residual, and the model reads 3.5 dB high. No row judges the model's low-gain IIP3, and `make trim` prints it beside the transistors' figure where the sign-off run has one.
 
-| bench | CPU time of the two runs | wall time |
-|---|---:|---:|
-| high gain only | 236 s | 123 s |
-| both modes | 366 s | 188 s |
-
-The low-gain block runs, DC sweeps and three two-tone transients add 55% to the CPU time of a run, within the doubling allowed. The buffer, settling and trim decks and the transistors' two-tone at the trimmed code run once.
+Run time: one run at tt and 27 C took 402 s of CPU time with the low-gain residual at code 16 alone (`/usr/bin/time signoff sim signoff/scila.toml model --corner tt --at temp=27 -j 1`, with two other runs on the machine). The two-tone transients take most of it: about 46 s for each of the four model_tones decks and 90 s for the transistors' two-tone at the trimmed code. The low-gain block decks add 55 s and the low-gain sweeps 8 s.

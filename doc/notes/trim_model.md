@@ -94,15 +94,7 @@ MR is now 128 um on the drawn core and the offset 0.08 A/V^3 (note "Trim range r
 
 The model now carries a1, a3 and idd for both gain modes (note "Real-number model", Both gain modes), and the code fused in high gain also serves low gain. `make trim` therefore records, beside each high-gain row, the model's low-gain IIP3 at the same code, the model's best low-gain code from a sweep of all 32 codes in low gain, and the low-gain gain error. Where the sign-off run given to make trim has the iip3 bench's low-gain two-tone at the same code, that transistor figure is set beside the model's.
 
-`make trim` itself was not run. Its code path was run on a small case (tt only, at -40, 27 and 85 C, from the runs `signoff sim signoff/scila.toml model --corner tt --schematic` and the tt, 27 C run of the parameter file, with a hand-made values.csv), and it wrote both tables:
-
-| temperature | code | model, low gain | model's best code and IIP3, low gain | model's best code and IIP3, high gain |
-|---:|---:|---:|---:|---:|
-| -40 C | 16 | 5.67 dBm | 21, 8.80 dBm | 12, 7.68 dBm |
-| 27 C | 16 | 6.25 dBm | 22, 13.83 dBm | 13, 5.20 dBm |
-| 85 C | 16 | 13.47 dBm | 17, 17.41 dBm | 11, 4.48 dBm |
-
-On this schematic core the model's low-gain best code lies 1 to 6 codes above the fused code at tt, so at the fused code MA is short of the current that cancels in low gain, and the reference scale of 4/8 may be a little deep. The transistors' low-gain sweep that sets the scale (architecture, Low-gain mode) was not run here.
+`make trim` was run on the drawn core with the values of `.ci/run` on a clean clone of 821a2a1 (`make trim VALUES=...`, record "Model trim at each corner"). In low gain at the fused code the model is within 0.3 dB of the transistors at five of the six CI conditions, and 3.5 dB high at tt and 85 C, where the fused code lies near the low-gain null (16.34 against 12.79 dBm). The model's best low-gain code lies above the fused code at tt (20 to 23 against 18) and ss (28 to 31 against 16) and below it at ff (9 to 12 against 17), which matches the transistors' low-gain sweeps that set the reference scale at 4/6 (design note "Low-gain mode", Reference scale). The low-gain residual is fitted at code 16 alone and takes its dependence on the code from the high-gain residual, so the model's best low-gain codes away from 16 carry that assumption.
 
 ## Next steps
 
