@@ -67,7 +67,7 @@ MA's current at ready is taken from its gate voltage with a weak-inversion slope
 
 ### The cancellation
 
-`make iip3-sweep` (doc/results/iip3_sweep.md) records the two-tone IIP3 at all 32 codes, at rf_out and referred from d, at tt and 27 C and at every CI corner at -40 and 85 C with the code held from 27 C, ss and ff again at 1.2 V, and the trimmed code of 16 mismatch samples at tt and 27 C. No DAC unit is always on, so code 0 leaves MA off, and MR is 128 um, which puts the drawn core's front-end null at code 14 at tt and 27 C (note "Trim range re-centred"). Over the CI corners the front end peaks at codes 5 (ff, -40 C) to 22 (ss). At tt and 27 C its IIP3 at d peaks 5.56 dB above the worse of codes 0 and 31, against the 6 dB aimed for, which stands in signoff/pending. The trim search, with its offset of 0.08 A/V^3 measured on this core, lands on code 17 at tt (3.30 dBm, 0.05 dB below the sweep's best at code 18), 15 at ss and 16 at ff, on codes 16 to 20 in the mismatch samples and on 13 to 18 at the crossings. With the code held, the macro loses 0.99 dB or less at tt, but 1.46 to 6.06 dB at ss and ff at their own supplies, of which the supply's share is 1.13 to 4.89 dB (signoff/pending, iip3-held-code).
+`make iip3-sweep` (doc/results/iip3_sweep.md) records the two-tone IIP3 at all 32 codes, at rf_out and referred from d, at tt and 27 C and at every CI corner at -40 and 85 C with the code held from 27 C, ss and ff again at 1.2 V, the low-gain macro and front end at tt and 27 C, ss and -40 C and ff and 85 C with the fused code marked, and the trimmed code of 16 mismatch samples at tt and 27 C. No DAC unit is always on, so code 0 leaves MA off, and MR is 128 um, which puts the drawn core's front-end null at code 15 at tt and 27 C (note "Trim range re-centred"). Over the CI corners the front end peaks at codes 6 (ff) to 24 (ss, 85 C). At tt and 27 C its IIP3 at d peaks 5.40 dB above the worse of codes 0 and 31, against the 6 dB aimed for, which stands in signoff/pending. The trim search, with its offset of 0.08 A/V^3 measured on this core, lands on code 18 at tt (3.42 dBm, 0.07 dB below the sweep's best at code 20), 16 at ss and 17 at ff, on codes 17 to 23 in the mismatch samples and on 14 to 19 at the crossings. With the code held, the macro loses 0.77 dB or less at tt, but 1.26 to 6.07 dB at ss and ff at their own supplies, of which the supply's share is 0.95 to 4.62 dB (signoff/pending, iip3-held-code). In low gain the fused code lies 3 codes below the best at tt and 27 C (1.85 dB), at least 15 below at ss and -40 C (3.27 dB) and 6 above at ff and 85 C (5.88 dB), and the IIP3 there is 7.43, 1.79 and 5.32 dBm.
 
 ### Model and sequencer
 

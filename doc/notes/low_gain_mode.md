@@ -52,6 +52,8 @@ MA's drain is on d, so in low gain MA cancels against less of M1's IM3 and the c
 
 The best ratio of low-gain to high-gain current is therefore about 0.41 at ff and 85 C (best near code 14 against 17 fused), 0.75 at tt and 27 C (near 27 against 18) and 1 or more at ss and -40 C, where the sweep still rises at code 31. Their geometric mean is 0.68, and two thirds is the nearest tap of the 1 x 2 um diodes (4 of 6). It raises the worst figure, ss at -40 C, from 0.82 dBm to about 1.9 dBm and leaves about 5 dBm at ff and 85 C, read off the table above at the effective code (fused code x 4/3). ss at -40 C wants more current in both modes, because the reference's temperature law and MA's DIBL leave the held code under-cancelled there (design note "Trim range re-centred").
 
+With the scale at 4/6, `make iip3-sweep` (record "IIP3 against trim code", Low gain at the fused code) puts the low-gain best code 3 codes above the fused code at tt and 27 C (9.28 dBm at 21 against 7.43 dBm), at code 31 at ss and -40 C (5.06 against 1.79 dBm) and 6 codes below at ff and 85 C (11.20 dBm at 11 against 5.32 dBm). The fused code costs 1.85, 3.27 and 5.88 dB there, and the worst figure, at ss and -40 C, is the one that the row judges closest to its limit.
+
 ## Results
 
 From `.ci/run` on a clean clone of 821a2a1 (both configurations SIGNOFF PASS), drawn and extracted core, codes 0 and 31 for the small-signal rows and the fused code for the two-tone. The six corners are tt, ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), each at -40 and 85 C.
