@@ -147,7 +147,7 @@ ngspice 45 with the kit's OSDI models, Icarus Verilog 13 for d_cosim, the stock 
 
 `make tables` took 9.8 minutes (590 s of wall time, 63 CPU-minutes) on a fresh clone of e2b5f3e with an empty HOME on 8 cores, the flow, the sequencer's netlists and the layout included; the Python packages were already on the machine, so `make packages` only checked them. It took 1011 s before its benches ran in one call. At tt and 27 C it prints a gain of 18.42 dB and S11 of -19.22 dB.
 
-`.ci/run` took 23.1 minutes (1385 s) on a clean clone of 821a2a1 on 8 otherwise idle cores, with an empty HOME, both configurations whole and both ending SIGNOFF PASS; the spec check of signoff/scila.toml took 1236 s of that and its faults 56 s. It is within the 30 minutes allowed. Before the low-gain mode it took 1205 s (clean clone of 7a39b96, spec check 1062 s). The low-gain mode adds a second pass of the ac, noise and sparam decks, one low-gain two-tone in each corner run of the iip3 bench, the low-gain block decks, sweeps and one two-tone of the model bench, and three mode readings of the top bench. A first whole sign-off run with the low-gain residual fitted at three codes, the mid-code two-tone in every mismatch sample and 40 ns tone windows for the mode readings took 1654 s in its spec check, so the model bench now fits its low-gain residual at code 16 alone, the mismatch samples run the trim and its two-tone only, and the mode readings have 25 ns windows (design review row 53). The top bench's mode readings with 25 ns windows agree with those of 40 ns windows within 0.02 dB at tt and 27 C (low-gain gain 12.565 against 12.543 dB, mode settling 0.025 and 0.042 dB against 0.025 and 0.040 dB). One top run at tt and 27 C then took 354 s of CPU time and one model run 402 s, both measured with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1` while two other runs shared the machine. The other per-bench times below were measured before the low-gain mode and were not measured again. The CPU time of one run of each bench was measured at tt and 27 C with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1`, or taken from a three-temperature run divided by three, and includes about a second of loading the kit.
+`.ci/run` took 23.1 minutes (1385 s) on a clean clone of 821a2a1 on 8 otherwise idle cores, with an empty HOME, both configurations whole and both ending SIGNOFF PASS; the spec check of signoff/scila.toml took 1236 s of that and its faults 56 s. On a clean clone of 1f5ca1d (the same circuit and benches with the records and notes) it took 1257 s, 1133 s in the spec check, both configurations again SIGNOFF PASS. It is within the 30 minutes allowed. Before the low-gain mode it took 1205 s (clean clone of 7a39b96, spec check 1062 s). The low-gain mode adds a second pass of the ac, noise and sparam decks, one low-gain two-tone in each corner run of the iip3 bench, the low-gain block decks, sweeps and one two-tone of the model bench, and three mode readings of the top bench. A first whole sign-off run with the low-gain residual fitted at three codes, the mid-code two-tone in every mismatch sample and 40 ns tone windows for the mode readings took 1654 s in its spec check, so the model bench now fits its low-gain residual at code 16 alone, the mismatch samples run the trim and its two-tone only, and the mode readings have 25 ns windows (design review row 53). The top bench's mode readings with 25 ns windows agree with those of 40 ns windows within 0.02 dB at tt and 27 C (low-gain gain 12.565 against 12.543 dB, mode settling 0.025 and 0.042 dB against 0.025 and 0.040 dB). One top run at tt and 27 C then took 354 s of CPU time and one model run 402 s, both measured with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1` while two other runs shared the machine. The other per-bench times below were measured before the low-gain mode and were not measured again. The CPU time of one run of each bench was measured at tt and 27 C with `/usr/bin/time signoff sim signoff/scila.toml BENCH --corner tt --at temp=27 -j 1`, or taken from a three-temperature run divided by three, and includes about a second of loading the kit.
 
 | bench | CPU per run | runs in a whole sign-off | plan |
 |---|---|---|---|
