@@ -33,13 +33,9 @@ def main():
         ready_at = first_rise(time, ready, level, after=EN_TIME)
         if ready_at > EN_TIME + FINAL - WINDOW:
             raise MeasureError(f"ready rose {1e6 * (ready_at - EN_TIME):.2f} us after en, after the final reading began")
-        gains = {}
-        for name, reading in (("early", EARLY), ("final", FINAL)):
-            stop = EN_TIME + reading
-            gains[name] = tone_gain_db(time, port, out, TONE, stop - WINDOW, stop)
-        for name, stop in (("to_low", LOW_GAIN_ON + MODE_READING), ("low", LOW_GAIN_OFF),
-                           ("to_high", LOW_GAIN_OFF + MODE_READING)):
-            gains[name] = tone_gain_db(time, port, out, TONE, stop - WINDOW, stop)
+        readings = {"early": EN_TIME + EARLY, "final": EN_TIME + FINAL, "to_low": LOW_GAIN_ON + MODE_READING,
+                    "low": LOW_GAIN_OFF, "to_high": LOW_GAIN_OFF + MODE_READING}
+        gains = {name: tone_gain_db(time, port, out, TONE, stop - WINDOW, stop) for name, stop in readings.items()}
         if not min(value for when, value in zip(time, ready) if when > ready_at + WINDOW) > level:
             raise MeasureError("ready fell after it rose")
         gate_ready = window_mean(time, gate, ready_at - WINDOW, ready_at)
