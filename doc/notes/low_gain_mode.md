@@ -54,6 +54,10 @@ The best ratio of low-gain to high-gain current is therefore about 0.41 at ff an
 
 With the scale at 4/6, `make iip3-sweep` (record "IIP3 against trim code", Low gain at the fused code) puts the low-gain best code 3 codes above the fused code at tt and 27 C (9.28 dBm at 21 against 7.43 dBm), at code 31 at ss and -40 C (5.06 against 1.79 dBm) and 6 codes below at ff and 85 C (11.20 dBm at 11 against 5.32 dBm). The fused code costs 1.85, 3.27 and 5.88 dB there, and the worst figure, at ss and -40 C, is the one that the row judges closest to its limit.
 
+## Failure: the planted fault simulated nothing
+
+The fault m2c_gate was first a patch to cells/lna_core.spice (M2C's switches on M2B's control line). signoff/scila.toml simulates lna_core from its drawing, so the patched schematic never reached a simulation, the step stayed at 5.58 to 6.39 dB and the fault was not caught (`signoff run signoff/scila.toml`, faults). The patch now wires M2C's gate pin to vcas_b in lna_stage, a schematic that every run simulates, and low_gain_step catches it at 1.3 to 2.9 dB.
+
 ## Results
 
 From `.ci/run` on a clean clone of 821a2a1 (both configurations SIGNOFF PASS), drawn and extracted core, codes 0 and 31 for the small-signal rows and the fused code for the two-tone. The six corners are tt, ss (1.08 V, wcs passives) and ff (1.32 V, bcs passives), each at -40 and 85 C.
